@@ -1,0 +1,205 @@
+Design review
+=============
+
+The Jimco (5:2) compressor column is built from three central row cells
+(jimco_xorxnor2_1, jimco_mux2_1 and jimco_xor2_1), bit slices that abut
+without routing, and a small routed block, as set out in the plan's Circuits
+and Physical design sections. Each row below is a case in which the plan as
+first written fails, with its severity, the change the plan now carries and
+the check that covers it. R1 to R12 follow the table in the Design review of
+the architecture.
+
+Only jimco_xorxnor2_1 is drawn so far, by jimco/cells/xorxnor2.py. It passes
+drc, abutment, lvs, pex, lef, original and logic under
+``signoff run signoff/jimco.toml``. A check that is not built yet is named by
+its key in the pending list (signoff/pending), and the key leaves the list
+when the check lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Arcs of the column span three slices, not two. x1 of bit k-2 reaches
+       sum and carry of bit k through cout1 of bit k-2 and cout2 of bit k-1,
+       so an output of bit k depends on 12 inputs. Side states built from two
+       slices miss arcs or read delays short.
+     - high
+     - Each arc's input cone is taken from the golden model and can span
+       three slices. Candidate side states are composed over that cone.
+     - Pending: ``plan:test:arc_cones``, which flips each golden-model input
+       and compares the result with the arcs of jimco_c52_col2, and
+       ``plan:array:jimco_c52_col2`` for its liberty and arcs checks.
+   * - R2
+     - The select edges of an XOR-XNOR cell overlap. With x1 = x3 = 1 and x2
+       falling, both selects of the cout1 mux are low for about 1.4 ns at
+       1.08 V with a 2.5 ns input edge. An AOI22 mux drives Y low in that
+       window, so cout1 glitches. The logic check switches S and SN together
+       and cannot see this.
+     - medium
+     - The mux is two tri-state inverters on a shared inner node and an
+       output inverter (10 transistors). During the overlap the inner node is
+       either driven to its new value or holds its old one, so Y holds when
+       D0 = D1.
+     - Pending: ``plan:cell:jimco_mux2_1``, and ``plan:bench:select_overlap``,
+       a slow-corner bench with the slowest grid edge on that vector that
+       allows no cout1 crossing.
+   * - R3
+     - If SUB stays a net of its own in the block, routed LVS reports a
+       short, because the kit cells tap the substrate to VSS and our tap line
+       taps it to SUB.
+     - high
+     - SUB is a separate port in each slice and array, so cell LVS shows that
+       no source or VSS rail touches it. In the block the column's SUB pins
+       join VSS, and the block's README states where.
+     - Pending: ``jimco:routed`` (LVS of the routed block), which needs
+       ``plan:block:flow``.
+   * - R4
+     - Characterising the (5:2) slice over 7 pins, 49 grid points, 64 side
+       states and 2 corners takes 686 transients of about 400 ns each. That
+       is about 29 minutes on 8 cores at a coarse step and hours at a step
+       that holds 2 ps, against a 10-minute line.
+     - high
+     - All side states are swept at two grid points per corner, and only the
+       slowest are simulated over a 5 by 5 grid. ngspice runs one thread per
+       run, the maximum time step comes from the step test, and the
+       characteriser prints its transient count per cell and corner. The
+       budget is held by these counts rather than by a timer.
+     - .ci/run prints the time of each step. Pending:
+       ``plan:characteriser``, ``plan:test:side_state_choice`` (the chosen
+       states against the full sweep at a third grid point) and
+       ``plan:test:characteriser_step``.
+   * - R5
+     - The column's VDD and VSS are Metal1 rails under an obstruction on
+       Metal1 to Metal3, and the platform has no macro grid. Nothing reaches
+       the rails, so the routed block has supply opens.
+     - high
+     - Each slice carries a VDD and a VSS strap on Metal4 with via stacks to
+       its rails. The LEF puts the VDD and VSS pins on the straps and the SUB
+       pins on Metal4 in the end slices. The block's power script lays Metal5
+       stripes across the column onto the straps.
+     - Pending: ``plan:slice:jimco_c52_slice`` and the other slice
+       rows for the straps, and ``plan:block:flow`` for the power script.
+   * - R6
+     - The flow's filler places only the widest cell of each width, so some
+       fill and decap cells never appear in the block. Decap cells added
+       after routing can also break M1.b.
+     - medium
+     - The block's Verilog instantiates each row cell by name, fill and decap
+       cells included. They are placed before routing and kept with
+       dont_touch, and the filler is given our fill cells only.
+     - Pending: ``plan:test:row_cell_masters``, which counts each row cell's
+       masters in the final database, and ``jimco:routed``.
+   * - R7
+     - Our pass devices draw part of their charge through the input buffers.
+       With the buffers on a separate supply, our column reads lower supply
+       current than the kit column by construction.
+     - medium
+     - One measured supply feeds the column and the buffers around it, in
+       both runs. The buffers are identical, so they cancel.
+     - Pending: ``plan:test:transition_charge`` (one transition's charge
+       against a hand sum of C V) and ``plan:bench:c52_vs_kit``.
+   * - R8
+     - The study on two columns at 128 vectors and 2 corners takes 10 to 16
+       minutes a run, and the arcs of a 4-bit column alone would cost
+       signoff about 16,500 re-simulations.
+     - high
+     - CI signs off jimco_c52_col2 and jimco_fa_col2 and runs one study bench
+       of 64 vectors. jimco_c52_col16 has its own configuration, run by
+       ``make signoff-col16``, and the 1024-vector study is a make target.
+     - .ci/run prints the time of each step. Pending:
+       ``plan:array:jimco_c52_col16``, open until ``make signoff-col16``
+       passes.
+   * - R9
+     - The plan's first estimates, scaled to 2 cores, add up to about 178
+       minutes, past the 120-minute hard limit.
+     - high
+     - With R4 and R8 applied, the budget is restated as 45 minutes on 8
+       cores and 114 minutes on 2.
+     - .ci/run prints the time of each step, but it has not been timed on two
+       cores yet. Pending: ``plan:budget:two_core`` (a run under
+       ``taskset -c 0,1``).
+   * - R10
+     - A fault patched into the generator needs a build. Without one the
+       copy's GDS is unchanged and nothing fails. With a full ``make`` each
+       fault re-extracts and re-characterises, which takes about 17 minutes.
+     - high
+     - ``make gds`` only draws and is the build of each fault, so a fault
+       costs seconds.
+     - tests/faults/feedback_contact.patch, built with ``make gds``, must
+       fail lvs of jimco_xorxnor2_1 in the faults check of
+       ``signoff run signoff/jimco.toml``.
+   * - R11
+     - A planted swap of S and D1 in the mux leaves the cell's function
+       unchanged, so the logic check cannot fail on it and only LVS stack
+       order would.
+     - low
+     - The fault swaps S and D0 instead, in both the generator and the CDL.
+       The cell stays LVS-clean and gives Y = D0 and D1 for legal inputs,
+       which the logic check must catch. The x5 and cin1 swap of the slice is
+       also made in both views.
+     - Pending: ``plan:fault:mux_select_data`` and
+       ``plan:fault:swap_x5_cin1``, which must fail logic. The
+       feedback_contact fault of R10 already runs.
+   * - R12
+     - The area stretch row cannot be met by the first template. Nine cells
+       of 3.36 um to 4.32 um give a pitch of 34.6 um to 36.0 um, which is
+       174 um2 to 181 um2 against 141.5 um2 for the kit's cells alone.
+     - medium
+     - None for the first template. The pitch estimate is raised and fixed
+       once the central cells are drawn, and the row stays a stretch target
+       for a denser template, printed on each run.
+     - Pending: ``plan:spec:area_vs_kit`` and ``plan:tiler`` (a test that the
+       slice width is the sum of its cells plus the frame).
+
+The design review left out the feedback pair's sizing, contention and
+start-up, the input capacitance of the pass-device cells, the block flow's
+run time, the routed block's DRC and LVS time, disk use and the IR drop along
+the column's rails. These are to be checked when the parts concerned are built.
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Both hold for the plan as
+written, so the fixes below are adopted here ahead of the plan's text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Timing analysis never sees the load that A and B drive. The inputs
+       reach X and XN through the pass devices, so a flop driving A charges
+       the load on X (100 fF, say) through the PMOS pass device. Liberty gives
+       A a fixed pin capacitance and mentions the load only in a pin note,
+       and the delay table is made with an ideal ramp that supplies that
+       charge for free. With a 3 kohm driver about
+       0.69 x 3 kohm x 100 fF = 200 ps is missing from the flop's delay and
+       from the cell's.
+     - high
+     - The characteriser gives X and XN a small max_capacitance and writes
+       the capacitance of A and B with that load attached. One flop-driven
+       path in timing analysis is compared with SPICE.
+     - Pending: ``plan:case:xorxnor_input_load``.
+   * - S2
+     - The block drops cout1 and cout2 of the top bit, so its result is
+       wrong. With five 2-bit operands all equal to 3 the result should be
+       15, but adding only the sum and carry words gives 7, because cout1 and
+       cout2 of bit 1 (weight 4 each) are lost. A reference built from the
+       slice equations' own sum and carry words gives the same wrong 7, so a
+       check against it passes.
+     - high
+     - cout1 and cout2 of bit 1 are added at weight 4, and the result is four
+       bits wide. The gate-level check compares it with the integer sum of
+       the five operands.
+     - Pending: ``plan:block:sum_width`` and ``plan:block:gate_level``.

@@ -1,0 +1,44 @@
+"""Draw the cells and write their views."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from jimco.cells import CELLS
+from jimco.lef import macro, site
+from jimco.verilog import model
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jimco")
+    parser.add_argument("view", choices=["gds", "lef", "verilog", "all"])
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="folder that receives gds, lef and verilog")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+    out = Path(args.out)
+    if args.view in ("lef", "all"):
+        (out / "lef").mkdir(parents=True, exist_ok=True)
+        (out / "lef" / "jimco_site.lef").write_text(site("python -m jimco lef"))
+    for name in args.cells or CELLS:
+        module = CELLS[name]
+        cell = module.draw()
+        ports = module.PORTS.split()
+        if args.view in ("gds", "all"):
+            cell.write_gds(out / "gds" / f"{name}.gds")
+        if args.view in ("lef", "all"):
+            path = out / "lef" / f"{name}.lef"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(macro(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
+        if args.view in ("verilog", "all"):
+            path = out / "verilog" / f"{name}.v"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(model(name, ports, module.FUNCTIONS, "python -m jimco verilog"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# Jimco
+
+Jimco draws arithmetic cells for IHP SG13G2 at 1.2 V with the thin-oxide devices sg13_lv_nmos and
+sg13_lv_pmos, and writes every view a digital flow needs. A Python generator on gdstk places our own
+device primitives in rows on the kit's CoreSite. The main product will be a pitch-matched (5:2)
+compressor column for a 16-bit multiply-accumulate datapath.
+
+## Cells
+
+| Cell | Function | Ports | Size (um) | Transistors |
+|---|---|---|---|---|
+| jimco_xorxnor2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN VDD VSS | 3.84 by 3.78 | 10 |
+
+The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
+inputs drive its outputs directly and its input capacitance depends on the output load.
+
+| View | Where | Made by |
+|---|---|---|
+| GDS | build/gds/CELL.gds | `make gds` (not committed) |
+| CDL | cells/CELL.cdl | written by hand |
+| LEF | lef/CELL.lef, lef/jimco_site.lef | `make update-views`, from the drawn shapes |
+| Verilog | verilog/CELL.v | `make update-views` (function only so far) |
+
+## Use
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. Set up once, then build and run the tests:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+    make check
+
+`make gds` only draws. `make` draws, writes the views into build/ and extracts every cell with
+`signoff extract`. `make check` does the same, runs pytest and then the whole sign-off.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, which judges DRC,
+abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification table, rebuilt
+views and the planted faults. `make check` runs `signoff run signoff/jimco.toml`. Only a run whose
+last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in
+signoff/pending, which CI prints; while it holds a row the verdict is at best SIGNOFF OPEN, and no
+release is cut.
+
+The specification's limits are locked in signoff/jimco.limits.toml, an equal copy of the shared
+lock, which `signoff run` compares.
