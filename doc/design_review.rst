@@ -183,9 +183,12 @@ written, so the fixes below are adopted here ahead of the plan's text.
        the load on X (100 fF, say) through the PMOS pass device. Liberty gives
        A a fixed pin capacitance and mentions the load only in a pin note,
        and the delay table is made with an ideal ramp that supplies that
-       charge for free. With a 3 kohm driver about
-       0.69 x 3 kohm x 100 fF = 200 ps is missing from the flop's delay and
-       from the cell's.
+       charge for free. The bench xorxnor_input_load shows it on the
+       extracted jimco_xorxnor2_1 with B = 0: A to X takes 424 ps from an
+       ideal 100 ps ramp but 938 ps through 3 kohm, while the same driver
+       into a lone 3 fF pin takes 9 ps, so 505 ps are missing at the typical
+       corner and 539 ps at the slow one (``signoff sim signoff/jimco.toml
+       xorxnor_input_load`` at each corner).
      - high
      - The characteriser gives X and XN a small max_capacitance and writes
        the capacitance of A and B with that load attached. One flop-driven
