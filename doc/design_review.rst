@@ -9,9 +9,8 @@ first written fails, with its severity, the change the plan now carries and
 the check that covers it. R1 to R12 follow the table in the Design review of
 the architecture.
 
-Only jimco_xorxnor2_1 is drawn so far, by jimco/cells/xorxnor2.py. It passes
-drc, abutment, lvs, pex, lef, original and logic under
-``signoff run signoff/jimco.toml``. A check that is not built yet is named by
+The three central cells are drawn by jimco/cells/ and pass drc, abutment,
+lvs, pex, lef, original and logic under ``signoff run signoff/jimco.toml``. A check that is not built yet is named by
 its key in the pending list (signoff/pending), and the key leaves the list
 when the check lands.
 
@@ -46,9 +45,13 @@ when the check lands.
        output inverter (10 transistors). During the overlap the inner node is
        either driven to its new value or holds its old one, so Y holds when
        D0 = D1.
-     - Pending: ``plan:cell:jimco_mux2_1``, and ``plan:bench:select_overlap``,
-       a slow-corner bench with the slowest grid edge on that vector that
-       allows no cout1 crossing.
+     - The bench select_overlap (benches/select_overlap.sp) and its spec row
+       hold Y at 90% of VDD or more at both corners on the extracted cells.
+       pytest runs the same deck with an AOI22 and an output inverter in
+       place of our mux. With a select delayed by 1 ns the AOI22's Y falls
+       to the rail while ours holds. With the XOR-XNOR alone its selects
+       overlap by only about 14 ps, and even the AOI22 holds Y, so that
+       case stays a listed miss (``plan:miss:select_overlap_aoi22``).
    * - R3
      - If SUB stays a net of its own in the block, routed LVS reports a
        short, because the kit cells tap the substrate to VSS and our tap line
@@ -143,9 +146,9 @@ when the check lands.
        The cell stays LVS-clean and gives Y = D0 and D1 for legal inputs,
        which the logic check must catch. The x5 and cin1 swap of the slice is
        also made in both views.
-     - Pending: ``plan:fault:mux_select_data`` and
-       ``plan:fault:swap_x5_cin1``, which must fail logic. The
-       feedback_contact fault of R10 already runs.
+     - The fault tests/faults/mux_select_data.patch (``build = "make gds"``)
+       fails logic of jimco_mux2_1 in signoff's faults check. Pending:
+       ``plan:fault:swap_x5_cin1``, which must fail logic of the slice.
    * - R12
      - The area stretch row cannot be met by the first template. Nine cells
        of 3.36 um to 4.32 um give a pitch of 34.6 um to 36.0 um, which is

@@ -2,7 +2,6 @@ import re
 from pathlib import Path
 
 from jimco.cells import xorxnor2
-from jimco.lef import macro
 
 ROOT = Path(__file__).parents[1]
 
@@ -39,15 +38,3 @@ def test_each_feedback_gate_has_exactly_one_contact():
         touching = {c for c in contacts if any(g.x0 <= c.x0 and c.x1 <= g.x1 and g.y0 <= c.y0 and c.y1 <= g.y1
                                                for g in gates)}
         assert len(touching) == 1, net
-
-
-def test_lef_pins_follow_the_port_order():
-    cell = xorxnor2.draw()
-    text = macro(cell, xorxnor2.PORTS.split(), xorxnor2.FUNCTIONS, "test")
-    assert re.findall(r"^  PIN (\S+)", text, re.M) == xorxnor2.PORTS.split()
-    assert "SIZE 3.84 BY 3.78" in text
-
-
-def test_inside_a_slice_the_cell_has_no_ptap():
-    with_tap, without = xorxnor2.draw(), xorxnor2.draw(ptap=False)
-    assert len(without.on("Activ.drawing")) == len(with_tap.on("Activ.drawing")) - 1

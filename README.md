@@ -10,9 +10,14 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | Cell | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
 | jimco_xorxnor2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN VDD VSS | 3.84 by 3.78 | 10 |
+| jimco_mux2_1 | Y = S ? D1 : D0, legal only with SN = !S | D0 D1 S SN Y VDD VSS | 2.88 by 3.78 | 10 |
+| jimco_xor2_1 | Y = A ^ B | A B Y VDD VSS | 3.36 by 3.78 | 10 |
 
 The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
-inputs drive its outputs directly and its input capacitance depends on the output load.
+inputs drive its outputs directly and its input capacitance depends on the output load. The
+multiplexer is two tri-state inverters on a shared node and an output inverter, so Y holds while
+both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
+outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 
 | View | Where | Made by |
 |---|---|---|
