@@ -2,9 +2,12 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/jimco.toml
 
-.PHONY: all gds views extract update-views test check clean
+# Kit cells extracted for the second checks of our measurements
+KIT_CELLS := sg13g2_xor2_1
 
-all: gds views extract
+.PHONY: all gds views extract lib datasheet update-views test check clean
+
+all: gds views extract lib datasheet
 
 gds:
 	$(PYTHON) -m jimco gds
@@ -15,11 +18,22 @@ views:
 
 extract: gds
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
 
-# Copies the views just written over the committed ones.
-update-views: views
+lib: extract
+	$(PYTHON) -m jimco.characterise
+
+datasheet:
+	$(PYTHON) -m jimco datasheet
+
+# Copies the views just written over the committed ones; Verilog and datasheets read the Liberty.
+update-views: lib
+	cp build/lib/*.lib lib/
+	$(MAKE) views datasheet
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.md doc/datasheets/
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -73,10 +73,12 @@ when the check lands.
        run, the maximum time step comes from the step test, and the
        characteriser prints its transient count per cell and corner. The
        budget is held by these counts rather than by a timer.
-     - .ci/run prints the time of each step. Pending:
-       ``plan:characteriser``, ``plan:test:side_state_choice`` (the chosen
-       states against the full sweep at a third grid point) and
-       ``plan:test:characteriser_step``.
+     - jimco/characterise sweeps the side states of the row cells at two
+       grid points and prints its transient count per cell and corner.
+       tests/test_side_states.py compares the chosen states with the full
+       sweep at the middle grid point, and tests/test_step.py sets the
+       10 ps maximum step. The slices' 5 by 5 grid waits for the slices
+       (``plan:slice:jimco_c52_slice``).
    * - R5
      - The column's VDD and VSS are Metal1 rails under an obstruction on
        Metal1 to Metal3, and the platform has no macro grid. Nothing reaches
@@ -196,7 +198,12 @@ written, so the fixes below are adopted here ahead of the plan's text.
      - The characteriser gives X and XN a small max_capacitance and writes
        the capacitance of A and B with that load attached. One flop-driven
        path in timing analysis is compared with SPICE.
-     - Pending: ``plan:case:xorxnor_input_load``.
+     - Liberty gives X and XN a max_capacitance of 23.4 fF, and A and B
+       capacitance ranges whose upper ends are taken with that load on X and
+       XN (about 38 fF against 13 fF at 1 fF). tests/test_second_checks.py
+       holds the range to the light figure plus the load. Pending:
+       ``plan:case:xorxnor_input_load``, the comparison of one flop-driven
+       path in timing analysis with SPICE.
    * - S2
      - The block drops cout1 and cout2 of the top bit, so its result is
        wrong. With five 2-bit operands all equal to 3 the result should be

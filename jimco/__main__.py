@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from jimco import datasheet
 from jimco.cells import CELLS
 from jimco.lef import macro, site
 from jimco.verilog import model
@@ -11,7 +12,7 @@ from jimco.verilog import model
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jimco")
-    parser.add_argument("view", choices=["gds", "lef", "verilog", "all"])
+    parser.add_argument("view", choices=["gds", "lef", "verilog", "datasheet", "all"])
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="folder that receives gds, lef and verilog")
     args = parser.parse_args(argv)
@@ -20,6 +21,9 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
     out = Path(args.out)
+    if args.view == "datasheet":
+        datasheet.write([CELLS[name] for name in args.cells or CELLS], out / "datasheets")
+        return 0
     if args.view in ("lef", "all"):
         (out / "lef").mkdir(parents=True, exist_ok=True)
         (out / "lef" / "jimco_site.lef").write_text(site("python -m jimco lef"))

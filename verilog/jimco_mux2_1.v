@@ -1,5 +1,5 @@
 // Written by python -m jimco verilog; do not edit.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module jimco_mux2_1 (D0, D1, S, SN, Y);
   input D0;
@@ -9,5 +9,12 @@ module jimco_mux2_1 (D0, D1, S, SN, Y);
   output Y;
 
   assign Y = S ? D1 : D0;
+
+  specify
+    (D0 => Y) = (0.211, 0.211);
+    (D1 => Y) = (0.212, 0.212);
+    (S => Y) = (0.203, 0.200);
+    (SN => Y) = (0.203, 0.200);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // Written by python -m jimco verilog; do not edit.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module jimco_xor2_1 (A, B, Y);
   input A;
@@ -7,5 +7,10 @@ module jimco_xor2_1 (A, B, Y);
   output Y;
 
   assign Y = A ^ B;
+
+  specify
+    (A => Y) = (0.300, 0.207);
+    (B => Y) = (0.302, 0.204);
+  endspecify
 endmodule
 `endcelldefine

@@ -10,6 +10,7 @@ NAME = "jimco_mux2_1"
 SITES = 6
 PORTS = "D0 D1 S SN Y VDD VSS"
 FUNCTIONS = {"Y": "S ? D1 : D0"}
+LIBERTY = {"Y": "(S&D1) | (!S&D0)"}
 LEGAL = "S ^ SN"
 
 NMOS_WIDTH = 640

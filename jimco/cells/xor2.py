@@ -10,6 +10,7 @@ NAME = "jimco_xor2_1"
 SITES = 7
 PORTS = "A B Y VDD VSS"
 FUNCTIONS = {"Y": "A ^ B"}
+LIBERTY = {"Y": "(A^B)"}
 
 NMOS_WIDTH = 640
 PMOS_WIDTH = 820

@@ -10,6 +10,12 @@ NAME = "jimco_xorxnor2_1"
 SITES = 8
 PORTS = "A B X XN VDD VSS"
 FUNCTIONS = {"X": "A ^ B", "XN": "!(A ^ B)"}
+LIBERTY = {"X": "(A^B)", "XN": "!(A^B)"}
+
+# A and B drive X and XN through the pass devices, so their loads stay small (a grid point)
+# and the inputs' capacitance ranges are written with that load attached.
+PASS_INPUTS = True
+MAX_CAPACITANCE = {"X": 23.4e-15, "XN": 23.4e-15}
 
 NMOS_WIDTH = 640
 PMOS_WIDTH = 820

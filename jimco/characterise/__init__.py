@@ -1,0 +1,1 @@
+"""Characterisation of the row cells into Liberty."""

@@ -1,0 +1,34 @@
+"""Characterise the row cells: python -m jimco.characterise [--corner NAME ...]"""
+
+import argparse
+import sys
+import time
+
+from jimco.cells import CELLS
+from jimco.characterise import library, spice
+
+
+def main(argv=None):
+    corners = spice.corners()
+    parser = argparse.ArgumentParser(prog="python -m jimco.characterise")
+    parser.add_argument("--corner", action="append", choices=sorted(corners), help="default: every corner")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
+    parser.add_argument("--work", default="build/characterise", help="folder of the run folders")
+    parser.add_argument("--out", default="build/lib", help="folder that receives the Liberty files")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: the core count)")
+    args = parser.parse_args(argv)
+
+    for name in args.corner or sorted(corners):
+        start = time.monotonic()
+        work = library.Characterisation(CELLS.values(), corners[name], args.extracted, args.work, args.workers)
+        work.plan()
+        library.write(work, f"{args.out}/jimco_{name}.lib")
+        library.dump(work, f"{args.out}/jimco_{name}.json")
+        for cell, count in work.counts.items():
+            print(f"{name} {cell}: {count} transients")
+        print(f"{name}: {sum(work.counts.values())} transients in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+"""Characterises the row cells at one corner and writes their Liberty file."""
+
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from jimco.characterise import arcs, liberty, run
+from jimco.characterise.measure import MeasureError, slowest
+from jimco.frame import SITE_HEIGHT
+
+COMMAND = "python -m jimco.characterise"
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    moving: tuple
+    state: tuple
+    points: tuple
+
+    @property
+    def label(self):
+        state = "_".join(f"{pin}{value}" for pin, value in self.state) or "none"
+        return f"{'_'.join(self.moving)}.{state}.{len(self.points)}"
+
+
+def canonical(moving, state):
+    """Runs are shared by pins that move together; the first in name order rises first."""
+    return tuple(sorted(moving)), tuple(state)
+
+
+def window(group_pin, moving, edge):
+    """The run's window in which group_pin makes edge."""
+    return edge if group_pin == moving[0] else OPPOSITE[edge]
+
+
+class Characterisation:
+    def __init__(self, modules, corner, extracted, folder, workers=None):
+        self.modules = {module.NAME: module for module in modules}
+        self.cells = {name: run.Cell.of(module, Path(extracted) / f"{name}.spice") for name, module in self.modules.items()}
+        self.corner = corner
+        self.folder = Path(folder) / corner.name
+        self.workers = workers or os.cpu_count() or 1
+        self.results = {}
+        self.counts = {name: 0 for name in self.modules}
+
+    def simulate(self, jobs):
+        jobs = [job for job in dict.fromkeys(jobs) if (job.cell, job.moving, job.state, job.points) not in self.results]
+
+        def one(job):
+            cell = self.cells[job.cell]
+            return job, run.transients(cell, self.corner, job.moving, job.state, list(job.points),
+                                       self.folder / job.cell / job.label)
+
+        with ThreadPoolExecutor(self.workers) as pool:
+            for job, found in pool.map(one, jobs):
+                self.results[job.cell, job.moving, job.state, job.points] = found
+                self.counts[job.cell] += len(job.points)
+
+    def runs(self, cell, moving, state, points):
+        return self.results[(cell, *canonical(moving, state), tuple(points))]
+
+    def plan(self):
+        """Side states swept at two points, then the slowest over the grid, then the quiet toggles."""
+        grid, ends = tuple(run.grid()), (run.grid()[0], run.grid()[-1])
+        sweeps = [Job(name, *canonical(group.moving, state), ends)
+                  for name in self.cells for group in arcs.groups(name) if len(group.states) > 1 for state in group.states]
+        self.simulate(sweeps)
+        self.chosen = {}
+        jobs = []
+        for name in self.cells:
+            for group in arcs.groups(name):
+                states = self.slowest_states(name, group, ends) if len(group.states) > 1 else list(group.states)
+                self.chosen[name, group] = states
+                jobs += [Job(name, *canonical(group.moving, state), grid) for state in states]
+            quiet_points = tuple(run.Point(slew, run.LOADS[0]) for slew in run.SLEWS)
+            jobs += [Job(name, *canonical(item.moving, item.state), quiet_points) for item in self.quiet(name)]
+        self.simulate(jobs)
+        self.leakages = {}
+        with ThreadPoolExecutor(self.workers) as pool:
+            for name, found in zip(self.cells, pool.map(
+                    lambda name: run.leakage(self.cells[name], self.corner, self.folder / name / "leakage"), self.cells)):
+                self.leakages[name] = found
+
+    def quiet(self, name):
+        found = []
+        for item in arcs.quiet(name):
+            if canonical(item.moving, item.state) not in [canonical(other.moving, other.state) for other in found]:
+                found.append(item)
+        return found
+
+    def slowest_states(self, name, group, points):
+        """The states that are slowest for either output edge at either of the two points."""
+        chosen = []
+        for index, _ in enumerate(points):
+            for edge in ("rise", "fall"):
+                delays = {}
+                for state in group.states:
+                    moving, _ = canonical(group.moving, state)
+                    result = self.runs(name, group.moving, state, points)[index]
+                    delays[state] = result.delays[group.output, window(group.pin, moving, edge)]
+                picked = slowest(delays)
+                if picked not in chosen:
+                    chosen.append(picked)
+        return chosen
+
+    def table(self, name, group, quantity, in_edge):
+        """The slowest chosen state's figure at each grid point, as slews by loads."""
+        grid = run.grid()
+        values = np.zeros(len(grid))
+        for state in self.chosen[name, group]:
+            moving, _ = canonical(group.moving, state)
+            results = self.runs(name, group.moving, state, grid)
+            found = [getattr(result, quantity)[group.output, window(group.pin, moving, in_edge)] for result in results]
+            values = np.maximum(values, found)
+        return values.reshape(len(run.SLEWS), len(run.LOADS))
+
+    def energy(self, name, group, in_edge):
+        """Internal energy of the output's edge from in_edge, shared among the outputs that switch.
+
+        It counts the supplies alone, so where an input charges the load through a pass device it
+        can be negative. What the input gives is its pin's charge, in the capacitance ranges."""
+        cell, grid = self.cells[name], run.grid()
+        tables = []
+        for state in self.chosen[name, group]:
+            moving, _ = canonical(group.moving, state)
+            results = self.runs(name, group.moving, state, grid)
+            edge = window(group.pin, moving, in_edge)
+            after = dict(state) | {group.pin: int(in_edge == "rise")}
+            if group.partner:
+                after[group.partner] = 1 - after[group.pin]
+            watts = self.leakages[name][tuple((pin, after[pin]) for pin in cell.inputs)]
+            values = []
+            for result in results:
+                switching = sum(1 for output in cell.outputs if (output, edge) in result.delays)
+                first, second, end = run.timing(result.point)
+                span = (second - first) if edge == "rise" else (end - second)
+                drawn = result.supply[edge]
+                load = switching * result.point.load * self.corner.vdd ** 2 / 2
+                values.append((drawn - load - watts * span) / switching)
+            tables.append(values)
+        return np.mean(tables, axis=0).reshape(len(run.SLEWS), len(run.LOADS))
+
+    def capacitances(self, name, pin, load):
+        """Charge over swing of the pin's own source at the fastest slew and the given load, by edge."""
+        found = {"rise": [], "fall": []}
+        point = run.Point(run.SLEWS[0], load)
+        for key, results in self.results.items():
+            if key[0] != name or pin not in key[1]:
+                continue
+            for result in results:
+                if result.point == point:
+                    found["rise"].append(abs(result.charges[pin, "rise"]) / self.corner.vdd)
+                    found["fall"].append(abs(result.charges[pin, "fall"]) / self.corner.vdd)
+        if not found["rise"]:
+            raise MeasureError(f"{name}: no run moves {pin} at {point}")
+        return found
+
+    def quiet_energy(self, name, item, in_edge):
+        cell = self.cells[name]
+        moving, _ = canonical(item.moving, item.state)
+        points = tuple(run.Point(slew, run.LOADS[0]) for slew in run.SLEWS)
+        edge = window(item.pin, moving, in_edge)
+        after = dict(item.state) | {item.pin: int(in_edge == "rise")}
+        if item.partner:
+            after[item.partner] = 1 - after[item.pin]
+        watts = self.leakages[name][tuple((pin, after[pin]) for pin in cell.inputs)]
+        values = []
+        for result in self.runs(name, item.moving, item.state, points):
+            first, second, end = run.timing(result.point)
+            span = (second - first) if edge == "rise" else (end - second)
+            values.append(result.supply[edge] - watts * span)
+        return np.array(values)
+
+
+def cell_lines(work, name):
+    module, cell, corner = work.modules[name], work.cells[name], work.corner
+    groups = arcs.groups(name)
+    width = module.SITES * 0.48
+    leak = work.leakages[name]
+    lines = [f"  cell ({name}) {{", f"    area : {width * SITE_HEIGHT / 1000:.4f};",
+             f"    cell_leakage_power : {liberty.number(np.mean(list(leak.values())) / liberty.LEAKAGE)};"]
+    for state, watts in leak.items():
+        lines += ["    leakage_power () {", f'      when : "{arcs.condition(state).replace(" ", "")}";',
+                  f"      value : {liberty.number(watts / liberty.LEAKAGE)};", "    }"]
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+
+    limits = getattr(module, "MAX_CAPACITANCE", {})
+    for pin in cell.inputs:
+        light = work.capacitances(name, pin, run.LOADS[0])
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;",
+                  f"      capacitance : {liberty.number(max(light['rise'] + light['fall']) / liberty.CAP)};",
+                  f"      rise_capacitance : {liberty.number(max(light['rise']) / liberty.CAP)};",
+                  f"      fall_capacitance : {liberty.number(max(light['fall']) / liberty.CAP)};"]
+        if cell.passed and limits:
+            heavy = work.capacitances(name, pin, max(limits.values()))
+            for edge in ("rise", "fall"):
+                lines.append(f"      {edge}_capacitance_range ({liberty.number(min(light[edge]) / liberty.CAP)}, "
+                             f"{liberty.number(max(heavy[edge]) / liberty.CAP)});")
+        for item in [item for item in work.quiet(name) if item.pin == pin or item.partner == pin]:
+            if item.pin != pin:
+                item = arcs.Quiet(pin, item.pin, item.when, item.state)
+            lines += ["      internal_power () {", f'        when : "{item.when.replace(" ", "")}";',
+                      "        related_pg_pin : VDD;"]
+            for edge in ("rise", "fall"):
+                lines += liberty.table(f"{edge}_power", "energy_7", run.SLEWS, None,
+                                       work.quiet_energy(name, item, edge), liberty.ENERGY, 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    functions = module.LIBERTY
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{functions[output]}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {liberty.number(limits.get(output, run.LOADS[-1]) / liberty.CAP)};"]
+        for group in [group for group in groups if group.output == output]:
+            lines += timing_lines(work, name, group)
+        lines += default_arcs(work, name, [group for group in groups if group.output == output])
+        for group in [group for group in groups if group.output == output]:
+            lines += ["      internal_power () {", f'        related_pin : "{group.pin}";',
+                      f'        when : "{group.when.replace(" ", "")}";', "        related_pg_pin : VDD;"]
+            for out_edge in ("rise", "fall"):
+                in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
+                lines += liberty.table(f"{out_edge}_power", "energy_7x7", run.SLEWS, run.LOADS,
+                                       work.energy(name, group, in_edge), liberty.ENERGY, 8)
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
+def timing_lines(work, name, group):
+    lines = ["      timing () {", f'        related_pin : "{group.pin}";', f"        timing_sense : {group.sense};",
+             "        timing_type : combinational;", f'        when : "{group.when.replace(" ", "")}";',
+             f'        sdf_cond : "{liberty.sdf_condition(group.when)}";']
+    for out_edge in ("rise", "fall"):
+        in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
+        lines += liberty.table(f"cell_{out_edge}", "delay_7x7", run.SLEWS, run.LOADS,
+                               work.table(name, group, "delays", in_edge), liberty.TIME, 8)
+        lines += liberty.table(f"{out_edge}_transition", "delay_7x7", run.SLEWS, run.LOADS,
+                               work.table(name, group, "slews", in_edge), liberty.TIME, 8)
+    return lines + ["      }"]
+
+
+def default_arcs(work, name, groups):
+    """A non-unate arc without a when for each pin whose arcs have both senses, at the slower of them."""
+    lines = []
+    for pin in dict.fromkeys(group.pin for group in groups):
+        mine = [group for group in groups if group.pin == pin]
+        if {group.sense for group in mine} != {"positive_unate", "negative_unate"}:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : non_unate;",
+                  "        timing_type : combinational;"]
+        for out_edge in ("rise", "fall"):
+            for quantity, form in (("delays", f"cell_{out_edge}"), ("slews", f"{out_edge}_transition")):
+                worst = np.max([work.table(name, group, quantity, out_edge if group.sense == "positive_unate"
+                                           else OPPOSITE[out_edge]) for group in mine], axis=0)
+                lines += liberty.table(form, "delay_7x7", run.SLEWS, run.LOADS, worst, liberty.TIME, 8)
+        lines.append("      }")
+    return lines
+
+
+def write(work, path):
+    name = f"jimco_{work.corner.name}"
+    lines = liberty.header(name, work.corner, run.SLEWS, run.LOADS, f"{COMMAND} --corner {work.corner.name}")
+    for cell in work.cells:
+        lines += cell_lines(work, cell)
+    lines.append("}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def summary(work):
+    """Transient counts and the chosen side states, for the log and the datasheets."""
+    return {"corner": work.corner.name, "transients": work.counts,
+            "chosen": {f"{name} {group.pin}->{group.output} when {group.when}": [dict(state) for state in states]
+                       for (name, group), states in work.chosen.items()}}
+
+
+def dump(work, path):
+    Path(path).write_text(json.dumps(summary(work), indent=1) + "\n")

@@ -1,0 +1,197 @@
+"""Transients and operating points of one cell at one corner, measured point by point."""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jimco import golden
+from jimco.characterise import measure
+from jimco.characterise.spice import header, read_raw, simulate
+
+# The 7 by 7 grid of the kit's row cells: input transition (20% to 80%) and output load
+SLEWS = (18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12)
+LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
+SLEW_SPAN = measure.SLEW_UPPER - measure.SLEW_LOWER
+
+# The largest step that holds delays within 1 ps on the step test's arc
+MAX_STEP = 10e-12
+
+# Settling allowed after each edge, for the slowest output at the slow corner
+SETTLE_BASE = 1e-9
+SETTLE_PER_FARAD = 60e-9 / 1e-12
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+
+@dataclass
+class Result:
+    """Measurements of one transient: the moving pins rise, then fall."""
+    point: Point
+    delays: dict = field(default_factory=dict)
+    slews: dict = field(default_factory=dict)
+    supply: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+    charges: dict = field(default_factory=dict)
+
+
+def grid():
+    return [Point(slew, load) for slew, load in itertools.product(SLEWS, LOADS)]
+
+
+def ramp(slew):
+    return slew / SLEW_SPAN
+
+
+def timing(point):
+    """Start of the run, the two 50% crossings of the moving pins, and the end."""
+    full = ramp(point.slew)
+    settle = SETTLE_BASE + full + SETTLE_PER_FARAD * point.load
+    first = 0.1e-9 + full / 2
+    second = first + full + settle
+
+    # The run ends off the grid of tstep; ngspice fails a run that ends on it after long quiet stretches.
+    end = second + full / 2 + settle
+    return first, second, (math.ceil(end / 10e-12) + 0.5) * 10e-12
+
+
+class Cell:
+    """A cell's ports and function, as the characteriser sees them."""
+
+    def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False):
+        self.name = name
+        self.ports = ports.split()
+        self.inputs = list(inputs)
+        self.function, self.legal = function, legal
+        self.outputs = [port for port in self.ports if port not in self.inputs and port not in ("VDD", "VSS")]
+        self.netlist = Path(netlist)
+        self.passed = passed
+
+    @classmethod
+    def of(cls, module, netlist):
+        """One of our row cells, with its golden function."""
+        inputs, function, legal = golden.CELLS[module.NAME]
+        return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False))
+
+    def node(self, port):
+        return port.lower()
+
+    def instance(self, corner):
+        return [f"xdut {' '.join(self.node(port) for port in self.ports)} {self.name}",
+                f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
+    """One ngspice run that steps through the points; each writes a binary raw file."""
+    vdd = corner.vdd
+    levels = dict(state)
+    levels.update({moving[0]: 0})
+    if len(moving) > 1:
+        levels[moving[1]] = 1
+    lines = header(corner, [cell.netlist], f"{cell.name}: {' '.join(moving)} move, {dict(state)}")
+    lines += cell.instance(corner)
+    lines += [f"v{cell.node(pin)} {cell.node(pin)} 0 pwl(0 {levels[pin] * vdd:g} 1 {levels[pin] * vdd:g})"
+              for pin in cell.inputs]
+    lines += [f"c{cell.node(pin)} {cell.node(pin)} 0 1f" for pin in cell.outputs]
+    vectors = ["v(vdd)"] + [f"v({cell.node(pin)})" for pin in cell.inputs + cell.outputs]
+    vectors += ["i(vvdd)"] + [f"i(v{cell.node(pin)})" for pin in cell.inputs]
+    lines += [".control", "set filetype=binary", f"save {' '.join(vectors)}"]
+    for index, point in enumerate(points):
+        first, second, end = timing(point)
+        half = ramp(point.slew) / 2
+        for number, pin in enumerate(moving):
+            low, high = (0, vdd) if number == 0 else (vdd, 0)
+            shape = [(0, low), (first - half, low), (first + half, high), (second - half, high), (second + half, low)]
+            lines.append(f"alter @v{cell.node(pin)}[pwl] = [ {pwl(shape)} ]")
+        lines += [f"alter c{cell.node(pin)} = {point.load:.6e}" for pin in cell.outputs]
+        lines += [f"tran {step / 5:.3e} {end:.9e} 0 {step:.3e}", f"write point{index}.raw {' '.join(vectors)}",
+                  "destroy all"]
+    return lines + ["quit", ".endc", ".end"]
+
+
+def measure_point(cell, corner, moving, state, point, waves):
+    vdd = corner.vdd
+    time = waves["time"]
+    first, second, end = timing(point)
+    half = ramp(point.slew) / 2
+    if time[-1] < end * (1 - 1e-6):
+        raise measure.MeasureError(f"{cell.name}: the run stopped at {time[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")
+    windows = {"rise": (time[0], second - half), "fall": (second - half, time[-1])}
+    result = Result(point)
+    base = dict(state)
+    for edge, (start, stop) in windows.items():
+        value = 1 if edge == "rise" else 0
+        vector = base | {moving[0]: value}
+        if len(moving) > 1:
+            vector[moving[1]] = 1 - value
+        before = dict(vector)
+        before[moving[0]] = 1 - value
+        if len(moving) > 1:
+            before[moving[1]] = value
+        after_out, before_out = cell.function(**vector), cell.function(**before)
+        source = waves[f"v({cell.node(moving[0])})"]
+
+        for output in cell.outputs:
+            wave = waves[f"v({cell.node(output)})"]
+            if not measure.settled(time, wave, after_out[output] * vdd, vdd, stop):
+                raise measure.MeasureError(f"{cell.name} {output} has not settled at {stop * 1e9:.4g} ns "
+                                           f"({' '.join(moving)} {edge}, {dict(state)}, slew {point.slew * 1e12:.4g} ps, "
+                                           f"load {point.load * 1e15:.4g} fF)")
+            if after_out[output] != before_out[output]:
+                out_edge = "rise" if after_out[output] else "fall"
+                result.delays[output, edge] = measure.delay(time, source, wave, vdd, edge, out_edge, start, stop)
+                result.slews[output, edge] = measure.slew(time, wave, vdd, out_edge, start, stop)
+
+        supply = measure.integral(time, -waves["i(vvdd)"] * vdd, start, stop)
+        sources = sum(measure.integral(time, -waves[f"i(v{cell.node(pin)})"] * waves[f"v({cell.node(pin)})"], start, stop)
+                      for pin in cell.inputs)
+        result.supply[edge] = supply
+        result.sources[edge] = sources
+        for pin in cell.inputs:
+            result.charges[pin, edge] = measure.integral(time, -waves[f"i(v{cell.node(pin)})"], start, stop)
+    return result
+
+
+def transients(cell, corner, moving, state, points, folder, step=MAX_STEP):
+    """Simulates and measures the points; the raw files are removed once read."""
+    folder = Path(folder)
+    simulate(transient_deck(cell, corner, moving, state, points, step), folder, "transient")
+    results = []
+    for index, point in enumerate(points):
+        raw = folder / f"point{index}.raw"
+        results.append(measure_point(cell, corner, moving, state, point, read_raw(raw)))
+        raw.unlink()
+    return results
+
+
+def leakage(cell, corner, folder):
+    """DC power from every source in each legal input state, by state."""
+    states = [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+    states = [state for state in states if cell.legal(**state)]
+    lines = header(corner, [cell.netlist], f"{cell.name}: leakage") + cell.instance(corner)
+    lines += [f"v{cell.node(pin)} {cell.node(pin)} 0 dc 0" for pin in cell.inputs]
+    lines += [".control"]
+    total = " + ".join([f"v(vdd) * i(vvdd)"] + [f"v({cell.node(pin)}) * i(v{cell.node(pin)})" for pin in cell.inputs])
+    for index, state in enumerate(states):
+        lines += [f"alter v{cell.node(pin)} dc = {level * corner.vdd:g}" for pin, level in state.items()]
+        lines += ["op", f"let watts = -({total})", f'echo "leakage{index} = $&watts"']
+    lines += ["quit", ".endc", ".end"]
+    text = simulate(lines, folder, "leakage")
+    found = {}
+    for index, state in enumerate(states):
+        values = [line.split("=")[1] for line in text.splitlines() if line.startswith(f"leakage{index} =")]
+        if len(values) != 1:
+            raise measure.MeasureError(f"{cell.name}: ngspice printed no leakage for state {state}")
+        try:
+            found[tuple(state.items())] = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"{cell.name}: leakage of state {state} is no number: {values[0]}") from None
+    return found

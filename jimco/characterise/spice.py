@@ -1,0 +1,105 @@
+"""ngspice runs with the kit's models, one thread each, and their binary raw files."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+LIMITS = Path(__file__).parents[2] / "signoff" / "jimco.limits.toml"
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 itl4=100 abstol=1e-14 vntol=1e-7"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return SECTIONS[self.process]
+
+
+def corners(path=LIMITS):
+    """The corners of the specification's locked limits, by name."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners from {path}: {error}") from None
+    found = {}
+    for corner in table.get("corner", []):
+        try:
+            found[corner["name"]] = Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+        except KeyError as error:
+            raise SpiceError(f"a corner in {path} has no {error.args[0]}") from None
+    if not found:
+        raise SpiceError(f"{path} names no corner")
+    return found
+
+
+def header(corner, netlists, title):
+    lines = [f"* {title}", f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}", f".option {OPTIONS}"]
+    lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
+    return lines
+
+
+def simulate(deck, folder, name="deck"):
+    """Runs a deck in its own folder and returns what ngspice printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT))
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {folder / name}.log")
+    if re.search(r"^\s*Error\b|could not find|no such vector|singular matrix|timestep too small",
+                 result.stdout + result.stderr, re.M | re.I):
+        raise SpiceError(f"ngspice reported an error; see {folder / name}.log")
+    return result.stdout
+
+
+def read_raw(path):
+    """The vectors of an ngspice binary raw file, by lower-case name."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is no binary raw file")
+    text = data[:marker].decode("ascii", "replace")
+    try:
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", text, re.M)[1])
+        points = int(re.search(r"^No\. Points:\s*(\d+)", text, re.M)[1])
+        names = re.search(r"^Variables:\n(.*)", text, re.M | re.S)[1].splitlines()[:count]
+        names = [line.split()[1].lower() for line in names]
+        flags = re.search(r"^Flags:(.*)$", text, re.M)[1]
+    except (TypeError, IndexError):
+        raise SpiceError(f"{path} has a garbled header") from None
+    if "complex" in flags:
+        raise SpiceError(f"{path} holds complex data")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if values.size != count * points or points < 2:
+        raise SpiceError(f"{path} is cut short: {values.size} values for {count} vectors of {points} points")
+    values = values.reshape(points, count).T
+    return dict(zip(names, values))

@@ -1,0 +1,4 @@
+library (broken) {
+  cell (x) {
+    pin (A) {
+      direction : input;

@@ -1,0 +1,4 @@
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.2

@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jimco.characterise import arcs, liberty, run, spice
+from jimco.characterise.liberty import LibertyError
+from jimco.characterise.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_corners_come_from_the_locked_limits():
+    corners = spice.corners()
+    assert corners["typ_1p20V_25C"] == spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    assert corners["slow_1p08V_125C"].section == "mos_ss"
+
+
+def test_missing_or_incomplete_limits_fail(tmp_path):
+    with pytest.raises(SpiceError, match="cannot read the corners"):
+        spice.corners(tmp_path / "none.toml")
+    with pytest.raises(SpiceError, match="has no temp"):
+        spice.corners(CASES / "limits_corner_without_temp.toml")
+
+
+def test_raw_files_that_are_cut_short_or_missing_fail(tmp_path):
+    with pytest.raises(SpiceError, match="cut short"):
+        spice.read_raw(CASES / "raw_cut_short.raw")
+    with pytest.raises(SpiceError, match="garbled header"):
+        spice.read_raw(CASES / "raw_garbled_header.raw")
+    with pytest.raises(SpiceError, match="cannot read"):
+        spice.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(SpiceError, match="no binary raw file"):
+        spice.read_raw(tmp_path / "text.raw")
+
+
+def test_multiplexer_groups_follow_its_selects():
+    groups = arcs.groups("jimco_mux2_1")
+    data = [group for group in groups if group.pin == "D0"]
+    assert len(data) == 1 and data[0].when == "!S & SN" and len(data[0].states) == 2
+    select = {(group.pin, group.sense): group.when for group in groups if group.pin in ("S", "SN")}
+    assert select == {("S", "positive_unate"): "!D0 & D1", ("S", "negative_unate"): "D0 & !D1",
+                      ("SN", "negative_unate"): "!D0 & D1", ("SN", "positive_unate"): "D0 & !D1"}
+    assert arcs.partners("jimco_mux2_1") == {"S": "SN", "SN": "S"}
+
+
+def test_xor_groups_split_by_the_other_input():
+    groups = arcs.groups("jimco_xorxnor2_1")
+    assert len(groups) == 8
+    assert {(group.output, group.when, group.sense) for group in groups if group.pin == "A"} == {
+        ("X", "!B", "positive_unate"), ("X", "B", "negative_unate"),
+        ("XN", "!B", "negative_unate"), ("XN", "B", "positive_unate")}
+    assert not arcs.quiet("jimco_xorxnor2_1")
+
+
+def test_timing_leaves_room_for_both_edges():
+    for point in (run.grid()[0], run.grid()[-1]):
+        first, second, end = run.timing(point)
+        assert 0 < first - run.ramp(point.slew) / 2
+        assert second - first > run.ramp(point.slew) and end > second + run.ramp(point.slew) / 2
+
+
+def test_liberty_reader_reads_the_kit():
+    library = liberty.parse((Path(spice.os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+                             / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
+    cell = next(cell for cell in library.all("cell") if cell.name == "sg13g2_xor2_1")
+    timing = cell.first("pin", "X").all("timing")[0]
+    assert timing.attributes["when"] == "!B"
+    assert liberty.values(timing.first("cell_rise")).shape == (7, 7)
+    assert liberty.values(timing.first("cell_rise"))[3, 3] == pytest.approx(0.541445)
+
+
+def test_truncated_or_short_liberty_fails():
+    with pytest.raises(LibertyError, match="ends inside"):
+        liberty.parse((CASES / "liberty_truncated.lib").read_text())
+    table = liberty.parse((CASES / "liberty_short_table.lib").read_text()).first("cell").first("pin").first("timing")
+    with pytest.raises(LibertyError, match="3 values for 2 by 2"):
+        liberty.values(table.first("cell_rise"))
+    with pytest.raises(LibertyError, match="no Liberty library"):
+        liberty.parse("cell (x) { }")
+
+
+def test_written_tables_read_back():
+    lines = ["library (x) {", "  cell (c) {", "    pin (Y) {", "      timing () {"]
+    values = np.arange(49).reshape(7, 7) * 1e-12
+    lines += liberty.table("cell_rise", "delay_7x7", run.SLEWS, run.LOADS, values, liberty.TIME, 8)
+    lines += ["      }", "    }", "  }", "}"]
+    table = liberty.parse("\n".join(lines)).first("cell").first("pin").first("timing").first("cell_rise")
+    assert table.attributes["index_1"] == ["0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"]
+    assert table.attributes["index_2"] == ["0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"]
+    assert liberty.values(table)[6, 6] == pytest.approx(0.048)
+    assert liberty.values(table)[1, 0] == pytest.approx(0.007)

@@ -24,7 +24,18 @@ outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 | GDS | build/gds/CELL.gds | `make gds` (not committed) |
 | CDL | cells/CELL.cdl | written by hand |
 | LEF | lef/CELL.lef, lef/jimco_site.lef | `make update-views`, from the drawn shapes |
-| Verilog | verilog/CELL.v | `make update-views` (function only so far) |
+| Liberty | lib/jimco_typ_1p20V_25C.lib, lib/jimco_slow_1p08V_125C.lib | `make update-views`, by the characteriser |
+| Verilog | verilog/CELL.v | `make update-views`, path delays from the typical Liberty file |
+| Datasheet | doc/datasheets/CELL.md | `make update-views`, beside the kit's cells |
+
+## Characterisation
+
+`python -m jimco.characterise` simulates the netlists that `signoff extract` writes with the kit's
+PSP models, one ngspice thread a run and as many runs as cores. Tables use the kit's 7 by 7 grid of
+input transition and load, 50% delay thresholds and 20% to 80% slews from a straight ramp. Where
+an arc allows several side states, all of them are simulated at the grid's two corners and the
+slowest are then run over the whole grid. The characteriser prints its count of transients for
+each cell and corner.
 
 ## Use
 
@@ -33,8 +44,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Set up once, then build and run the
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
     make check
 
-`make gds` only draws. `make` draws, writes the views into build/ and extracts every cell with
-`signoff extract`. `make check` does the same, runs pytest and then the whole sign-off.
+`make gds` only draws. `make` draws, extracts every cell with `signoff extract`, characterises
+them and writes every view into build/. `make check` does the same, runs pytest and then the whole
+sign-off, which compares the committed views with the ones just built.
 
 ## Sign-off
 

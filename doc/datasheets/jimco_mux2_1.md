@@ -1,0 +1,44 @@
+<!-- Written by python -m jimco datasheet from lib/jimco_*.lib and the kit's Liberty; do not edit. -->
+# jimco_mux2_1
+
+Y = S ? D1 : D0.
+
+Inputs are legal only with S differing from SN.
+
+## Ports
+
+| Pin | Direction | Capacitance, typical (fF) |
+|---|---|---|
+| D0 | input | 2.54 |
+| D1 | input | 2.37 |
+| S | input | 3.26 |
+| SN | input | 3.05 |
+| Y | output |  |
+| VDD | supply | |
+| VSS | supply | |
+
+## Size
+
+| | Width (um) | Area (um2) |
+|---|---|---|
+| jimco_mux2_1 | 2.88 | 10.886 |
+| sg13g2_mux2_1 | 4.80 | 18.144 |
+
+## Timing and energy
+
+Delay and transition are the slowest arc between the pins. Energy is rise plus fall internal energy, the mean over the when conditions.
+
+| Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 187/188 | 183/204 | 138/96 | 107/93 | 12.82 | 17.60 |
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 403/357 | 359/370 | 362/238 | 273/214 | 13.06 | 17.96 |
+| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 179/174 | 218/238 | 138/96 | 107/88 | 10.74 | 18.72 |
+| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 393/349 | 384/384 | 363/239 | 273/211 | 11.72 | 18.63 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 281/287 | 268/302 | 214/158 | 165/150 | 10.42 | 13.40 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 604/543 | 534/552 | 560/394 | 421/348 | 10.38 | 13.25 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 265/261 | 328/361 | 214/158 | 165/144 | 8.68 | 15.40 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 588/525 | 584/593 | 560/394 | 421/345 | 9.01 | 15.36 |
+
+Maximum load: Y 300 fF.
+
+Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners.

@@ -1,0 +1,36 @@
+<!-- Written by python -m jimco datasheet from lib/jimco_*.lib and the kit's Liberty; do not edit. -->
+# jimco_xor2_1
+
+Y = A ^ B.
+
+## Ports
+
+| Pin | Direction | Capacitance, typical (fF) |
+|---|---|---|
+| A | input | 4.68 |
+| B | input | 4.66 |
+| Y | output |  |
+| VDD | supply | |
+| VSS | supply | |
+
+## Size
+
+| | Width (um) | Area (um2) |
+|---|---|---|
+| jimco_xor2_1 | 3.36 | 12.701 |
+| sg13g2_xor2_1 | 3.84 | 14.515 |
+
+## Timing and energy
+
+Delay and transition are the slowest arc between the pins. Energy is rise plus fall internal energy, the mean over the when conditions.
+
+| Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 279/181 | 242/179 | 289/164 | 220/153 | 9.22 | 13.70 |
+| typ_1p20V_25C | A to Y (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 655/460 | 550/451 | 738/427 | 563/397 | 9.42 | 13.77 |
+| slow_1p08V_125C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 424/272 | 362/268 | 448/272 | 338/247 | 7.52 | 11.06 |
+| slow_1p08V_125C | A to Y (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 1003/682 | 824/663 | 1146/707 | 857/627 | 7.41 | 10.86 |
+
+Maximum load: Y 300 fF.
+
+Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners.
