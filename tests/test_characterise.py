@@ -25,9 +25,9 @@ def test_missing_or_incomplete_limits_fail(tmp_path):
 
 def test_raw_files_that_are_cut_short_or_missing_fail(tmp_path):
     with pytest.raises(SpiceError, match="cut short"):
-        spice.read_raw(CASES / "raw_cut_short.raw")
+        spice.read_raw(CASES / "raw_cut_short.dat")
     with pytest.raises(SpiceError, match="garbled header"):
-        spice.read_raw(CASES / "raw_garbled_header.raw")
+        spice.read_raw(CASES / "raw_garbled_header.dat")
     with pytest.raises(SpiceError, match="cannot read"):
         spice.read_raw(tmp_path / "none.raw")
     (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
