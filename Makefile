@@ -3,7 +3,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/jimco.toml
 
 # Kit cells extracted for the second checks of our measurements
-KIT_CELLS := sg13g2_xor2_1
+KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1
 
 .PHONY: all gds views extract lib datasheet update-views test check clean
 

@@ -26,7 +26,7 @@ def cut_size(cut):
 
 def landing(cut, side, endcap):
     """Enclosure of a cut by the layer below or above, as (x, y) for an endcap along 'x' or 'y'."""
-    size, space, lower, lower_cap, upper, upper_cap = CUTS[cut]
+    _, _, lower, lower_cap, upper, upper_cap = CUTS[cut]
     enclosure, cap = (lower, lower_cap) if side == "below" else (upper, upper_cap)
     plain, capped = RULES.nm(enclosure), RULES.nm(cap)
     if endcap == "x":

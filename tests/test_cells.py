@@ -10,6 +10,12 @@ ROOT = Path(__file__).parents[1]
 
 # The plan's devices: (kind, drain, gate, source), stack inner nodes as "*"
 PLAN = {
+    "jimco_xorxnor2_1": [
+        ("pmos", "X", "A", "B"), ("pmos", "X", "B", "A"), ("nmos", "X", "A", "*"), ("nmos", "*", "B", "VSS"),
+        ("nmos", "X", "XN", "VSS"),
+        ("nmos", "XN", "A", "B"), ("nmos", "XN", "B", "A"), ("pmos", "XN", "A", "*"), ("pmos", "*", "B", "VDD"),
+        ("pmos", "XN", "X", "VDD"),
+    ],
     "jimco_mux2_1": [
         ("pmos", "*", "D1", "VDD"), ("pmos", "n", "SN", "*"), ("nmos", "n", "S", "*"), ("nmos", "*", "D1", "VSS"),
         ("pmos", "n", "S", "*"), ("pmos", "*", "D0", "VDD"), ("nmos", "n", "SN", "*"), ("nmos", "*", "D0", "VSS"),

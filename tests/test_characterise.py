@@ -91,3 +91,10 @@ def test_written_tables_read_back():
     assert table.attributes["index_2"] == ["0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"]
     assert liberty.values(table)[6, 6] == pytest.approx(0.048)
     assert liberty.values(table)[1, 0] == pytest.approx(0.007)
+
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    corner = spice.corners()["typ_1p20V_25C"]
+    lines = spice.header(corner, [], "refused") + ["x1 a 0 no_such_cell", ".control", "op", ".endc", ".end"]
+    with pytest.raises(SpiceError, match="error|exited"):
+        spice.simulate(lines, tmp_path)

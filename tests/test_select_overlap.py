@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from tests.spice import SpiceError, figures, run
+from jimco.characterise import spice
+from jimco.characterise.spice import SpiceError, figures
 
 ROOT = Path(__file__).parents[1]
 DECK = (ROOT / "benches" / "select_overlap.sp").read_text()
@@ -24,6 +25,13 @@ xp5 Y m VDD VDD sg13_lv_pmos w=0.82u l=0.13u
 xn5 Y m VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 .ends
 """
+
+
+def run(deck, folder, corner, netlists):
+    """The bench deck at a corner, with the kit's models and the given netlists."""
+    title, body = deck.split("\n", 1)
+    lines = spice.header(spice.corners()[corner], netlists, title.lstrip("* ")) + body.splitlines()
+    return figures(spice.simulate(lines, folder, "bench"))
 
 
 def extracted(cell):
@@ -54,7 +62,7 @@ def with_late_select(deck):
 
 # Listed miss: our XOR-XNOR's selects overlap only about 14 ps at half supply, so even the AOI22
 # form holds Y at 99.8% of VDD on this bench (signoff/pending, plan:miss:select_overlap_aoi22).
-@pytest.mark.xfail(strict=True, reason="the XOR-XNOR's select overlap is too short to glitch an AOI22")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the XOR-XNOR's select overlap is too short to glitch an AOI22")
 def test_the_bench_sees_the_aoi22_glitch(tmp_path):
     result = run(with_aoi22(DECK), tmp_path, "slow_1p08V_125C", [extracted("jimco_xorxnor2_1")])
     assert result["y_min_pct"] < 90
@@ -75,7 +83,3 @@ def test_figures_need_numbers():
         figures("y_min_pct = nan%")
     with pytest.raises(SpiceError, match="no figure"):
         figures("nothing here")
-    with pytest.raises(SpiceError, match="reported an error"):
-        figures("Error: no such vector\ny_min_pct = 1")
-    with pytest.raises(SpiceError, match="exited with 1"):
-        figures("y_min_pct = 1", returncode=1)

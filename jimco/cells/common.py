@@ -1,8 +1,16 @@
 """Drawing steps shared by the row cells."""
 
+from typing import NamedTuple
+
 from jimco.drawing import Box, box_at
+from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP
 from jimco.primitives import stack
 from jimco.rules import RULES
+
+# Device sizes shared by the central cells, so that their rows line up
+NMOS_WIDTH = 640
+PMOS_WIDTH = 820
+LENGTH = 130
 
 # Channel tracks leave room for a contact landing with its endcap across the track.
 TRACK_PITCH = RULES.nm("M1.a") + RULES.nm("M1.b") + RULES.nm("M1.c1")
@@ -19,3 +27,21 @@ def gate_tap(cell, gate, x, y, net, endcap):
 def join_gates(cell, upper, lower):
     """One poly column from a PMOS gate down to the NMOS gate below it."""
     cell.add("GatPoly.drawing", Box(upper.x0, lower.y1, upper.x1, upper.y0))
+
+
+class Rows(NamedTuple):
+    """Left Activ edge, PMOS row bottom and the y centres of the low and high contacts of each row."""
+    edge: int
+    p_bottom: int
+    n_low: int
+    n_high: int
+    p_low: int
+    p_high: int
+
+
+def rows(nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
+    enclosure, half = RULES.nm("Cnt.c"), RULES.nm("Cnt.a") // 2
+    p_bottom = PMOS_TOP - pmos_width
+    return Rows(RULES.nm("pSD.c") - IMPLANT_OVERHANG, p_bottom,
+                NMOS_BOTTOM + enclosure + half, NMOS_BOTTOM + nmos_width - enclosure - half,
+                p_bottom + enclosure + half, PMOS_TOP - enclosure - half)

@@ -1,10 +1,10 @@
 """jimco_mux2_1: complementary CMOS multiplexer with both select polarities."""
 
 from jimco.drawing import Box
-from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP, row_frame
+from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
-from jimco.cells.common import TRACK_PITCH, gate_tap, join_gates
+from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, gate_tap, join_gates, rows
 
 NAME = "jimco_mux2_1"
 SITES = 6
@@ -13,24 +13,15 @@ FUNCTIONS = {"Y": "S ? D1 : D0"}
 LIBERTY = {"Y": "(S&D1) | (!S&D0)"}
 LEGAL = "S ^ SN"
 
-NMOS_WIDTH = 640
-PMOS_WIDTH = 820
-LENGTH = 130
-
 
 def draw(ptap=True):
     cell = row_frame(NAME, SITES, ptap)
-    contact, enclosure, cap = RULES.nm("Cnt.a"), RULES.nm("Cnt.c"), RULES.nm("M1.c1")
+    contact, cap = RULES.nm("Cnt.a"), RULES.nm("M1.c1")
     pad_offset = RULES.nm("Cnt.d") + contact // 2 - LENGTH // 2
     half = contact // 2
 
     # Device rows: two tri-state inverters on the shared node n, then the output inverter
-    edge = RULES.nm("pSD.c") - IMPLANT_OVERHANG
-    n_low = NMOS_BOTTOM + enclosure + half
-    n_high = NMOS_BOTTOM + NMOS_WIDTH - enclosure - half
-    p_bottom = PMOS_TOP - PMOS_WIDTH
-    p_low = p_bottom + enclosure + half
-    p_high = PMOS_TOP - enclosure - half
+    edge, p_bottom, n_low, n_high, p_low, p_high = rows()
     both_n, both_p = (n_low, n_high), (p_low, p_high)
 
     # The stack nodes beside the select gates are drawn contact-wide to leave room for the SN pad.

@@ -1,10 +1,10 @@
 """jimco_xor2_1: static CMOS XOR for slice outputs, a NOR2 into an AOI21."""
 
 from jimco.drawing import Box
-from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP, row_frame
+from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
-from jimco.cells.common import TRACK_PITCH, gate_tap, join_gates
+from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows
 
 NAME = "jimco_xor2_1"
 SITES = 7
@@ -12,24 +12,15 @@ PORTS = "A B Y VDD VSS"
 FUNCTIONS = {"Y": "A ^ B"}
 LIBERTY = {"Y": "(A^B)"}
 
-NMOS_WIDTH = 640
-PMOS_WIDTH = 820
-LENGTH = 130
-
 
 def draw(ptap=True):
     cell = row_frame(NAME, SITES, ptap)
-    contact, enclosure, cap = RULES.nm("Cnt.a"), RULES.nm("Cnt.c"), RULES.nm("M1.c1")
+    contact, cap = RULES.nm("Cnt.a"), RULES.nm("M1.c1")
     pad_offset = RULES.nm("Cnt.d") + contact // 2 - LENGTH // 2
     half = contact // 2
 
     # Device rows: NOR2 on n1, then Y = !(A B + n1)
-    edge = RULES.nm("pSD.c") - IMPLANT_OVERHANG
-    n_low = NMOS_BOTTOM + enclosure + half
-    n_high = NMOS_BOTTOM + NMOS_WIDTH - enclosure - half
-    p_bottom = PMOS_TOP - PMOS_WIDTH
-    p_low = p_bottom + enclosure + half
-    p_high = PMOS_TOP - enclosure - half
+    edge, p_bottom, n_low, n_high, p_low, p_high = rows()
     both_n, both_p = (n_low, n_high), (p_low, p_high)
     wide = 2 * RULES.nm("Cnt.f") + contact
 

@@ -1,10 +1,10 @@
 """jimco_xorxnor2_1: composite XOR-XNOR with its feedback pair."""
 
 from jimco.drawing import Box
-from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP, row_frame
+from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
-from jimco.cells.common import TRACK_PITCH, gate_tap, join_gates
+from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows
 
 NAME = "jimco_xorxnor2_1"
 SITES = 8
@@ -17,22 +17,13 @@ LIBERTY = {"X": "(A^B)", "XN": "!(A^B)"}
 PASS_INPUTS = True
 MAX_CAPACITANCE = {"X": 23.4e-15, "XN": 23.4e-15}
 
-NMOS_WIDTH = 640
-PMOS_WIDTH = 820
-LENGTH = 130
-
 
 def draw(ptap=True):
     cell = row_frame(NAME, SITES, ptap)
     contact, enclosure, cap = RULES.nm("Cnt.a"), RULES.nm("Cnt.c"), RULES.nm("M1.c1")
 
     # Device rows
-    edge = RULES.nm("pSD.c") - IMPLANT_OVERHANG
-    n_low = NMOS_BOTTOM + enclosure + contact // 2
-    n_high = NMOS_BOTTOM + NMOS_WIDTH - enclosure - contact // 2
-    p_bottom = PMOS_TOP - PMOS_WIDTH
-    p_low = p_bottom + enclosure + contact // 2
-    p_high = PMOS_TOP - enclosure - contact // 2
+    edge, p_bottom, n_low, n_high, p_low, p_high = rows()
     both_n, both_p = (n_low, n_high), (p_low, p_high)
 
     # X side: PMOS pass pair over the NMOS stack and feedback NMOS
@@ -51,11 +42,11 @@ def draw(ptap=True):
     # XN side: feedback PMOS and PMOS stack, contacts in line with the NMOS below
     feedback_x = (stack_n.activ.x1 + n_right_x) // 2
     p_right_x = pass_p.activ.x1 + RULES.nm("Act.b")
-    first = feedback_x - LENGTH // 2 - p_right_x
-    second = pass_n.gates[0].x0 - (feedback_x - LENGTH // 2 + LENGTH)
+    source_length = feedback_x - LENGTH // 2 - p_right_x
+    drain_length = pass_n.gates[0].x0 - (feedback_x - LENGTH // 2 + LENGTH)
     stack_p = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, p_right_x, p_bottom,
-                      [Diffusion("VDD", both_p, length=first),
-                       Diffusion("XN", both_p, length=second, contact_x=pass_n.diffusion_x(0)),
+                      [Diffusion("VDD", both_p, length=source_length),
+                       Diffusion("XN", both_p, length=drain_length, contact_x=pass_n.diffusion_x(0)),
                        Diffusion(None, length=pass_n.regions[1].width), Diffusion("VDD", both_p)],
                       ["X", "A", "B"])
 
@@ -70,7 +61,7 @@ def draw(ptap=True):
         join_gates(cell, stack_p.gates[index + 1], pass_n.gates[index])
 
     # X: T0 over the NMOS stack, the pass output through Metal2, the feedback PMOS gate in the gap
-    x_line = cell.pin("X", "Metal1.drawing", Box(stack_n.metal[0].x0, track0 - half,
+    cell.pin("X", "Metal1.drawing", Box(stack_n.metal[0].x0, track0 - half,
                                                  feedback_x + half, track0 + half))
     gate_tap(cell, stack_p.gates[0], feedback_x, track0, "X", endcap="y")
     d1 = pass_p.diffusion_x(1)

@@ -63,45 +63,39 @@ def levels(pin, partner, state, value):
     return vector
 
 
-def groups(cell):
+def toggles(cell):
+    """Each input with its partner and a legal side state, and the outputs before and after it rises."""
     inputs, function, legal = golden.CELLS[cell]
     twin = partners(cell)
-    found = []
-    for pin in inputs:
-        partner = twin.get(pin)
-        side = [other for other in inputs if other not in (pin, partner)]
-        outputs = function(**levels(pin, partner, [(other, 0) for other in side], 0)).keys() if side else \
-            function(**levels(pin, partner, [], 0)).keys()
-        for output in outputs:
-            by_sense = {}
-            for values in product((0, 1), repeat=len(side)):
-                state = tuple(zip(side, values))
-                low, high = levels(pin, partner, state, 0), levels(pin, partner, state, 1)
-                if not (legal(**low) and legal(**high)):
-                    continue
-                before, after = function(**low)[output], function(**high)[output]
-                if before != after:
-                    by_sense.setdefault("positive_unate" if after else "negative_unate", []).append(state)
-            for sense, states in by_sense.items():
-                when = cube(states)
-                if when:
-                    found.append(Group(pin, partner, output, sense, when, tuple(states)))
-                else:
-                    found += [Group(pin, partner, output, sense, condition(state), (state,)) for state in states]
-    return found
-
-
-def quiet(cell):
-    """For each input, the side states in which it toggles and no output moves."""
-    inputs, function, legal = golden.CELLS[cell]
-    twin = partners(cell)
-    found = []
     for pin in inputs:
         partner = twin.get(pin)
         side = [other for other in inputs if other not in (pin, partner)]
         for values in product((0, 1), repeat=len(side)):
             state = tuple(zip(side, values))
             low, high = levels(pin, partner, state, 0), levels(pin, partner, state, 1)
-            if legal(**low) and legal(**high) and function(**low) == function(**high):
-                found.append(Quiet(pin, partner, condition(state), state))
+            if legal(**low) and legal(**high):
+                yield pin, partner, state, function(**low), function(**high)
+
+
+def groups(cell):
+    by_arc = {}
+    for pin, partner, state, before, after in toggles(cell):
+        for output in before:
+            if before[output] != after[output]:
+                sense = "positive_unate" if after[output] else "negative_unate"
+                by_arc.setdefault((pin, partner, output), {}).setdefault(sense, []).append(state)
+    found = []
+    for (pin, partner, output), senses in by_arc.items():
+        for sense, states in senses.items():
+            when = cube(states)
+            if when:
+                found.append(Group(pin, partner, output, sense, when, tuple(states)))
+            else:
+                found += [Group(pin, partner, output, sense, condition(state), (state,)) for state in states]
     return found
+
+
+def quiet(cell):
+    """For each input, the side states in which it toggles and no output moves."""
+    return [Quiet(pin, partner, condition(state), state)
+            for pin, partner, state, before, after in toggles(cell) if before == after]

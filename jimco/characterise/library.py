@@ -179,7 +179,7 @@ class Characterisation:
 
 
 def cell_lines(work, name):
-    module, cell, corner = work.modules[name], work.cells[name], work.corner
+    module, cell = work.modules[name], work.cells[name]
     groups = arcs.groups(name)
     width = module.SITES * 0.48
     leak = work.leakages[name]

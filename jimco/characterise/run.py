@@ -120,7 +120,7 @@ def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
 def measure_point(cell, corner, moving, state, point, waves):
     vdd = corner.vdd
     time = waves["time"]
-    first, second, end = timing(point)
+    _, second, end = timing(point)
     half = ramp(point.slew) / 2
     if time[-1] < end * (1 - 1e-6):
         raise measure.MeasureError(f"{cell.name}: the run stopped at {time[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")

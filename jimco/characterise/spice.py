@@ -78,6 +78,21 @@ def simulate(deck, folder, name="deck"):
     return result.stdout
 
 
+def figures(output):
+    """The figures a bench prints as 'name = number'."""
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SpiceError(f"figure {match[1]} is not a number: {match[2]}") from None
+    if not found:
+        raise SpiceError("ngspice printed no figure")
+    return found
+
+
 def read_raw(path):
     """The vectors of an ngspice binary raw file, by lower-case name."""
     try:
