@@ -10,9 +10,10 @@ the check that covers it. R1 to R12 follow the table in the Design review of
 the architecture.
 
 The three central cells are drawn by jimco/cells/ and pass drc, abutment,
-lvs, pex, lef, original and logic under ``signoff run signoff/jimco.toml``. A check that is not built yet is named by
-its key in the pending list (signoff/pending), and the key leaves the list
-when the check lands.
+lvs, pex, lef, original, logic, liberty, arcs and rebuilt at both corners
+under ``signoff run signoff/jimco.toml``. A check that is not built yet is
+named by its key in the pending list (signoff/pending), and the key leaves
+the list when the check lands.
 
 .. list-table::
    :header-rows: 1
@@ -218,4 +219,7 @@ written, so the fixes below are adopted here ahead of the plan's text.
      - cout1 and cout2 of bit 1 are added at weight 4, and the result is four
        bits wide. The gate-level check compares it with the integer sum of
        the five operands.
-     - Pending: ``plan:block:sum_width`` and ``plan:block:gate_level``.
+     - jimco/golden.py's column adds the top cout1 and cout2, and
+       tests/test_golden.py holds it to the integer sum for all 1024 sets of
+       five 2-bit operands and names this case. The block itself is pending:
+       ``plan:block:sum_width`` and ``plan:block:gate_level``.
