@@ -15,6 +15,12 @@ LENGTH = 130
 # Channel tracks leave room for a contact landing with its endcap across the track.
 TRACK_PITCH = RULES.nm("M1.a") + RULES.nm("M1.b") + RULES.nm("M1.c1")
 
+# A gate pad that leans to one side: its contact's centre from the gate's centre
+PAD_OFFSET = RULES.nm("Cnt.d") + RULES.nm("Cnt.a") // 2 - LENGTH // 2
+
+# A diffusion between two gates with room for a contact
+CONTACTED = 2 * RULES.nm("Cnt.f") + RULES.nm("Cnt.a")
+
 
 def gate_tap(cell, gate, x, y, net, endcap):
     """A gate contact at (x, y): its poly pad, the gate stretched to reach it, and its Metal1 landing."""

@@ -4,7 +4,8 @@ from jimco.drawing import Box
 from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
-from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, gate_tap, join_gates, rows
+from jimco.cells.common import (CONTACTED, LENGTH, NMOS_WIDTH, PAD_OFFSET,
+                                PMOS_WIDTH, gate_tap, join_gates, rows)
 
 NAME = "jimco_mux2_1"
 SITES = 6
@@ -17,7 +18,6 @@ LEGAL = "S ^ SN"
 def draw(ptap=True):
     cell = row_frame(NAME, SITES, ptap)
     contact, cap = RULES.nm("Cnt.a"), RULES.nm("M1.c1")
-    pad_offset = RULES.nm("Cnt.d") + contact // 2 - LENGTH // 2
     half = contact // 2
 
     # Device rows: two tri-state inverters on the shared node n, then the output inverter
@@ -25,13 +25,12 @@ def draw(ptap=True):
     both_n, both_p = (n_low, n_high), (p_low, p_high)
 
     # The stack nodes beside the select gates are drawn contact-wide to leave room for the SN pad.
-    wide = 2 * RULES.nm("Cnt.f") + contact
     p_row = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, edge, p_bottom,
-                    [Diffusion("VDD", both_p), Diffusion(None, length=wide), Diffusion("n", (p_low,)),
+                    [Diffusion("VDD", both_p), Diffusion(None, length=CONTACTED), Diffusion("n", (p_low,)),
                      Diffusion(None), Diffusion("VDD", (p_high,)), Diffusion("Y", both_p)],
                     ["D1", "SN", "S", "D0", "n"])
     n_row = fingers(cell, "nmos", NMOS_WIDTH, LENGTH, edge, NMOS_BOTTOM,
-                    [Diffusion("VSS", both_n), Diffusion(None, length=wide), Diffusion("n", both_n),
+                    [Diffusion("VSS", both_n), Diffusion(None, length=CONTACTED), Diffusion("n", both_n),
                      Diffusion(None), Diffusion("VSS", both_n), Diffusion("Y", both_n)],
                     ["D1", "S", "SN", "D0", "n"])
     for index in (0, 3, 4):
@@ -53,20 +52,20 @@ def draw(ptap=True):
 
     # S: NMOS gate at g2 on the low track, PMOS gate at g3 on the high track, joined over the SN jog
     s_low = gate_tap(cell, n_row.gates[1], n_row.gate_x(1), track1, "S", endcap="x")
-    s_high = gate_tap(cell, p_row.gates[2], p_row.gate_x(2) - pad_offset, track3, "S", endcap="x")
+    s_high = gate_tap(cell, p_row.gates[2], p_row.gate_x(2) - PAD_OFFSET, track3, "S", endcap="x")
     c2 = p_row.diffusion_x(2)
     cell.pin("S", "Metal1.drawing", Box(s_low.x0, track1 - half, c2 + half, track1 + half))
     cell.add("Metal1.drawing", Box(c2 - half, track1 - half, c2 + half, track3 + half), "S")
     cell.add("Metal1.drawing", Box(c2 - half, track3 - half, s_high.x1, track3 + half), "S")
 
     # Pads lean away from their neighbours' pads and from the stubs beside them.
-    sn_tap = gate_tap(cell, left, p_row.gate_x(1) - pad_offset, track3, "SN", endcap="y")
+    sn_tap = gate_tap(cell, left, p_row.gate_x(1) - PAD_OFFSET, track3, "SN", endcap="y")
     cell.pin("SN", "Metal1.drawing", Box(sn_tap.x0, s_low.y1 + RULES.nm("M1.b"), sn_tap.x1, sn_tap.y1))
 
     # Data inputs
-    d1 = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) - pad_offset, track2, "D1", endcap="y")
+    d1 = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) - PAD_OFFSET, track2, "D1", endcap="y")
     cell.pin("D1", "Metal1.drawing", Box(d1.x0, s_low.y0, d1.x1, d1.y1))
-    d0 = gate_tap(cell, p_row.gates[3], p_row.gate_x(3) + pad_offset, track1, "D0", endcap="x")
+    d0 = gate_tap(cell, p_row.gates[3], p_row.gate_x(3) + PAD_OFFSET, track1, "D0", endcap="x")
     cell.pin("D0", "Metal1.drawing", Box(d0.x0 + cap, d0.y0, d0.x1 - cap, track2 + half + cap))
 
     # n: a Metal1 join along the PMOS row to the output gate, Metal2 down to the NMOS side

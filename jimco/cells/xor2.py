@@ -4,7 +4,8 @@ from jimco.drawing import Box
 from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
-from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows
+from jimco.cells.common import (CONTACTED, LENGTH, NMOS_WIDTH, PAD_OFFSET,
+                                PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows)
 
 NAME = "jimco_xor2_1"
 SITES = 7
@@ -16,21 +17,19 @@ LIBERTY = {"Y": "(A^B)"}
 def draw(ptap=True):
     cell = row_frame(NAME, SITES, ptap)
     contact, cap = RULES.nm("Cnt.a"), RULES.nm("M1.c1")
-    pad_offset = RULES.nm("Cnt.d") + contact // 2 - LENGTH // 2
     half = contact // 2
 
     # Device rows: NOR2 on n1, then Y = !(A B + n1)
     edge, p_bottom, n_low, n_high, p_low, p_high = rows()
     both_n, both_p = (n_low, n_high), (p_low, p_high)
-    wide = 2 * RULES.nm("Cnt.f") + contact
 
     p_row = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, edge, p_bottom,
-                    [Diffusion("n1", both_p), Diffusion(None, length=wide), Diffusion("VDD", both_p),
+                    [Diffusion("n1", both_p), Diffusion(None, length=CONTACTED), Diffusion("VDD", both_p),
                      Diffusion("u", (p_high,)), Diffusion("Y", (p_low,)), Diffusion("u", (p_high,))],
                     ["A", "B", "n1", "A", "B"])
     n_row = fingers(cell, "nmos", NMOS_WIDTH, LENGTH, edge, NMOS_BOTTOM,
                     [Diffusion("VSS", both_n), Diffusion("n1", both_n), Diffusion("VSS", both_n),
-                     Diffusion("Y", both_n), Diffusion(None, length=wide), Diffusion("VSS", both_n)],
+                     Diffusion("Y", both_n), Diffusion(None, length=CONTACTED), Diffusion("VSS", both_n)],
                     ["A", "B", "n1", "A", "B"])
     for index in range(5):
         join_gates(cell, p_row.gates[index], n_row.gates[index])
@@ -41,7 +40,7 @@ def draw(ptap=True):
 
     # n1: the NOR output joins the AOI21's n1 gate on the low track
     d0, d1 = p_row.diffusion_x(0), n_row.diffusion_x(1)
-    n1_tap = gate_tap(cell, p_row.gates[2], p_row.gate_x(2) - pad_offset, track1, "n1", endcap="y")
+    n1_tap = gate_tap(cell, p_row.gates[2], p_row.gate_x(2) - PAD_OFFSET, track1, "n1", endcap="y")
     cell.add("Metal1.drawing", Box(d0 - half, track1 - half, n1_tap.x1, track1 + half), "n1")
     cell.add("Metal1.drawing", Box(d0 - half, track1 - half, d0 + half, p_row.metal[0].y0), "n1")
     cell.add("Metal1.drawing", Box(d1 - half, n_row.metal[1].y1, d1 + half, track1 + half), "n1")
@@ -61,10 +60,10 @@ def draw(ptap=True):
     cell.add("Metal1.drawing", Box(d4 - width // 2, p_row.metal[4].y0, d4 + width // 2, top), "Y")
 
     # Inputs: A on the middle track, B on the high one
-    a_left = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) + pad_offset, track2, "A", endcap="y")
+    a_left = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) + PAD_OFFSET, track2, "A", endcap="y")
     a_right = gate_tap(cell, p_row.gates[3], p_row.gate_x(3), track2, "A", endcap="x")
     cell.pin("A", "Metal1.drawing", Box(a_left.x0, track2 - half, a_right.x1, track2 + half))
-    b_left = gate_tap(cell, p_row.gates[1], p_row.gate_x(1) + pad_offset, track3, "B", endcap="x")
+    b_left = gate_tap(cell, p_row.gates[1], p_row.gate_x(1) + PAD_OFFSET, track3, "B", endcap="x")
     b_right = gate_tap(cell, p_row.gates[4], p_row.gate_x(4), track3, "B", endcap="x")
     cell.pin("B", "Metal1.drawing", Box(b_left.x0, track3 - half, b_right.x1, track3 + half))
 
