@@ -2,10 +2,10 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/jimco.toml
 
-# Kit cells extracted for the second checks of our measurements
-KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1
+# Kit cells extracted for the second checks of our measurements and the benches around our cells
+KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1
 
-.PHONY: all gds views extract lib datasheet update-views test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing test check clean
 
 all: gds views extract lib datasheet
 
@@ -15,6 +15,8 @@ gds:
 views:
 	$(PYTHON) -m jimco lef
 	$(PYTHON) -m jimco verilog
+	mkdir -p build/benches
+	$(PYTHON) -m jimco.benches.cascade deck build/benches/xorxnor_cascade.sp
 
 extract: gds
 	signoff extract $(CONFIG)
@@ -34,6 +36,11 @@ update-views: lib
 	cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets
 	cp build/datasheets/*.md doc/datasheets/
+	cp build/benches/xorxnor_cascade.sp benches/
+
+# Feedback-pair sizes of the XOR-XNOR on the cascade and drive benches
+sizing: extract
+	$(PYTHON) -m jimco.benches.sizing
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,5 +13,5 @@ MN1 XN A B VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MN2 XN B A VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MP3 XN A xns VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
 MP4 xns B VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
-MP5 XN X VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
+MP5 XN X VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1
 .ENDS

@@ -51,7 +51,8 @@ the list when the check lands.
        pytest runs the same deck with an AOI22 and an output inverter in
        place of our mux. With a select delayed by 1 ns the AOI22's Y falls
        to the rail while ours holds. With the XOR-XNOR alone its selects
-       overlap by only about 14 ps, and even the AOI22 holds Y, so that
+       overlap by only about 50 ps at the slow corner (14 ps before its
+       feedback PMOS was resized, L1), and even the AOI22 holds Y, so that
        case stays a listed miss (``plan:miss:select_overlap_aoi22``).
    * - R3
      - If SUB stays a net of its own in the block, routed LVS reports a

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from jimco.characterise import liberty
+from jimco.benches import drive
+from jimco.characterise import liberty, spice
 from jimco.characterise.run import LOADS, SLEWS
 from jimco.frame import SITE_HEIGHT, SITE_WIDTH
 
@@ -58,14 +59,50 @@ def libraries(corner):
     return ours, kit
 
 
-def sheet(module, loaded):
+def drive_figures(module, folder):
+    """The drive that a pass-input cell needs and the feedback pair's restore times, by corner."""
+    netlist = ROOT / "build" / "extracted" / f"{module.NAME}.spice"
+    if not netlist.exists():
+        raise FileNotFoundError(f"{netlist} is missing: run make first")
+    found = {}
+    for corner in CORNERS:
+        conditions = spice.corners()[corner]
+        found[corner] = drive.run(conditions, [netlist], Path(folder) / corner / "drive")
+        found[corner].update(drive.restore(conditions, [netlist], Path(folder) / corner / "restore",
+                                           max(module.MAX_CAPACITANCE.values())))
+    return found
+
+
+def drive_lines(module, driving):
+    load = max(module.MAX_CAPACITANCE.values()) * 1e15
+    lines = ["## Driving A and B", "",
+             "A and B drive X and XN through the pass devices, and the feedback pair holds the old state until the "
+             "passed level wins. Drive A and B from a cell output or from another XOR-XNOR's output, never through a "
+             "resistor or a long weak wire. The lowest high is the smallest level on the moving input that still "
+             "flips the cell. The largest source is the largest resistance from the supply through which it still "
+             "flips. Both are taken in the worst case of A and B with the other input low or high.", "",
+             "The feedback pair alone finishes two levels: X low with A = B = 0, which the pass devices leave near a "
+             "PMOS threshold, and XN high with A = B = 1, which they leave near the supply less an NMOS threshold. "
+             "Its restore time runs from A's half-supply crossing until that output is within 10% of its rail, with "
+             f"{load:g} fF on it.", "",
+             "| Corner | Lowest high (V) | Largest source (kohm) | X low restored (ps) | XN high restored (ps) |",
+             "|---|---|---|---|---|"]
+    for corner, found in driving.items():
+        high = "none" if found["lowest_high_v"] is None else f"{found['lowest_high_v']:.2f}"
+        ohm = "none" if found["largest_ohm"] is None else f"{found['largest_ohm'] / 1e3:.3g}"
+        lines.append(f"| {corner} | {high} | {ohm} | {found['low'] * 1e12:.0f} | {found['high'] * 1e12:.0f} |")
+    return lines + [""]
+
+
+def sheet(module, loaded, driving=None):
     name = module.NAME
     width = module.SITES * SITE_WIDTH / 1000
     area = width * SITE_HEIGHT / 1000
     typical_ours, typical_kit = loaded[CORNERS[0]]
     ours_cell = cell_group(typical_ours, name)
     kit_area = sum(float(cell_group(typical_kit, kit).attributes["area"]) for kit in KIT_AREA[name])
-    lines = [f"<!-- Written by python -m jimco datasheet from lib/jimco_*.lib and the kit's Liberty; do not edit. -->",
+    source = "lib/jimco_*.lib, the kit's Liberty and the drive bench" if driving else "lib/jimco_*.lib and the kit's Liberty"
+    lines = [f"<!-- Written by python -m jimco datasheet from {source}; do not edit. -->",
              f"# {name}", "",
              " and ".join(f"{output} = {function}" for output, function in module.FUNCTIONS.items()) + ".", ""]
     if getattr(module, "LEGAL", None):
@@ -111,6 +148,8 @@ def sheet(module, loaded):
     limits = [f"{output} {float(ours_cell.first('pin', output).attributes['max_capacitance']) * 1000:g} fF"
               for output in module.FUNCTIONS]
     lines += ["", f"Maximum load: {', '.join(limits)}.", ""]
+    if driving:
+        lines += drive_lines(module, driving)
     if getattr(module, "PASS_INPUTS", False):
         lines += ["The inputs charge the outputs through the pass devices, so the supplies give less than the "
                   "load's C V^2 and the internal energy is negative. What the inputs give shows in their "
@@ -118,7 +157,8 @@ def sheet(module, loaded):
     lines += [
               "Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by "
               "`python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty "
-              "files of the same corners.", ""]
+              "files of the same corners." + (" The drive figures come from jimco/benches/drive.py, run by "
+                                             "`python -m jimco datasheet` on the same netlist." if driving else ""), ""]
     return "\n".join(lines)
 
 
@@ -126,4 +166,5 @@ def write(modules, folder):
     loaded = {corner: libraries(corner) for corner in CORNERS}
     Path(folder).mkdir(parents=True, exist_ok=True)
     for module in modules:
-        (Path(folder) / f"{module.NAME}.md").write_text(sheet(module, loaded))
+        driving = drive_figures(module, Path(folder).parent / "drive") if getattr(module, "PASS_INPUTS", False) else None
+        (Path(folder) / f"{module.NAME}.md").write_text(sheet(module, loaded, driving))

@@ -78,18 +78,28 @@ def _mux(select, select_inverse, one, zero):
     return evaluate("jimco_mux2_1", D0=zero, D1=one, S=select, SN=select_inverse)["Y"]
 
 
+# The XOR tree of the slice: each XOR-XNOR cell by its X net, with its inputs
+XOR_TREE = {"A": ("x1", "x2"), "B": ("x3", "x4"), "C": ("A", "B"), "F": ("x5", "cin1"), "G": ("C", "F")}
+
+# The multiplexers by output: select (its XN gives SN), D0 and D1
+SLICE_MUXES = {"cout1": ("A", "x1", "x3"), "cout2": ("C", "x4", "cin1"), "carry": ("G", "x5", "cin2")}
+SLICE_OUTPUTS = ("sum", "carry", "cout1", "cout2")
+
+
+def slice_nets(x1, x2, x3, x4, x5, cin1, cin2):
+    """Every net of the slice's cells: inputs, the tree's X and XN nets, and the outputs."""
+    nets = {"x1": x1, "x2": x2, "x3": x3, "x4": x4, "x5": x5, "cin1": cin1, "cin2": cin2}
+    for name, (first, second) in XOR_TREE.items():
+        nets[name], nets[f"{name}N"] = _xorxnor(nets[first], nets[second])
+    nets["sum"] = evaluate("jimco_xor2_1", A=nets["G"], B=cin2)["Y"]
+    for output, (select, zero, one) in SLICE_MUXES.items():
+        nets[output] = _mux(nets[select], nets[f"{select}N"], nets[one], nets[zero])
+    return nets
+
+
 def slice_table(x1, x2, x3, x4, x5, cin1, cin2):
-    A, AN = _xorxnor(x1, x2)
-    B, _ = _xorxnor(x3, x4)
-    C, CN = _xorxnor(A, B)
-    F, _ = _xorxnor(x5, cin1)
-    G, GN = _xorxnor(C, F)
-    return {
-        "sum": evaluate("jimco_xor2_1", A=G, B=cin2)["Y"],
-        "carry": _mux(G, GN, cin2, x5),
-        "cout1": _mux(A, AN, x3, x1),
-        "cout2": _mux(C, CN, cin1, x4),
-    }
+    nets = slice_nets(x1, x2, x3, x4, x5, cin1, cin2)
+    return {name: nets[name] for name in SLICE_OUTPUTS}
 
 
 # Column of slices

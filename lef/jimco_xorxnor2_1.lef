@@ -82,8 +82,8 @@ MACRO jimco_xorxnor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.71 2.5 1.87 3.28 ;
         RECT 3.47 2.5 3.63 3.28 ;
+        RECT 1.71 3.02 1.87 3.28 ;
         RECT 1.71 3.28 1.87 3.78 ;
         RECT 3.47 3.28 3.63 3.78 ;
         RECT 0 3.56 3.84 4 ;

@@ -68,13 +68,36 @@ def test_pass_input_capacitance_range_holds_the_maximum_load():
     assert heavy - light == pytest.approx(xorxnor2.MAX_CAPACITANCE["X"], rel=0.25)
 
 
+# The point that jimco/verilog.py states for its path delays, in the Liberty's units (ns, pF)
+VERILOG_SLEW, VERILOG_LOAD = 0.174, 0.0234
+
+
+def entry_at(timing, form, slew, load):
+    """A table entry found by the Liberty's own index values, not by position."""
+    table = timing.first(form)
+    slews = [float(value) for value in table.attributes["index_1"][0].split(",")]
+    loads = [float(value) for value in table.attributes["index_2"][0].split(",")]
+    rows = [k for k, value in enumerate(slews) if value == pytest.approx(slew)]
+    columns = [k for k, value in enumerate(loads) if value == pytest.approx(load)]
+    assert len(rows) == 1 and len(columns) == 1, f"{form} has no single entry at {slew} ns and {load} pF"
+    return liberty.values(table)[rows[0], columns[0]]
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_verilog_delays_are_the_stated_table_entries(name):
     text = (ROOT / "verilog" / f"{name}.v").read_text()
-    cell = ours(name)
     for (related, output), (rise, fall) in verilog.delays(name).items():
         assert f"({related} => {output}) = ({rise:.3f}, {fall:.3f});" in text
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_verilog_delay_point_is_the_stated_slew_and_load(name):
+    cell = ours(name)
+    paths = verilog.delays(name)
+    assert paths, f"{name} has no path delay"
+    for (related, output), (rise, fall) in paths.items():
         tables = [timing for timing in cell.first("pin", output).all("timing") if timing.attributes["related_pin"] == related]
-        point = (verilog.SLEW_INDEX, verilog.LOAD_INDEX)
-        assert rise == max(liberty.values(timing.first("cell_rise"))[point] for timing in tables)
-        assert fall == max(liberty.values(timing.first("cell_fall"))[point] for timing in tables)
+        stated = [max(entry_at(timing, form, VERILOG_SLEW, VERILOG_LOAD) for timing in tables)
+                  for form in ("cell_rise", "cell_fall")]
+        assert (rise, fall) == (stated[0], stated[1]), \
+            f"{name} {related} to {output}: the Verilog delays are not the entries at 174 ps and 23.4 fF"

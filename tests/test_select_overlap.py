@@ -60,8 +60,8 @@ def with_late_select(deck):
     return late.replace(".control", "rlate early s 20k\nclate s 0 50f\n.control")
 
 
-# Listed miss: our XOR-XNOR's selects overlap only about 14 ps at half supply, so even the AOI22
-# form holds Y at 99.8% of VDD on this bench (signoff/pending, plan:miss:select_overlap_aoi22).
+# Listed miss: our XOR-XNOR's selects overlap only about 50 ps at half supply, so even the AOI22
+# form holds Y above 90% of VDD on this bench (signoff/pending, plan:miss:select_overlap_aoi22).
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="the XOR-XNOR's select overlap is too short to glitch an AOI22")
 def test_the_bench_sees_the_aoi22_glitch(tmp_path):
     result = run(with_aoi22(DECK), tmp_path, "slow_1p08V_125C", [extracted("jimco_xorxnor2_1")])

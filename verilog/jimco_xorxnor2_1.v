@@ -11,10 +11,10 @@ module jimco_xorxnor2_1 (A, B, X, XN);
   assign XN = ~(A ^ B);
 
   specify
-    (A => X) = (0.229, 0.305);
-    (B => X) = (0.231, 0.302);
-    (A => XN) = (0.280, 0.190);
-    (B => XN) = (0.276, 0.190);
+    (A => X) = (0.219, 0.306);
+    (B => X) = (0.221, 0.303);
+    (A => XN) = (0.287, 0.162);
+    (B => XN) = (0.282, 0.165);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 """jimco_xorxnor2_1: composite XOR-XNOR with its feedback pair."""
 
-from jimco.drawing import Box
-from jimco.frame import NMOS_BOTTOM, row_frame
+from jimco.drawing import Box, DrawingError
+from jimco.frame import NMOS_BOTTOM, PMOS_TOP, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
 from jimco.cells.common import LENGTH, NMOS_WIDTH, PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows
@@ -16,6 +16,15 @@ LIBERTY = {"X": "(A^B)", "XN": "!(A^B)"}
 # and the inputs' capacitance ranges are written with that load attached.
 PASS_INPUTS = True
 MAX_CAPACITANCE = {"X": 23.4e-15, "XN": 23.4e-15}
+
+# The feedback PMOS (MP5) is weak, so that XN can fall through an NMOS pass device whose passed level has
+# sagged; its size is chosen on the cascade bench (doc/results/xorxnor_sizing.md).
+FEEDBACK_WIDTH = 300
+FEEDBACK_LENGTH = 260
+
+# XN high with A = B = 1 is finished by the weak feedback PMOS alone, which takes about 90 ps a
+# femtofarad at the slow corner to come within 1% of the supply, so transients wait that long.
+SETTLE_PER_FARAD = 100e-9 / 1e-12
 
 
 def draw(ptap=True):
@@ -39,16 +48,23 @@ def draw(ptap=True):
     pass_n = fingers(cell, "nmos", NMOS_WIDTH, LENGTH, n_right_x, NMOS_BOTTOM,
                      [Diffusion("B", both_n), Diffusion("XN", both_n), Diffusion("A", both_n)], ["A", "B"])
 
-    # XN side: feedback PMOS and PMOS stack, contacts in line with the NMOS below
+    # XN side: the feedback PMOS over the gap, then the PMOS stack with its contacts in line with the NMOS below
     feedback_x = (stack_n.activ.x1 + n_right_x) // 2
     p_right_x = pass_p.activ.x1 + RULES.nm("Act.b")
-    source_length = feedback_x - LENGTH // 2 - p_right_x
-    drain_length = pass_n.gates[0].x0 - (feedback_x - LENGTH // 2 + LENGTH)
-    stack_p = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, p_right_x, p_bottom,
-                      [Diffusion("VDD", both_p, length=source_length),
-                       Diffusion("XN", both_p, length=drain_length, contact_x=pass_n.diffusion_x(0)),
+    stack_x = pass_n.activ.x0
+    stack_p = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, stack_x, p_bottom,
+                      [Diffusion("XN", both_p, length=pass_n.gates[0].x0 - stack_x, contact_x=pass_n.diffusion_x(0)),
                        Diffusion(None, length=pass_n.regions[1].width), Diffusion("VDD", both_p)],
-                      ["X", "A", "B"])
+                      ["A", "B"])
+
+    # The feedback PMOS is narrow and long, on a strip along the top of the row that runs into the stack's
+    # XN diffusion. The stack widens Gat.d past its gate, so the gate's endcap clears the wide part.
+    gate_x0 = feedback_x - FEEDBACK_LENGTH // 2
+    if stack_x - (gate_x0 + FEEDBACK_LENGTH) < RULES.nm("Gat.d"):
+        raise DrawingError("the feedback PMOS gate is too near the wide XN diffusion")
+    feedback_p = fingers(cell, "pmos", FEEDBACK_WIDTH, FEEDBACK_LENGTH, p_right_x, PMOS_TOP - FEEDBACK_WIDTH,
+                         [Diffusion("VDD", (p_high,), length=gate_x0 - p_right_x),
+                          Diffusion(None, length=stack_x - gate_x0 - FEEDBACK_LENGTH + RULES.nm("Act.c"))], ["X"])
 
     # Channel tracks: T0 runs on the NMOS contacts, the others are one padded M1 pitch apart
     track0 = n_high + cap
@@ -58,12 +74,12 @@ def draw(ptap=True):
     # Shared gate columns
     for index in (0, 1):
         join_gates(cell, pass_p.gates[index], stack_n.gates[index])
-        join_gates(cell, stack_p.gates[index + 1], pass_n.gates[index])
+        join_gates(cell, stack_p.gates[index], pass_n.gates[index])
 
     # X: T0 over the NMOS stack, the pass output through Metal2, the feedback PMOS gate in the gap
     cell.pin("X", "Metal1.drawing", Box(stack_n.metal[0].x0, track0 - half,
                                                  feedback_x + half, track0 + half))
-    gate_tap(cell, stack_p.gates[0], feedback_x, track0, "X", endcap="y")
+    gate_tap(cell, feedback_p.gates[0], feedback_x, track0, "X", endcap="y")
     d1 = pass_p.diffusion_x(1)
     lower = stack(cell, "Metal1", "Metal2", d1, track0, "X", endcaps={"Metal1": "x", "Metal2": "y"})
     upper_y = (p_low + p_high) // 2
@@ -79,13 +95,13 @@ def draw(ptap=True):
     cell.add("Metal2.drawing", top.landings["Metal2"].union(bottom.landings["Metal2"]), "XN")
     cell.pin("XN", "Metal1.drawing", Box(feedback_n_x - half, track3 - half,
                                          top.landings["Metal1"].x1, track3 + half))
-    d4 = stack_p.diffusion_x(1)
-    cell.add("Metal1.drawing", Box(d4 - half, track3 - half, d4 + half, stack_p.metal[1].y0), "XN")
+    d4 = stack_p.diffusion_x(0)
+    cell.add("Metal1.drawing", Box(d4 - half, track3 - half, d4 + half, stack_p.metal[0].y0), "XN")
 
     # A: T2 from the pass PMOS gate to the NMOS pass input at the right edge
     # Pads on neighbouring gates one track apart lean away from each other to keep Gat.b.
     a_tap = gate_tap(cell, pass_p.gates[0], pass_p.gates[0].x1 - half - enclosure, track2, "A", endcap="y")
-    gate_tap(cell, stack_p.gates[1], stack_p.gates[1].x1 - half - enclosure, track2, "A", endcap="x")
+    gate_tap(cell, stack_p.gates[0], stack_p.gates[0].x1 - half - enclosure, track2, "A", endcap="x")
     d6 = pass_n.diffusion_x(2)
     cell.pin("A", "Metal1.drawing", Box(a_tap.x0, track2 - half, d6 + half, track2 + half))
     d2 = pass_p.diffusion_x(2)
@@ -99,7 +115,7 @@ def draw(ptap=True):
     cell.add("Metal1.drawing", Box(d0 - half, track3 - half, left_tap.x1, track3 + half), "B")
     cell.add("Metal1.drawing", Box(d0 - half, track3 - half, d0 + half, pass_p.metal[0].y0), "B")
     right_tap = gate_tap(cell, gate_b, gate_b.x0 + half + enclosure, track1, "B", endcap="y")
-    gate_b6 = stack_p.gates[2]
+    gate_b6 = stack_p.gates[1]
     far_tap = gate_tap(cell, gate_b6, gate_b6.x1 - half - enclosure, track1, "B", endcap="y")
     cell.pin("B", "Metal1.drawing", Box(right_tap.x0, track1 - half, far_tap.x1, track1 + half))
     d4_low = pass_n.diffusion_x(0)
@@ -108,7 +124,7 @@ def draw(ptap=True):
     # Supplies
     vss = stack_n.diffusion_x(2)
     cell.add("Metal1.drawing", Box(vss - half, 0, vss + half, stack_n.metal[2].y1), "VSS")
-    for index in (0, 3):
-        vdd = stack_p.diffusion_x(index)
-        cell.add("Metal1.drawing", Box(vdd - half, stack_p.metal[index].y1, vdd + half, cell.height), "VDD")
+    for row, index in ((feedback_p, 0), (stack_p, 2)):
+        vdd = row.diffusion_x(index)
+        cell.add("Metal1.drawing", Box(vdd - half, row.metal[index].y1, vdd + half, cell.height), "VDD")
     return cell

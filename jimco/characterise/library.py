@@ -138,7 +138,7 @@ class Characterisation:
             values = []
             for result in results:
                 switching = sum(1 for output in cell.outputs if (output, edge) in result.delays)
-                first, second, end = run.timing(result.point)
+                first, second, end = run.timing(result.point, cell.per_farad)
                 span = (second - first) if edge == "rise" else (end - second)
                 drawn = result.supply[edge]
                 load = switching * result.point.load * self.corner.vdd ** 2 / 2
@@ -172,7 +172,7 @@ class Characterisation:
         watts = self.leakages[name][tuple((pin, after[pin]) for pin in cell.inputs)]
         values = []
         for result in self.runs(name, item.moving, item.state, points):
-            first, second, end = run.timing(result.point)
+            first, second, end = run.timing(result.point, cell.per_farad)
             span = (second - first) if edge == "rise" else (end - second)
             values.append(result.supply[edge] - watts * span)
         return np.array(values)

@@ -47,10 +47,10 @@ def ramp(slew):
     return slew / SLEW_SPAN
 
 
-def timing(point):
+def timing(point, per_farad=SETTLE_PER_FARAD):
     """Start of the run, the two 50% crossings of the moving pins, and the end."""
     full = ramp(point.slew)
-    settle = SETTLE_BASE + full + SETTLE_PER_FARAD * point.load
+    settle = SETTLE_BASE + full + per_farad * point.load
     first = 0.1e-9 + full / 2
     second = first + full + settle
 
@@ -62,7 +62,8 @@ def timing(point):
 class Cell:
     """A cell's ports and function, as the characteriser sees them."""
 
-    def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False):
+    def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False,
+                 per_farad=SETTLE_PER_FARAD):
         self.name = name
         self.ports = ports.split()
         self.inputs = list(inputs)
@@ -70,12 +71,14 @@ class Cell:
         self.outputs = [port for port in self.ports if port not in self.inputs and port not in ("VDD", "VSS")]
         self.netlist = Path(netlist)
         self.passed = passed
+        self.per_farad = per_farad
 
     @classmethod
     def of(cls, module, netlist):
         """One of our row cells, with its golden function."""
         inputs, function, legal = golden.CELLS[module.NAME]
-        return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False))
+        return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False),
+                   getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD))
 
     def node(self, port):
         return port.lower()
@@ -105,7 +108,7 @@ def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
     vectors += ["i(vvdd)"] + [f"i(v{cell.node(pin)})" for pin in cell.inputs]
     lines += [".control", "set filetype=binary", f"save {' '.join(vectors)}"]
     for index, point in enumerate(points):
-        first, second, end = timing(point)
+        first, second, end = timing(point, cell.per_farad)
         half = ramp(point.slew) / 2
         for number, pin in enumerate(moving):
             low, high = (0, vdd) if number == 0 else (vdd, 0)
@@ -120,7 +123,7 @@ def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
 def measure_point(cell, corner, moving, state, point, waves):
     vdd = corner.vdd
     time = waves["time"]
-    _, second, end = timing(point)
+    _, second, end = timing(point, cell.per_farad)
     half = ramp(point.slew) / 2
     if time[-1] < end * (1 - 1e-6):
         raise measure.MeasureError(f"{cell.name}: the run stopped at {time[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")

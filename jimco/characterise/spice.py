@@ -12,7 +12,7 @@ import numpy as np
 
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).parents[2] / "signoff" / "jimco.limits.toml"
-SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 itl4=100 abstol=1e-14 vntol=1e-7"
 
 
@@ -49,9 +49,13 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner, netlists, title):
-    lines = [f"* {title}", f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}",
+def header(corner, netlists, title, seed=None):
+    """Models, conditions and netlists; with a seed, the section's mismatch models and that sample."""
+    section = corner.section if seed is None else f"{corner.section}_mismatch"
+    lines = [f"* {title}", f".lib cornerMOSlv.lib {section}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}", f".option {OPTIONS}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
     return lines
 

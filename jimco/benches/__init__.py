@@ -1,0 +1,1 @@
+"""Benches that put the cells in the context where the slice uses them."""

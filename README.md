@@ -14,7 +14,9 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | jimco_xor2_1 | Y = A ^ B | A B Y VDD VSS | 3.36 by 3.78 | 10 |
 
 The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
-inputs drive its outputs directly and its input capacitance depends on the output load. The
+inputs drive its outputs directly and its input capacitance depends on the output load. Its
+feedback PMOS is narrow and long (0.30 by 0.26 um), so that a passed level that has sagged through
+other XOR-XNOR cells still overturns the pair. Its datasheet states the drive that A and B need. The
 multiplexer is two tri-state inverters on a shared node and an output inverter, so Y holds while
 both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
 outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
@@ -36,6 +38,23 @@ input transition and load, 50% delay thresholds and 20% to 80% slews from a stra
 an arc allows several side states, all of them are simulated at the grid's two corners and the
 slowest are then run over the whole grid. The characteriser prints its count of transients for
 each cell and corner.
+
+## Benches
+
+Each bench puts our cells where the slice uses them, with the kit's sg13g2_buf_1 as driver and load.
+signoff runs them on the extracted netlists at both corners.
+
+| Bench | What it holds | Made by |
+|---|---|---|
+| benches/select_overlap.sp | the multiplexer's Y while an XOR-XNOR swaps its selects | written by hand |
+| benches/xorxnor_input_load.sp | the load that an input drives through the pass devices | written by hand |
+| benches/xorxnor_cascade.sp | the slice's XOR tree with cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
+| c52_vs_kit | a 4-bit column of our cells on random vectors; it prints wrong and late vectors and the worst delay | `python -m jimco.benches.column`, run by signoff |
+
+`make sizing` runs the cascade and drive benches over feedback-pair sizes and writes
+doc/results/xorxnor_sizing.md. pytest runs the cascade bench at the skewed model sections, which
+signoff does not: 30 mismatch samples each at ss and sf and the nominal bench at fs, all at 1.08 V
+and 125 C.
 
 ## Use
 

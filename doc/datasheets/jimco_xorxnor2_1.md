@@ -1,4 +1,4 @@
-<!-- Written by python -m jimco datasheet from lib/jimco_*.lib and the kit's Liberty; do not edit. -->
+<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the drive bench; do not edit. -->
 # jimco_xorxnor2_1
 
 X = A ^ B and XN = !(A ^ B).
@@ -7,8 +7,8 @@ X = A ^ B and XN = !(A ^ B).
 
 | Pin | Direction | Capacitance, typical (fF) |
 |---|---|---|
-| A | input | 13.13 (up to 38.3 with the outputs at their maximum load) |
-| B | input | 13.57 (up to 39.7 with the outputs at their maximum load) |
+| A | input | 12.84 (up to 37.1 with the outputs at their maximum load) |
+| B | input | 12.32 (up to 36.6 with the outputs at their maximum load) |
 | X | output |  |
 | XN | output |  |
 | VDD | supply | |
@@ -27,17 +27,28 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 | Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 185/282 | 242/179 | 162/405 | 220/153 | -13.72 | 13.70 |
-| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 501/714 | 550/451 | 394/1046 | 563/397 | -43.54 | 13.77 |
-| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 254/145 | 219/204 | 351/121 | 221/155 | -13.72 | 13.35 |
-| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 648/411 | 544/455 | 930/298 | 562/400 | -43.54 | 13.29 |
-| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 259/472 | 362/268 | 251/640 | 338/247 | -11.58 | 11.06 |
-| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 682/1173 | 824/663 | 611/1601 | 857/627 | -36.84 | 10.86 |
-| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 389/208 | 324/306 | 538/196 | 342/248 | -11.58 | 10.74 |
-| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 974/561 | 798/673 | 1376/476 | 858/631 | -36.84 | 10.57 |
+| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 177/283 | 242/179 | 157/423 | 220/153 | -17.53 | 13.70 |
+| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 480/721 | 550/451 | 383/1095 | 563/397 | -53.21 | 13.77 |
+| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 259/125 | 219/204 | 666/104 | 221/155 | -17.53 | 13.35 |
+| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 665/355 | 544/455 | 1716/260 | 562/400 | -53.21 | 13.29 |
+| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 249/472 | 362/268 | 244/659 | 338/247 | -14.21 | 11.06 |
+| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 655/1181 | 824/663 | 596/1657 | 857/627 | -43.27 | 10.86 |
+| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 420/180 | 324/306 | 1040/171 | 342/248 | -14.21 | 10.74 |
+| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 1051/480 | 798/673 | 2634/420 | 858/631 | -43.27 | 10.57 |
 
 Maximum load: X 23.4 fF, XN 23.4 fF.
 
+## Driving A and B
+
+A and B drive X and XN through the pass devices, and the feedback pair holds the old state until the passed level wins. Drive A and B from a cell output or from another XOR-XNOR's output, never through a resistor or a long weak wire. The lowest high is the smallest level on the moving input that still flips the cell. The largest source is the largest resistance from the supply through which it still flips. Both are taken in the worst case of A and B with the other input low or high.
+
+The feedback pair alone finishes two levels: X low with A = B = 0, which the pass devices leave near a PMOS threshold, and XN high with A = B = 1, which they leave near the supply less an NMOS threshold. Its restore time runs from A's half-supply crossing until that output is within 10% of its rail, with 23.4 fF on it.
+
+| Corner | Lowest high (V) | Largest source (kohm) | X low restored (ps) | XN high restored (ps) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.72 | 31.6 | 186 | 756 |
+| slow_1p08V_125C | 0.65 | 50.1 | 299 | 1189 |
+
 The inputs charge the outputs through the pass devices, so the supplies give less than the load's C V^2 and the internal energy is negative. What the inputs give shows in their capacitance ranges, which timing analysis takes for its late paths.
 
-Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners.
+Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners. The drive figures come from jimco/benches/drive.py, run by `python -m jimco datasheet` on the same netlist.
