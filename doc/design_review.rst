@@ -224,3 +224,152 @@ written, so the fixes below are adopted here ahead of the plan's text.
        tests/test_golden.py holds it to the integer sum for all 1024 sets of
        five 2-bit operands and names this case. The block itself is pending:
        ``plan:block:sum_width`` and ``plan:block:gate_level``.
+
+Findings after the first landing
+--------------------------------
+
+The landed cells were measured again with a column bench, a trial block
+through ORFS and a random fault draw. L1 and L4 are closed here. The block's
+findings (L2, L3, L5 and L6) are taken in with the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A 4-bit column of the extracted central cells, with sg13g2_buf_1 on
+       every pin, settled wrong in 110 of 128 random vectors at the typical
+       corner and in 111 at the slow one. The same column of kit cells was
+       right in all of them. C and G latched: their passed high comes
+       through a buffer and one or two PMOS pass devices and sags to about
+       0.9 V, and the feedback PMOS, as wide as the pass devices, held XN
+       high against the NMOS pass device. A lone cell flipped through
+       5 kohm from the supply and held the wrong state through 10 kohm.
+     - high
+     - The feedback PMOS (MP5) is now 0.30 by 0.26 um on a narrow strip
+       along the top of the PMOS row, and the feedback NMOS (MN5) keeps
+       0.64 by 0.13 um. The sizing sweep (``make sizing``,
+       doc/results/xorxnor_sizing.md) shows that MP5 sets the fight. X can
+       rise only after XN has fallen through an NMOS pass device against
+       MP5, so a weaker MP5 lowers the high that flips the cell and
+       shortens the slowest stage, while MN5 hardly moves either figure and
+       alone finishes X low for A = B = 0. The narrowest MP5 that still
+       holds a contact, with the longest gate that fits the existing gap,
+       keeps the cell at 8 sites. The cost is XN high for A = B = 1, which
+       MP5 alone finishes. The datasheet states that restore time and the
+       drive that A and B need. In the sweep, narrowing MN5 to 0.30 um as
+       well would shorten the slowest stage by 4% (571 ps against 597 ps
+       at the typical corner) and was left for a later redraw. The sweep
+       ran at commit 260fc2e, whose uncommitted changes at the time were to
+       the column bench and tests, which the sweep does not use.
+     - Spec rows cascade and cascade_late at both corners, cascade_mismatch
+       and cascade_late_mismatch over 30 samples, column_function and
+       column_late. tests/test_cascade_corners.py runs 30 mismatch samples
+       each at ss and sf and the nominal bench at fs, at 1.08 V and 125 C.
+       Results below.
+   * - L4
+     - A random fault draw swapped SLEW_INDEX and LOAD_INDEX in
+       jimco/verilog.py, so the specify delays came from 96.6 ps and 39 fF
+       instead of 174 ps and 23.4 fF. No test failed, because the test read
+       the table through the same indices.
+     - medium
+     - The test finds the table entry by the Liberty's own index values
+       (0.174 ns and 0.0234 pF) and compares it with the delays that
+       jimco/verilog.py picks, rather than with the committed Verilog.
+     - tests/test_second_checks.py
+       (``test_verilog_delay_point_is_the_stated_slew_and_load``) and the
+       fault verilog_point (tests/faults/verilog_point.patch), whose command
+       is that test.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M3
+     - The cascade bench as first planned drove B and F from buffers. In
+       the slice cin1 comes from a multiplexer, whose output inverter is
+       weaker than a buffer, and F low with x5 = cin1 = 0 is finished by the
+       feedback NMOS alone, which a resize could weaken. Sizes chosen on
+       that bench could pass it and fail in the slice.
+     - high
+     - benches/xorxnor_cascade.sp holds the slice's whole XOR tree, with
+       cin1 from a jimco_mux2_1 and every other input from sg13g2_buf_1,
+       the three multiplexers and the output XOR as loads, a buffer on each
+       output and 5 fF of routing on each net. Its walk of 45 steps takes
+       every change of a tree cell's input levels, under each mix of weak
+       lows (held by a feedback NMOS alone) and strong lows that the slice
+       can put on them, and both edges of every output.
+     - tests/test_cascade.py checks that the walk takes every such change
+       and that C and G each see a rising input against a weak low. The
+       spec rows and tests/test_cascade_corners.py run it, as for L1.
+   * - M5
+     - With 2 ns vectors at the slow corner the trial's slowest correct
+       vector took 1.54 ns, so a slow vector still moving in its last
+       500 ps was read as wrong, slow sizes looked broken and the slowest
+       vectors dropped out of the worst delay.
+     - medium
+     - c52_vs_kit sets the period per corner (2.5 ns typical, 4 ns slow),
+       counts a vector whose outputs still move in the last 500 ps as late,
+       apart from the wrong ones, and times every vector that settles
+       right. The cascade bench counts late levels in the same way.
+     - Spec rows column_function and column_late. tests/test_column.py
+       checks that a wrong vector is never timed and that a moving one is
+       late. Results below.
+
+The figures below come from ``signoff run signoff/jimco.toml`` and
+``pytest tests/test_cascade_corners.py`` on the cells of commit 260fc2e, on
+8 cores. The skewed sections ran at 1.08 V and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - xorxnor_cascade: wrong and late levels
+     - 0 and 0
+     - 0 and 0
+   * - xorxnor_cascade: slowest stage (G)
+     - 597 ps
+     - 925 ps
+   * - xorxnor_cascade, 30 mismatch samples: wrong and late levels
+     - 0 and 0 in each
+     -
+   * - xorxnor_cascade, 30 mismatch samples: slowest stage
+     - 570 ps to 632 ps
+     -
+   * - xorxnor_cascade at ss and sf, 30 mismatch samples each, and at fs
+     -
+     - 0 wrong and 0 late levels in each run
+   * - c52_vs_kit, 32 vectors: wrong and late vectors
+     - 0 and 0
+     - 0 and 0
+   * - c52_vs_kit: slowest correct vector, and the vector period
+     - 806 ps in 2.5 ns
+     - 1285 ps in 4 ns
+   * - Lowest high and largest source that flip a lone cell (datasheet)
+     - 0.72 V, 31.6 kohm
+     - 0.65 V, 50.1 kohm
+   * - XN high for A = B = 1 within 10% of the supply, 23.4 fF (datasheet)
+     - 756 ps
+     - 1189 ps
+
+In that run the spec check took 538 s for the 32 runs of the cascade bench,
+c52_vs_kit at both corners and select_overlap. c52_vs_kit runs its vectors in
+four pieces of eight side by side, which took about 60 s a piece at the
+typical corner and 80 s at the slow one. The skewed-section test took
+18 min.
