@@ -3,9 +3,9 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/jimco.toml
 
 # Kit cells extracted for the second checks of our measurements and the benches around our cells
-KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1
+KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
 
-.PHONY: all gds views extract lib datasheet update-views sizing test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing study test check clean
 
 all: gds views extract lib datasheet
 
@@ -41,6 +41,12 @@ update-views: lib
 # Feedback-pair sizes of the XOR-XNOR on the cascade and drive benches
 sizing: extract
 	$(PYTHON) -m jimco.benches.sizing
+
+# Our column against the kit column: make study N=4 VECTORS=1024
+N ?= 4
+VECTORS ?= 1024
+study: extract
+	$(PYTHON) -m jimco.benches.study --bits $(N) --vectors $(VECTORS)
 
 test:
 	$(PYTHON) -m pytest -q tests

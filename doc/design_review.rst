@@ -109,8 +109,13 @@ the list when the check lands.
      - medium
      - One measured supply feeds the column and the buffers around it, in
        both runs. The buffers are identical, so they cancel.
-     - Pending: ``plan:test:transition_charge`` (one transition's charge
-       against a hand sum of C V) and ``plan:bench:c52_vs_kit``.
+     - c52_vs_kit runs both columns from one supply, vdd, which feeds the
+       column and every buffer around it. tests/test_bench_second_checks.py
+       sums C times the rise of every node by hand when x1 rises on a
+       1-bit column of our cells, with gate and junction capacitance from
+       the kit's PSP parameters and the extracted wiring. The hand sum
+       gave 80.0 fC against 78.9 fC drawn from the supply (the test allows
+       30%).
    * - R8
      - The study on two columns at 128 vectors and 2 corners takes 10 to 16
        minutes a run, and the arcs of a 4-bit column alone would cost

@@ -1,13 +1,14 @@
-"""The figures of our own benches against a second simulation of the same point."""
+"""The figures of our own benches against a second simulation or a hand calculation at one point."""
 
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from jimco import golden
 from jimco.benches import cascade, column, drive
-from jimco.characterise import spice
+from jimco.characterise import measure, spice
 
 ROOT = Path(__file__).parents[1]
 CORNER = spice.corners()["typ_1p20V_25C"]
@@ -93,17 +94,18 @@ def test_a_column_vector_against_a_1ps_step(tmp_path):
     steps = column.vectors(1, 4, 1)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.header(CORNER, [], "column")[1:]) + "\n")
-    netlists = cells()
     found = {}
     for step in (column.MAX_STEP, 1e-12):
-        lines = column.deck(header, netlists, steps, 4, column.PERIODS[CORNER.name], "column.raw")
+        lines = column.deck(header, column.netlists("ours"), steps, 4, column.PERIODS[CORNER.name], "column.raw")
         lines = [re.sub(r" 0 [\d.e-]+$", f" 0 {step:.3g}", line) if line.startswith("tran ") else line for line in lines]
         spice.simulate(lines, tmp_path / f"{step:g}", "column")
-        found[step] = column.measure(spice.read_raw(tmp_path / f"{step:g}" / "column.raw"), steps, 4,
-                                     column.PERIODS[CORNER.name])
-    (verdict, delay), (verdict_fine, delay_fine) = found[column.MAX_STEP][0], found[1e-12][0]
-    assert verdict == verdict_fine == "right"
-    assert delay == pytest.approx(delay_fine, rel=0.02, abs=3e-12)
+        found[step] = column.measure_vectors(spice.read_raw(tmp_path / f"{step:g}" / "column.raw"), steps, 4,
+                                             column.PERIODS[CORNER.name])[0]
+    coarse, fine = found[column.MAX_STEP], found[1e-12]
+    assert coarse.verdict == fine.verdict == "right"
+    assert coarse.delay == pytest.approx(fine.delay, rel=0.02, abs=3e-12)
+    assert coarse.peak == pytest.approx(fine.peak, rel=0.1)
+    assert coarse.energy == pytest.approx(fine.energy, rel=0.02)
 
 
 def test_the_restore_times_against_ngspice_measures(tmp_path):
@@ -118,3 +120,92 @@ def test_the_restore_times_against_ngspice_measures(tmp_path):
     output = spice.simulate(lines, tmp_path / "second", "second")
     assert found["low"] == pytest.approx(meas(output, "low"), rel=0.02, abs=2e-12)
     assert found["high"] == pytest.approx(meas(output, "high"), rel=0.02, abs=2e-12)
+
+
+# Gate and junction capacitance of the kit's thin-oxide NMOS, from its PSP parameters: oxide 2.24 nm,
+# overlap 20.4 nm a side after extraction, bottom junction 0.976 fF/um2, isolation sidewall 0.0253 fF/um
+COX = 3.9 * 8.854e-12 / 2.2404e-9
+OVERLAP = 20.4e-9
+JUNCTION_AREA, JUNCTION_EDGE = 0.97636e-3, 2.5279e-11
+
+
+def subcircuits(paths):
+    """Ports, devices and capacitors of each subcircuit in the extracted netlists."""
+    found = {}
+    for path in paths:
+        name = None
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                found[name] = {"ports": [port.lower() for port in words[2:]], "devices": [], "caps": []}
+            elif words[0].lower().startswith(".ends"):
+                name = None
+            elif name and words[0][0] in "Xx" and len(words) > 5:
+                values = dict(word.split("=") for word in words[6:] if "=" in word)
+                found[name]["devices"].append((words[5], [node.lower() for node in words[1:5]], values))
+            elif name and words[0][0] in "Cc":
+                found[name]["caps"].append((words[1].lower(), words[2].lower(), float(words[3])))
+    return found
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def capacitance_to_ground(deck_lines, cells):
+    """By hand: the capacitance of each node that does not sit on VDD, as flat node names."""
+    found = {}
+
+    def add(node, value):
+        if node not in ("vdd", "0"):
+            found[node] = found.get(node, 0.0) + value
+
+    for line in deck_lines:
+        words = line.split()
+        if not words or not words[0].startswith("x") or words[-1] not in cells:
+            continue
+        cell = cells[words[-1]]
+        nets = dict(zip(cell["ports"], words[1:-1]))
+        flat = lambda node: nets.get(node, f"{words[0]}.{node}").lower()
+        for first, second, value in cell["caps"]:
+            if "vdd" not in (flat(first), flat(second)):
+                add(flat(first), value)
+                add(flat(second), value)
+        for model, (drain, gate, source, _), values in cell["devices"]:
+            width, length = number(values["w"]), number(values["l"])
+            if model.endswith("nmos"):
+                add(flat(gate), COX * width * (length + 2 * OVERLAP))
+                for terminal, area, edge in ((drain, "ad", "pd"), (source, "as", "ps")):
+                    add(flat(terminal), number(values[area]) * JUNCTION_AREA + number(values[edge]) * JUNCTION_EDGE)
+            elif "vdd" not in (flat(drain), flat(source)):
+                add(flat(gate), COX * width * (length + 2 * OVERLAP))
+    return {node: value for node, value in found.items() if node != "vss"}
+
+
+def test_one_transitions_charge_against_a_hand_sum_of_c_v(tmp_path):
+    """x1 rises on a 1-bit column of our cells: the supply's charge against C times the rise of every node."""
+    steps = [(0, 0, 0, 0, 0), (1, 0, 0, 0, 0)]
+    period = column.PERIODS[CORNER.name]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(spice.header(CORNER, [], "charge")[1:]) + "\n")
+    netlists = column.netlists("ours")
+    lines = column.deck(header, netlists, steps, 1, period, "charge.raw")
+    lines = [re.sub(r"^write charge\.raw .*$", "write charge.raw", line) for line in lines]
+    spice.simulate(lines, tmp_path, "charge")
+    waves = spice.read_raw(tmp_path / "charge.raw")
+    time, current = waves["time"], waves["i(vdd)"]
+    start, stop = period - 20e-12, 2 * period
+    leakage = -np.interp(start, time, current) * (stop - start)
+    measured = -measure.integral(time, current, start, stop) - leakage
+
+    capacitance = capacitance_to_ground(lines, subcircuits(netlists))
+    rises = {node: np.interp(stop, time, waves[f"v({node})"]) - np.interp(start, time, waves[f"v({node})"])
+             for node in capacitance if f"v({node})" in waves}
+    assert len(rises) == len(capacitance), sorted(set(capacitance) - {n for n in rises})
+    by_hand = sum(capacitance[node] * rise for node, rise in rises.items() if rise > 0)
+    assert by_hand > 5e-15
+    assert measured == pytest.approx(by_hand, rel=0.3)

@@ -5,18 +5,22 @@ import os
 import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from jimco import golden
 from jimco.benches import levels
-from jimco.characterise import spice
+from jimco.characterise import measure, spice
 from jimco.characterise.measure import MeasureError
 
 ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 
-# The other cells of the column, as signoff extract wrote them; the XOR-XNOR comes from signoff.
-OTHER_CELLS = ("jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")
+# The cells of each column, as signoff extract wrote them; under signoff our XOR-XNOR comes from signoff itself.
+CELLS = {"ours": ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1"),
+         "kit": ("sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_buf_1")}
 
 OPERANDS = 5
 EDGE = 50e-12
@@ -25,7 +29,8 @@ MAX_STEP = 10e-12
 # Vector period by corner, at least twice the slowest correct vector there
 PERIODS = {"typ_1p20V_25C": 2.5e-9, "slow_1p08V_125C": 4e-9}
 
-# Vectors are simulated in this many runs side by side; each starts settled on the vector before its first.
+# Each column's vectors are simulated in this many runs side by side; each starts settled on the vector
+# before its first.
 PIECES = 4
 
 
@@ -61,22 +66,48 @@ def levels_of(operands, bits):
     return found
 
 
-def slice_lines(bit):
-    """One bit of the column, wired as golden.slice_table; bit 0's carry inputs are tied low."""
+def slice_nets(bit):
+    """The column's net for each net of bit's slice; bit 0's carry inputs are tied low."""
     net = {name: f"{name}_{bit}".lower() for name in
            ("x1", "x2", "x3", "x4", "x5", "sum", "carry", "cout1", "cout2")}
     net.update({f"{name}{suffix}": f"{name}{suffix}_{bit}".lower()
                 for name in golden.XOR_TREE for suffix in ("", "N")})
     net["cin1"], net["cin2"] = ("vss", "vss") if bit == 0 else (f"cout1_{bit - 1}", f"cout2_{bit - 1}")
+    return net
+
+
+def slice_lines(bit, library):
+    """One bit of the column, wired as golden.slice_table, of our cells or of the kit's."""
+    net = slice_nets(bit)
     lines = [f"* bit {bit}"]
+    if library == "ours":
+        for name, (first, second) in golden.XOR_TREE.items():
+            lines.append(f"x{name.lower()}_{bit} {net[first]} {net[second]} {net[name]} {net[name + 'N']} "
+                         "vdd vss jimco_xorxnor2_1")
+        lines.append(f"xsum_{bit} {net['G']} {net['cin2']} {net['sum']} vdd vss jimco_xor2_1")
+        for name, (select, zero, one) in golden.SLICE_MUXES.items():
+            lines.append(f"x{name}_{bit} {net[zero]} {net[one]} {net[select]} {net[select + 'N']} {net[name]} "
+                         "vdd vss jimco_mux2_1")
+        return lines
     for name, (first, second) in golden.XOR_TREE.items():
-        lines.append(f"x{name.lower()}_{bit} {net[first]} {net[second]} {net[name]} {net[name + 'N']} "
-                     "vdd vss jimco_xorxnor2_1")
-    lines.append(f"xsum_{bit} {net['G']} {net['cin2']} {net['sum']} vdd vss jimco_xor2_1")
+        lines.append(f"x{name.lower()}_{bit} {net[name]} {net[first]} {net[second]} vdd vss sg13g2_xor2_1")
+    lines.append(f"xsum_{bit} {net['sum']} {net['G']} {net['cin2']} vdd vss sg13g2_xor2_1")
     for name, (select, zero, one) in golden.SLICE_MUXES.items():
-        lines.append(f"x{name}_{bit} {net[zero]} {net[one]} {net[select]} {net[select + 'N']} {net[name]} "
-                     "vdd vss jimco_mux2_1")
+        lines.append(f"x{name}_{bit} {net[name]} {net[zero]} {net[one]} {net[select]} vdd vss sg13g2_mux2_1")
     return lines
+
+
+def drivers(bits):
+    """For each net that a cell of the column drives, the nets on that cell's inputs."""
+    found = {}
+    for bit in range(bits):
+        net = slice_nets(bit)
+        for name, pins in golden.XOR_TREE.items():
+            found[net[name]] = [net[pin] for pin in pins]
+        found[net["sum"]] = [net["G"], net["cin2"]]
+        for name, (select, zero, one) in golden.SLICE_MUXES.items():
+            found[net[name]] = [net[select], net[zero], net[one]]
+    return found
 
 
 def pwl(values, period):
@@ -87,9 +118,11 @@ def pwl(values, period):
     return " ".join(f"{time:.4e} {'{vdd}' if level else 0}" for time, level in points)
 
 
-def deck(header, netlists, steps, bits, period, raw):
-    """One run through the given operand sets, the first of which it starts settled on."""
-    lines = [f"* (5:2) column of {bits} bits, {len(steps) - 1} vectors", f".include {header}"]
+def deck(header, netlists, steps, bits, period, raw, library="ours", inner=False):
+    """One run through the given operand sets, the first of which it starts settled on.
+
+    One supply, vdd, feeds the column and every buffer around it; the ideal sources drive the input buffers."""
+    lines = [f"* (5:2) column of {bits} bits of {library} cells, {len(steps) - 1} vectors", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
     states = [levels_of(operands, bits) for operands in steps]
@@ -97,20 +130,44 @@ def deck(header, netlists, steps, bits, period, raw):
         lines += [f"v{pin} s{pin} 0 pwl({pwl([state[pin] for state in states], period)})",
                   f"xb{pin} {pin} s{pin} vdd vss sg13g2_buf_1"]
     for bit in range(bits):
-        lines += slice_lines(bit)
+        lines += slice_lines(bit, library)
     lines += [f"xb{pin} o{pin} {pin} vdd vss sg13g2_buf_1" for pin in outputs(bits)]
-    saved = " ".join(f"v({pin})" for pin in inputs(bits) + outputs(bits))
-    lines += [".control", "set filetype=binary", f"tran 5p {len(steps) * period:.4e} 0 {MAX_STEP:.3g}",
-              f"write {raw} v(vdd) {saved}", ".endc", ".end"]
+    inner_nets = [net for net in drivers(bits) if net not in outputs(bits)] if inner else []
+    saved = " ".join(f"v({pin})" for pin in inputs(bits) + outputs(bits) + inner_nets)
+    # The run goes on one edge past the last period, so that the last window lies inside it.
+    lines += [".control", "set filetype=binary", f"tran 5p {len(steps) * period + EDGE:.4e} 0 {MAX_STEP:.3g}",
+              f"write {raw} v(vdd) i(vdd) {saved}", ".endc", ".end"]
     return lines
 
 
-def measure(waves, steps, bits, period):
-    """Per vector after the first: 'wrong', 'late' or 'right', and the delay of each right one that changes
-    an output, from the earliest input crossing to the latest crossing of an output that changed."""
+@dataclass(frozen=True)
+class Vector:
+    """One vector of a column run: its verdict, delay (None where not timed) and supply current figures."""
+    verdict: str
+    delay: float | None
+    peak: float
+    rms: float
+    energy: float
+
+
+def supply(time, current, vdd, start, stop):
+    """Peak and RMS of the current drawn from the supply over [start, stop], and the energy it delivers."""
+    inside = (time > start) & (time < stop)
+    drawn = -np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    if not np.isfinite(drawn).all():
+        raise MeasureError("the supply current holds a value that is not a number")
+    span = stop - start
+    return (float(np.max(np.abs(drawn))), (measure.integral(time, current ** 2, start, stop) / span) ** 0.5,
+            -vdd * measure.integral(time, current, start, stop))
+
+
+def measure_vectors(waves, steps, bits, period):
+    """Each vector after the first, by the paper's method: a vector that changes an output and settles right
+    is timed from the earliest input crossing to the latest output crossing, glitches included."""
     time = waves["time"]
     vdd = float(waves["v(vdd)"][0])
     levels.check_run(time, len(steps) * period)
+    current = np.asarray(waves["i(vdd)"], float)
     states = [levels_of(operands, bits) for operands in steps]
     found = []
     for index in range(len(steps)):
@@ -123,44 +180,88 @@ def measure(waves, steps, bits, period):
                 raise MeasureError(f"the column did not settle right on the vector it starts from ({verdict})")
             continue
         delay = None
-        changed = [pin for pin in outputs(bits) if states[index][pin] != states[index - 1][pin]]
+        changed = any(states[index][pin] != states[index - 1][pin] for pin in outputs(bits))
         if verdict == "right" and changed:
             moved = [pin for pin in inputs(bits) if states[index][pin] != states[index - 1][pin]]
             first = [levels.first_crossing(time, waves[f"v({pin})"], vdd, start, stop) for pin in moved]
-            last = [levels.last_crossing(time, waves[f"v({pin})"], vdd, start, stop) for pin in changed]
-            if None in first + last:
-                raise MeasureError(f"vector {index}: a pin that changes does not cross half the supply")
-            delay = max(last) - min(first)
-        found.append((verdict, delay))
+            last = [levels.last_crossing(time, waves[f"v({pin})"], vdd, start, stop) for pin in outputs(bits)]
+            if None in first:
+                raise MeasureError(f"vector {index}: an input that changes does not cross half the supply")
+            delay = max(found for found in last if found is not None) - min(first)
+        found.append(Vector(verdict, delay, *supply(time, current, vdd, start, stop)))
     return found
 
 
-def pieces(steps):
-    """The vectors cut into at most PIECES runs, each starting on the vector before its first."""
-    count = len(steps) - 1
-    size = -(-count // PIECES)
-    return [steps[start:start + size + 1] for start in range(0, count, size)]
+def pieces(steps, count=PIECES):
+    """The vectors cut into at most count runs, each starting on the vector before its first."""
+    total = len(steps) - 1
+    size = -(-total // count)
+    return [steps[start:start + size + 1] for start in range(0, total, size)]
 
 
-def simulate(header, netlists, steps, bits, period, folder, workers):
-    """The pieces side by side, their results in the order of the vectors."""
-    runs = pieces(steps)
+def netlists(library, own=None):
+    """The extracted cells of a column; own replaces the netlist of our XOR-XNOR."""
+    paths = [EXTRACTED / f"{name}.spice" for name in CELLS[library]]
+    if own and library == "ours":
+        paths[0] = Path(own)
+    for path in paths:
+        if not path.exists():
+            raise ColumnError(f"{path} is missing: run make first")
+    return paths
 
-    def one(index):
-        place = Path(folder) / f"piece{index}"
-        spice.simulate(deck(header, netlists, runs[index], bits, period, "column.raw"), place, "column")
-        return measure(spice.read_raw(place / "column.raw"), runs[index], bits, period)
+
+def simulate(header, cells, steps, bits, period, folder, workers, count=PIECES, inner=False):
+    """Both columns in pieces side by side; each column's vectors in order, and the run folders by piece."""
+    runs = pieces(steps, count)
+    jobs = [(library, index) for library in cells for index in range(len(runs))]
+
+    def one(job):
+        library, index = job
+        place = Path(folder) / library / f"piece{index}"
+        spice.simulate(deck(header, cells[library], runs[index], bits, period, "column.raw", library, inner),
+                       place, "column")
+        return measure_vectors(spice.read_raw(place / "column.raw"), runs[index], bits, period)
 
     with ThreadPoolExecutor(workers) as pool:
-        return [result for piece in pool.map(one, range(len(runs))) for result in piece]
+        found = dict(zip(jobs, pool.map(one, jobs)))
+    return {library: [vector for index in range(len(runs)) for vector in found[library, index]] for library in cells}
 
 
-def figures(results):
-    delays = [delay for verdict, delay in results if delay is not None]
-    return {"vectors": len(results),
-            "wrong_vectors": sum(verdict == "wrong" for verdict, _ in results),
-            "late_vectors": sum(verdict == "late" for verdict, _ in results),
-            "worst_ps": max(delays) * 1e12 if delays else 0.0}
+def figures(ours, kit):
+    """The study's figures: ours, the kit's, and how they compare vector by vector."""
+    if len(ours) != len(kit):
+        raise ColumnError(f"the columns ran {len(ours)} and {len(kit)} vectors")
+    found = {"vectors": len(ours)}
+    for prefix, results in (("", ours), ("kit_", kit)):
+        delays = [vector.delay for vector in results if vector.delay is not None]
+        if not delays:
+            raise ColumnError(f"no vector of the {'kit' if prefix else 'our'} column is timed")
+        found.update({f"{prefix}wrong_vectors": sum(vector.verdict == "wrong" for vector in results),
+                      f"{prefix}late_vectors": sum(vector.verdict == "late" for vector in results),
+                      f"{prefix}worst_ps": max(delays) * 1e12, f"{prefix}median_ps": float(np.median(delays)) * 1e12,
+                      f"{prefix}peak_ua": max(vector.peak for vector in results) * 1e6,
+                      f"{prefix}rms_ua": max(vector.rms for vector in results) * 1e6,
+                      f"{prefix}energy_fj": float(np.mean([vector.energy for vector in results])) * 1e15})
+    found["worst_ratio"] = found["worst_ps"] / found["kit_worst_ps"]
+    found["energy_ratio"] = found["energy_fj"] / found["kit_energy_fj"]
+    found["peak_misses"] = len(misses(ours, kit, "peak"))
+    found["rms_misses"] = len(misses(ours, kit, "rms"))
+    return found
+
+
+def misses(ours, kit, figure):
+    """The vectors (counted from 1) in which our column's figure is not below the kit column's."""
+    return [index + 1 for index, (mine, theirs) in enumerate(zip(ours, kit))
+            if getattr(mine, figure) >= getattr(theirs, figure)]
+
+
+def write_misses(path, steps, ours, kit):
+    lines = ["vector,operands_before,operands_after,peak_ua,kit_peak_ua,rms_ua,kit_rms_ua"]
+    for index in sorted(set(misses(ours, kit, "peak")) | set(misses(ours, kit, "rms"))):
+        mine, theirs = ours[index - 1], kit[index - 1]
+        lines.append(f"{index},{' '.join(map(str, steps[index - 1]))},{' '.join(map(str, steps[index]))},"
+                     f"{mine.peak * 1e6:.1f},{theirs.peak * 1e6:.1f},{mine.rms * 1e6:.1f},{theirs.rms * 1e6:.1f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -168,7 +269,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=4)
     parser.add_argument("--vectors", type=int, default=32)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--workers", type=int, default=min(PIECES, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(2 * PIECES, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -179,17 +280,16 @@ def main(argv=None):
     if corner not in PERIODS:
         print(f"column: no vector period for corner {corner}", file=sys.stderr)
         return 2
-    netlists = [netlist] + [EXTRACTED / f"{name}.spice" for name in OTHER_CELLS]
+    steps = vectors(args.vectors, args.bits, args.seed)
     try:
-        for path in netlists:
-            if not Path(path).exists():
-                raise ColumnError(f"{path} is missing: run make first")
-        results = simulate(header, netlists, vectors(args.vectors, args.bits, args.seed), args.bits,
-                           PERIODS[corner], folder, args.workers)
+        cells = {library: netlists(library, netlist) for library in CELLS}
+        results = simulate(header, cells, steps, args.bits, PERIODS[corner], folder, args.workers)
+        found = figures(results["ours"], results["kit"])
+        write_misses(Path(folder) / "misses.csv", steps, results["ours"], results["kit"])
     except (ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
         print(f"column: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(results).items():
+    for name, value in found.items():
         print(f"{name} = {value:g}")
     return 0
 

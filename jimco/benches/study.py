@@ -1,0 +1,152 @@
+"""Our column against the kit column over many vectors: python -m jimco.benches.study --bits 4 --vectors 1024"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jimco.benches import column, levels
+from jimco.benches.sizing import commit
+from jimco.characterise import spice
+from jimco.characterise.measure import MeasureError
+
+ROOT = Path(__file__).parents[2]
+SHOWN = 10
+
+
+def path(waves, vdd, start, stop, output, graph):
+    """The chain of last half-supply crossings that ends at output: from each net, back to the input of its
+    cell that crossed last before it, until a column input."""
+    chain = []
+    net, at = output, levels.last_crossing(waves["time"], waves[f"v({output})"], vdd, start, stop)
+    while at is not None:
+        chain.append((net, at))
+        causes = [(levels.last_crossing(waves["time"], waves[f"v({pin})"], vdd, start, at), pin)
+                  for pin in graph.get(net, []) if pin != "vss"]
+        causes = [(time, pin) for time, pin in causes if time is not None]
+        if not causes:
+            break
+        at, net = max(causes)
+    return chain[::-1]
+
+
+def worst_path(folder, steps, bits, period, results, pieces):
+    """The path of the slowest timed vector of one column, with the piece that holds it."""
+    index = max((k for k, vector in enumerate(results) if vector.delay is not None), key=lambda k: results[k].delay)
+    size = len(pieces[0]) - 1
+    piece, offset = index // size, index % size + 1
+    waves = spice.read_raw(Path(folder) / f"piece{piece}" / "column.raw")
+    vdd = float(waves["v(vdd)"][0])
+    start, stop = offset * period, (offset + 1) * period
+    outputs = [(levels.last_crossing(waves["time"], waves[f"v({pin})"], vdd, start, stop), pin)
+               for pin in column.outputs(bits)]
+    _, latest = max((time, pin) for time, pin in outputs if time is not None)
+    moved = [levels.first_crossing(waves["time"], waves[f"v({pin})"], vdd, start, stop) for pin in column.inputs(bits)]
+    first = min(time for time in moved if time is not None)
+    return index + 1, [(net, time - first) for net, time in path(waves, vdd, start, stop, latest, column.drivers(bits))]
+
+
+def current_plot(folder, index, pieces, period, path_svg):
+    """Supply current of both columns over one vector, as an SVG polyline plot."""
+    size = len(pieces[0]) - 1
+    piece, offset = (index - 1) // size, (index - 1) % size + 1
+    traces = {}
+    for library in column.CELLS:
+        waves = spice.read_raw(Path(folder) / library / f"piece{piece}" / "column.raw")
+        inside = (waves["time"] >= offset * period) & (waves["time"] <= (offset + 1) * period)
+        traces[library] = ((waves["time"][inside] - offset * period) * 1e9, -waves["i(vdd)"][inside] * 1e6)
+    top = max(float(np.max(np.abs(trace[1]))) for trace in traces.values())
+    width, height, margin = 640, 320, 50
+    scale_x, scale_y = (width - 2 * margin) / (period * 1e9), (height - 2 * margin) / (2 * top)
+    colours = {"ours": "#c03020", "kit": "#2050c0"}
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+             'font-family="DejaVu Sans" font-size="12">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<line x1="{margin}" y1="{height / 2}" x2="{width - margin}" y2="{height / 2}" stroke="grey"/>',
+             f'<line x1="{margin}" y1="{margin}" x2="{margin}" y2="{height - margin}" stroke="grey"/>',
+             f'<text x="{margin}" y="{margin - 20}">Supply current of vector {index} (uA against ns)</text>']
+    for value in (top, 0, -top):
+        lines.append(f'<text x="{margin - 5}" y="{height / 2 - value * scale_y + 4:.1f}" '
+                     f'text-anchor="end">{value:.0f}</text>')
+    for tick in range(int(period * 1e9) + 1):
+        lines.append(f'<text x="{margin + tick * scale_x:.1f}" y="{height - margin + 15}" '
+                     f'text-anchor="middle">{tick}</text>')
+    for row, (library, (time, current)) in enumerate(traces.items()):
+        points = " L ".join(f"{margin + t * scale_x:.1f} {height / 2 - c * scale_y:.1f}" for t, c in zip(time, current))
+        lines += [f'<path fill="none" stroke="{colours[library]}" stroke-width="1.5" d="M {points}"/>',
+                  f'<text x="{width - margin - 80}" y="{margin + 15 * row}" fill="{colours[library]}">{library}</text>']
+    Path(path_svg).write_text("\n".join(lines + ["</svg>"]) + "\n")
+
+
+def report(bits, count, seed, found, svg):
+    names = list(column.CELLS)
+    lines = [f"<!-- Written by python -m jimco.benches.study --bits {bits} --vectors {count} at commit {commit()}; "
+             "do not edit. -->", f"# Our {bits}-bit column against the kit column", "",
+             f"Both columns run the same {count} random vectors (seed {seed}) with sg13g2_buf_1 on every pin, from one "
+             "supply that feeds the column and all its buffers. Delay runs from the earliest input crossing to the "
+             "latest output crossing, glitches included, over the vectors that change an output and settle right. "
+             "Peak and RMS current are taken over each vector's period.", "",
+             "| Figure | " + " | ".join(found) + " |", "|---|" + "---|" * len(found)]
+    for name in found[next(iter(found))]["figures"]:
+        lines.append(f"| {name} | " + " | ".join(f"{corner['figures'][name]:.4g}" for corner in found.values()) + " |")
+    for corner, result in found.items():
+        lines += ["", f"## {corner}", "", f"The {SHOWN} vectors with the largest peak current of our column:", "",
+                  "| Vector | Operands before | Operands after | Peak (uA) | Kit peak (uA) | RMS (uA) | Kit RMS (uA) |",
+                  "|---|---|---|---|---|---|---|"]
+        for index, before, after, mine, theirs in result["loudest"]:
+            lines.append(f"| {index} | {' '.join(map(str, before))} | {' '.join(map(str, after))} | "
+                         f"{mine.peak * 1e6:.0f} | {theirs.peak * 1e6:.0f} | {mine.rms * 1e6:.0f} | {theirs.rms * 1e6:.0f} |")
+        for library in names:
+            index, chain = result["paths"][library]
+            lines += ["", f"Slowest vector of {'the kit' if library == 'kit' else 'our'} column, vector {index}, "
+                          "stage by stage (crossing after the earliest input crossing):", "",
+                      "| Net | Crossing (ps) |", "|---|---|"]
+            lines += [f"| {net} | {time * 1e12:.0f} |" for net, time in chain]
+        lines += ["", f"![Supply current of vector {result['loudest'][0][0]}]({svg[corner]})"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jimco.benches.study")
+    parser.add_argument("--bits", type=int, default=4)
+    parser.add_argument("--vectors", type=int, default=1024)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "study")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    steps = column.vectors(args.vectors, args.bits, args.seed)
+    count = max(1, args.workers // 2) * 4
+    found, svg = {}, {}
+    try:
+        cells = {library: column.netlists(library) for library in column.CELLS}
+        for name, corner in spice.corners().items():
+            folder = args.work / name
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.spice"
+            header.write_text("\n".join(spice.header(corner, [], name)[1:]) + "\n")
+            period = column.PERIODS[name]
+            results = column.simulate(header, cells, steps, args.bits, period, folder, args.workers, count, inner=True)
+            pieces = column.pieces(steps, count)
+            ours, kit = results["ours"], results["kit"]
+            loudest = sorted(range(len(ours)), key=lambda k: ours[k].peak, reverse=True)[:SHOWN]
+            found[name] = {
+                "figures": column.figures(ours, kit),
+                "loudest": [(k + 1, steps[k], steps[k + 1], ours[k], kit[k]) for k in loudest],
+                "paths": {library: worst_path(folder / library, steps, args.bits, period, results[library], pieces)
+                          for library in column.CELLS}}
+            column.write_misses(folder / "misses.csv", steps, ours, kit)
+            svg[name] = f"study_{args.bits}bit_{name}.svg"
+            args.out.mkdir(parents=True, exist_ok=True)
+            current_plot(folder, loudest[0] + 1, pieces, period, args.out / svg[name])
+    except (column.ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    (args.out / f"study_{args.bits}bit.md").write_text(report(args.bits, args.vectors, args.seed, found, svg))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

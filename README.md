@@ -49,10 +49,11 @@ signoff runs them on the extracted netlists at both corners.
 | benches/select_overlap.sp | the multiplexer's Y while an XOR-XNOR swaps its selects | written by hand |
 | benches/xorxnor_input_load.sp | the load that an input drives through the pass devices | written by hand |
 | benches/xorxnor_cascade.sp | the slice's XOR tree with cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
-| c52_vs_kit | a 4-bit column of our cells on random vectors; it prints wrong and late vectors and the worst delay | `python -m jimco.benches.column`, run by signoff |
+| c52_vs_kit | a 4-bit column of our cells and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of both, and the vectors in which ours is not quieter | `python -m jimco.benches.column`, run by signoff |
 
 `make sizing` runs the cascade and drive benches over feedback-pair sizes and writes
-doc/results/xorxnor_sizing.md. pytest runs the cascade bench at the skewed model sections, which
+doc/results/xorxnor_sizing.md. `make study N=4 VECTORS=1024` runs both columns on 1024 vectors at
+both corners and writes doc/results/study_4bit.md. pytest runs the cascade bench at the skewed model sections, which
 signoff does not: 30 mismatch samples each at ss and sf and the nominal bench at fs, all at 1.08 V
 and 125 C.
 
