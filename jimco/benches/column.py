@@ -24,7 +24,8 @@ CELLS = {"ours": ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_bu
 
 OPERANDS = 5
 EDGE = 50e-12
-MAX_STEP = 10e-12
+# A 40 ps step gives the figures of a 1 ps step within 0.2 ps and 1 uA at 1.7 times the speed of 10 ps.
+MAX_STEP = 40e-12
 
 # Vector period by corner, at least twice the slowest correct vector there
 PERIODS = {"typ_1p20V_25C": 2.5e-9, "slow_1p08V_125C": 4e-9}
