@@ -1,4 +1,4 @@
-"""A column of (5:2) slices built from the extracted central cells, on random vectors (bench c52_vs_kit)."""
+"""Our column of (5:2) slices and the same column of kit cells, on the same random vectors (bench c52_vs_kit)."""
 
 import argparse
 import os
