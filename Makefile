@@ -5,7 +5,7 @@ CONFIG := signoff/jimco.toml
 # Kit cells extracted for the second checks of our measurements and the benches around our cells
 KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
 
-.PHONY: all gds views extract lib datasheet update-views sizing study test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing study block block-kit block-report test check clean
 
 all: gds views extract lib datasheet
 
@@ -48,10 +48,21 @@ VECTORS ?= 1024
 study: extract
 	$(PYTHON) -m jimco.benches.study --bits $(N) --vectors $(VECTORS)
 
+# Routed compressor block of our row cells, and the same compressor from kit cells alone
+FLOW_HOME ?= /opt/orfs/flow
+block: gds
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block
+
+block-kit:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block_kit/config.mk WORK_HOME=$(CURDIR)/build/block_kit
+
+block-report:
+	$(PYTHON) -m jimco.block_report
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all block block-kit test
 	signoff run $(CONFIG)
 
 clean:

@@ -62,8 +62,9 @@ the list when the check lands.
      - SUB is a separate port in each slice and array, so cell LVS shows that
        no source or VSS rail touches it. In the block the column's SUB pins
        join VSS, and the block's README states where.
-     - Pending: ``jimco:routed`` (LVS of the routed block), which needs
-       ``plan:block:flow``.
+     - signoff routed runs LVS on flow/block, whose kit cells and row cells
+       share one VSS. The column and its SUB pins join the block later
+       (``plan:block:column``).
    * - R4
      - Characterising the (5:2) slice over 7 pins, 49 grid points, 64 side
        states and 2 corners takes 686 transients of about 400 ns each. That
@@ -91,7 +92,9 @@ the list when the check lands.
        pins on Metal4 in the end slices. The block's power script lays Metal5
        stripes across the column onto the straps.
      - Pending: ``plan:slice:jimco_c52_slice`` and the other slice
-       rows for the straps, and ``plan:block:flow`` for the power script.
+       rows for the straps, and ``plan:block:column`` for the Metal5
+       stripes onto them. flow/block/pdn.tcl already lays Metal4 and Metal5
+       stripes over the Metal1 rails.
    * - R6
      - The flow's filler places only the widest cell of each width, so some
        fill and decap cells never appear in the block. Decap cells added
@@ -100,8 +103,11 @@ the list when the check lands.
      - The block's Verilog instantiates each row cell by name, fill and decap
        cells included. They are placed before routing and kept with
        dont_touch, and the filler is given our fill cells only.
-     - Pending: ``plan:test:row_cell_masters``, which counts each row cell's
-       masters in the final database, and ``jimco:routed``.
+     - tests/test_block.py counts the masters of flow/block's final
+       netlist and DEF and finds 10 jimco_xorxnor2_1, 6 jimco_mux2_1 and
+       2 jimco_xor2_1, all instantiated by name and kept, and signoff
+       routed passes on it. Fill and decap cells are not drawn yet
+       (``plan:block:fill``).
    * - R7
      - Our pass devices draw part of their charge through the input buffers.
        With the buffers on a separate supply, our column reads lower supply
@@ -234,8 +240,8 @@ Findings after the first landing
 --------------------------------
 
 The landed cells were measured again with a column bench, a trial block
-through ORFS and a random fault draw. L1 and L4 are closed here. The block's
-findings (L2, L3, L5 and L6) are taken in with the block.
+through ORFS and a random fault draw. L1 and L4 were closed with the
+cascade bench, and L2, L3, L5 and L6 with the routed block (flow/block).
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +296,68 @@ findings (L2, L3, L5 and L6) are taken in with the block.
        (``test_verilog_delay_point_is_the_stated_slew_and_load``) and the
        fault verilog_point (tests/faults/verilog_point.patch), whose command
        is that test.
+   * - L2
+     - The block trial found no access point for S of jimco_mux2_1
+       (DRT-0073). S was short Metal1 stubs under the cell's own Metal2
+       wire, so a via on S broke Metal1 or Metal2 spacing.
+     - high
+     - The mux is redrawn at 8 sites. Each stack node is a site longer, so
+       that D1, SN, S and D0 each get a Metal1 stub of their own across
+       both channel tracks, on routing columns 1, 2, 4 and 5, and the n
+       jumper sits alone on column 3. In jimco_xor2_1 A had one access
+       point, so its Y jumper moved onto column 4 and A runs past it to
+       column 5. The longer stack nodes and n wire cost supply current.
+       On c52_vs_kit's 32 vectors our peak current is no lower than the
+       kit column's in 11 and 10 vectors at the typical and slow corners
+       (6 and 7 with the 6-site mux, as the pending list of commit 57c386a
+       gives them), while our worst delay fell from 1.42 and 1.39 to 1.38
+       and 1.37 times the kit column's.
+     - tests/test_pin_access.py places each row cell in every orientation,
+       runs TritonRoute's pin access on the block's tracks and requires
+       two access points on the tracks for every signal pin (now at least
+       3 on each pin of the mux and 2 on the output XOR's). The earlier
+       output XOR's LEF
+       is kept as a case with one access point, which the test must
+       catch. signoff routed passes on flow/block.
+   * - L3
+     - The platform's make_tracks.tcl sets Metal2 at a 0.42 um pitch and
+       Metal3 at 0.48 um, the reverse of the tech LEF, while our Metal2
+       and pin stubs stand on the 0.48 um site columns.
+     - medium
+     - flow/block/tracks.tcl takes the tech LEF's pitches: vertical layers
+       on the 0.48 um site pitch from 0.24 um, horizontal layers on
+       0.42 um from 0.21 um, nine to a row.
+     - Both blocks route with it with no violations, and
+       tests/test_pin_access.py uses the same file.
+   * - L5
+     - By reasoning, synthesis or resizing could pick jimco_mux2_1, whose
+       Liberty function leaves SN out, or jimco_xorxnor2_1 on its own.
+     - medium
+     - Both are dont_use in every Liberty file and are placed by hand only.
+       jimco_xor2_1 stays free for synthesis.
+     - tests/test_mapping.py maps a small design with parity, selects and
+       an adder with yosys and abc against our Liberty and the kit's. It
+       finds neither cell in the result and finds jimco_xor2_1, and checks
+       the dont_use lines in both corners. With the Liberty as it was
+       before, abc did not pick them either (both have a pin or an output
+       that abc does not map), so the mapping alone cannot show that
+       dont_use works and the Liberty check stands for it.
+   * - L6
+     - The block trial's one-bit compressor of row cells had a worst path
+       about twice the synthesised kit compressor's (fmax 429 against
+       840 MHz at typical), with 117.9 um2 of our cells against 157.9 um2
+       of kit cells for that bit.
+     - medium
+     - Measured again on the routed two-bit blocks after the resize of L1,
+       with the paths stage by stage. The compressor is still about half
+       as fast. Its XOR-XNOR stages take 257 ps to 431 ps each and slew
+       630 ps to 900 ps, because every X drives the next stage's pass
+       input with that stage's load. Those outputs carry 37 fF to 42 fF
+       against their max_capacitance of 23.4 fF, so their delays are read
+       past the tables (``plan:miss:block_max_capacitance``).
+     - doc/results/block.md (``make block block-kit block-report``): 371
+       against 733 MHz at typical, and 388.3 um2 against 754.8 um2 for all
+       cells between the registers, of which our row cells are 257.6 um2.
 
 Review of the changed plan
 --------------------------
@@ -320,6 +388,15 @@ Review of the changed plan
      - tests/test_cascade.py checks that the walk takes every such change
        and that C and G each see a rising input against a weak low. The
        spec rows and tests/test_cascade_corners.py run it, as for L1.
+   * - M4
+     - jimco_xor2_1 stays free for synthesis and is smaller than the kit's
+       XOR, so a block of kit cells alone built with our Liberty in the
+       platform can pick it.
+     - medium
+     - flow/block_kit runs without our Liberty and LEF, and its areas come
+       from the final netlist's masters and the LEF sizes.
+     - tests/test_block.py finds no jimco_ master in the kit block's
+       final netlist and DEF.
    * - M5
      - With 2 ns vectors at the slow corner the trial's slowest correct
        vector took 1.54 ns, so a slow vector still moving in its last

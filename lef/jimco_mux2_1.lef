@@ -7,7 +7,7 @@ MACRO jimco_mux2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN jimco_mux2_1 0 0 ;
-  SIZE 2.88 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D0
@@ -15,8 +15,8 @@ MACRO jimco_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.8 1.28 2.06 1.44 ;
-        RECT 1.85 1.28 2.01 1.905 ;
+        RECT 2.56 1.28 2.72 2.27 ;
+        RECT 2.64 1.645 2.8 1.905 ;
     END
   END D0
   PIN D1
@@ -24,8 +24,9 @@ MACRO jimco_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 1.28 0.51 1.905 ;
-        RECT 0.35 1.645 0.51 1.905 ;
+        RECT 0.64 1.28 0.8 2.27 ;
+        RECT 0.52 1.645 0.68 1.905 ;
+        RECT 0.52 1.645 0.72 1.905 ;
     END
   END D1
   PIN S
@@ -33,11 +34,11 @@ MACRO jimco_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 1.28 1.155 1.44 ;
-        RECT 0.895 1.28 1.36 1.44 ;
-        RECT 1.2 1.28 1.36 2.27 ;
-        RECT 1.2 2.11 1.58 2.27 ;
-        RECT 1.32 2.11 1.58 2.27 ;
+        RECT 1.46 1.28 1.72 1.44 ;
+        RECT 1.46 1.28 2.16 1.44 ;
+        RECT 2.08 1.28 2.24 2.27 ;
+        RECT 1.97 2.11 2.23 2.27 ;
+        RECT 2.16 2.11 2.23 2.27 ;
     END
   END S
   PIN SN
@@ -45,8 +46,9 @@ MACRO jimco_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.86 1.62 1.02 2.32 ;
-        RECT 0.86 2.06 1.02 2.32 ;
+        RECT 1.12 1.28 1.28 2.27 ;
+        RECT 1.2 2.11 1.55 2.27 ;
+        RECT 1.29 2.11 1.55 2.27 ;
     END
   END SN
   PIN Y
@@ -54,9 +56,9 @@ MACRO jimco_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.53 0.5 2.69 1.1 ;
-        RECT 2.53 0.5 2.69 3.28 ;
-        RECT 2.53 2.5 2.69 3.28 ;
+        RECT 3.49 0.5 3.65 1.1 ;
+        RECT 3.49 0.5 3.65 3.28 ;
+        RECT 3.49 2.5 3.65 3.28 ;
     END
   END Y
   PIN VDD
@@ -67,9 +69,9 @@ MACRO jimco_mux2_1
       LAYER Metal1 ;
         RECT 0.18 2.5 0.34 3.28 ;
         RECT 0.18 2.5 0.34 3.78 ;
-        RECT 2.02 3.02 2.18 3.28 ;
-        RECT 2.02 3.02 2.18 3.78 ;
-        RECT 0 3.56 2.88 4 ;
+        RECT 2.98 3.02 3.14 3.28 ;
+        RECT 2.98 3.02 3.14 3.78 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -78,27 +80,27 @@ MACRO jimco_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
+        RECT 0 -0.22 3.84 0.22 ;
         RECT 0.18 0 0.34 1.1 ;
-        RECT 2.02 0 2.18 1.1 ;
+        RECT 2.98 0 3.14 1.1 ;
         RECT 0.18 0.5 0.34 1.1 ;
-        RECT 2.02 0.5 2.18 1.1 ;
+        RECT 2.98 0.5 3.14 1.1 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.2 0.5 1.36 1.1 ;
-      RECT 1.175 0.655 1.385 0.945 ;
-      RECT 2.18 2.06 2.34 2.32 ;
-      RECT 2.02 2.11 2.34 2.27 ;
-      RECT 2.02 2.11 2.18 2.71 ;
-      RECT 1.175 2.485 1.385 2.775 ;
-      RECT 1.2 2.5 1.36 2.76 ;
-      RECT 1.2 2.55 2.18 2.71 ;
+      RECT 1.68 0.5 1.84 1.1 ;
+      RECT 1.575 0.655 1.785 0.945 ;
+      RECT 3.14 2.06 3.3 2.32 ;
+      RECT 2.98 2.11 3.3 2.27 ;
+      RECT 2.98 2.11 3.14 2.71 ;
+      RECT 1.575 2.485 1.785 2.775 ;
+      RECT 1.68 2.5 1.84 2.76 ;
+      RECT 1.68 2.55 3.14 2.71 ;
     LAYER Metal2 ;
-      RECT 1.18 0.655 1.38 0.945 ;
-      RECT 1.18 0.655 1.38 2.775 ;
-      RECT 1.18 2.485 1.38 2.775 ;
+      RECT 1.58 0.655 1.78 0.945 ;
+      RECT 1.58 0.655 1.78 2.775 ;
+      RECT 1.58 2.485 1.78 2.775 ;
   END
 END jimco_mux2_1
 

@@ -16,7 +16,7 @@ MACRO jimco_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.52 1.67 0.68 1.93 ;
-        RECT 0.52 1.72 2.175 1.88 ;
+        RECT 0.52 1.72 2.72 1.88 ;
         RECT 1.915 1.72 2.175 1.88 ;
     END
   END A
@@ -37,15 +37,16 @@ MACRO jimco_xor2_1
       LAYER Metal1 ;
         RECT 1.71 0.5 1.87 1.1 ;
         RECT 1.71 1.1 1.87 1.49 ;
-        RECT 2.155 1.305 2.445 1.515 ;
-        RECT 1.71 1.33 2.445 1.49 ;
-        RECT 2.195 2.485 2.405 2.775 ;
+        RECT 1.71 1.305 2.305 1.515 ;
+        RECT 2.015 1.305 2.305 1.515 ;
+        RECT 2.055 2.485 2.265 2.775 ;
         RECT 2.18 2.5 2.42 2.89 ;
         RECT 2.22 2.5 2.38 2.76 ;
+        RECT 2.055 2.55 2.38 2.71 ;
       LAYER Metal2 ;
-        RECT 2.2 1.265 2.4 1.555 ;
-        RECT 2.2 1.265 2.4 2.775 ;
-        RECT 2.2 2.485 2.4 2.775 ;
+        RECT 2.06 1.265 2.26 1.555 ;
+        RECT 2.06 1.265 2.26 2.775 ;
+        RECT 2.06 2.485 2.26 2.775 ;
     END
   END Y
   PIN VDD

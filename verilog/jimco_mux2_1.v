@@ -11,10 +11,10 @@ module jimco_mux2_1 (D0, D1, S, SN, Y);
   assign Y = S ? D1 : D0;
 
   specify
-    (D0 => Y) = (0.211, 0.211);
-    (D1 => Y) = (0.212, 0.212);
-    (S => Y) = (0.203, 0.200);
-    (SN => Y) = (0.203, 0.200);
+    (D0 => Y) = (0.216, 0.217);
+    (D1 => Y) = (0.217, 0.219);
+    (S => Y) = (0.205, 0.204);
+    (SN => Y) = (0.205, 0.204);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,8 @@ module jimco_xor2_1 (A, B, Y);
   assign Y = A ^ B;
 
   specify
-    (A => Y) = (0.300, 0.207);
-    (B => Y) = (0.302, 0.204);
+    (A => Y) = (0.300, 0.208);
+    (B => Y) = (0.303, 0.204);
   endspecify
 endmodule
 `endcelldefine

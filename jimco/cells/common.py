@@ -3,7 +3,7 @@
 from typing import NamedTuple
 
 from jimco.drawing import Box, box_at
-from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP
+from jimco.frame import IMPLANT_OVERHANG, NMOS_BOTTOM, PMOS_TOP, SITE_WIDTH
 from jimco.primitives import stack
 from jimco.rules import RULES
 
@@ -20,6 +20,11 @@ PAD_OFFSET = RULES.nm("Cnt.d") + RULES.nm("Cnt.a") // 2 - LENGTH // 2
 
 # A diffusion between two gates with room for a contact
 CONTACTED = 2 * RULES.nm("Cnt.f") + RULES.nm("Cnt.a")
+
+
+def column(k):
+    """x of routing column k, the Metal2 track over site k."""
+    return SITE_WIDTH // 2 + k * SITE_WIDTH
 
 
 def gate_tap(cell, gate, x, y, net, endcap):

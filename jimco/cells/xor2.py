@@ -5,7 +5,7 @@ from jimco.frame import NMOS_BOTTOM, row_frame
 from jimco.primitives import Diffusion, fingers, stack
 from jimco.rules import RULES
 from jimco.cells.common import (CONTACTED, LENGTH, NMOS_WIDTH, PAD_OFFSET,
-                                PMOS_WIDTH, TRACK_PITCH, gate_tap, join_gates, rows)
+                                PMOS_WIDTH, TRACK_PITCH, column, gate_tap, join_gates, rows)
 
 NAME = "jimco_xor2_1"
 SITES = 7
@@ -45,13 +45,16 @@ def draw(ptap=True):
     cell.add("Metal1.drawing", Box(d0 - half, track1 - half, d0 + half, p_row.metal[0].y0), "n1")
     cell.add("Metal1.drawing", Box(d1 - half, n_row.metal[1].y1, d1 + half, track1 + half), "n1")
 
-    # Y: NMOS output up to the low track, over to Metal2 and up to the PMOS output
+    # Y: NMOS output up to the low track, Metal2 on column 4 up to the PMOS output
+    # The low-track piece is as tall as the via landing, to leave no notch under M1.b.
     d3, d4 = n_row.diffusion_x(3), p_row.diffusion_x(4)
-    lower = stack(cell, "Metal1", "Metal2", d4, track1, "Y", endcaps={"Metal1": "x", "Metal2": "y"})
-    upper = stack(cell, "Metal1", "Metal2", d4, p_low, "Y", endcap="y")
+    lower = stack(cell, "Metal1", "Metal2", column(4), track1, "Y", endcaps={"Metal1": "x", "Metal2": "y"})
+    upper = stack(cell, "Metal1", "Metal2", column(4), p_low, "Y", endcap="y")
     cell.add("Metal2.drawing", lower.landings["Metal2"].union(upper.landings["Metal2"]), "Y")
-    cell.pin("Y", "Metal1.drawing", Box(d3 - half, track1 - half, lower.landings["Metal1"].x1, track1 + half))
+    landing = lower.landings["Metal1"]
+    cell.pin("Y", "Metal1.drawing", Box(d3 - half, landing.y0, landing.x1, landing.y1))
     cell.add("Metal1.drawing", Box(d3 - half, n_row.metal[3].y1, d3 + half, track1 + half), "Y")
+    cell.add("Metal1.drawing", Box(upper.landings["Metal1"].x0, p_low - half, d4 + half, p_low + half), "Y")
 
     # The PMOS output carries only its via, so its Metal1 is widened up to the u join to keep M1.d.
     top = p_high - half - RULES.nm("M1.b")
@@ -59,10 +62,10 @@ def draw(ptap=True):
     width += -width % (2 * RULES.grid)
     cell.add("Metal1.drawing", Box(d4 - width // 2, p_row.metal[4].y0, d4 + width // 2, top), "Y")
 
-    # Inputs: A on the middle track, B on the high one
+    # Inputs: A on the middle track, out past the Y jumper to column 5, B on the high one
     a_left = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) + PAD_OFFSET, track2, "A", endcap="y")
-    a_right = gate_tap(cell, p_row.gates[3], p_row.gate_x(3), track2, "A", endcap="x")
-    cell.pin("A", "Metal1.drawing", Box(a_left.x0, track2 - half, a_right.x1, track2 + half))
+    gate_tap(cell, p_row.gates[3], p_row.gate_x(3), track2, "A", endcap="x")
+    cell.pin("A", "Metal1.drawing", Box(a_left.x0, track2 - half, column(5) + half, track2 + half))
     b_left = gate_tap(cell, p_row.gates[1], p_row.gate_x(1) + PAD_OFFSET, track3, "B", endcap="x")
     b_right = gate_tap(cell, p_row.gates[4], p_row.gate_x(4), track3, "B", endcap="x")
     cell.pin("B", "Metal1.drawing", Box(b_left.x0, track3 - half, b_right.x1, track3 + half))

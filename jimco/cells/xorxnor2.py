@@ -17,6 +17,10 @@ LIBERTY = {"X": "(A^B)", "XN": "!(A^B)"}
 PASS_INPUTS = True
 MAX_CAPACITANCE = {"X": 23.4e-15, "XN": 23.4e-15}
 
+# Its inputs drive its outputs through pass devices, which no synthesis or resizing tool models,
+# so it is placed only by hand.
+DONT_USE = True
+
 # The feedback PMOS (MP5) is weak, so that XN can fall through an NMOS pass device whose passed level has
 # sagged; its size is chosen on the cascade bench (doc/results/xorxnor_sizing.md).
 FEEDBACK_WIDTH = 300

@@ -183,8 +183,10 @@ def cell_lines(work, name):
     groups = arcs.groups(name)
     width = module.SITES * 0.48
     leak = work.leakages[name]
-    lines = [f"  cell ({name}) {{", f"    area : {width * SITE_HEIGHT / 1000:.4f};",
-             f"    cell_leakage_power : {liberty.number(np.mean(list(leak.values())) / liberty.LEAKAGE)};"]
+    lines = [f"  cell ({name}) {{", f"    area : {width * SITE_HEIGHT / 1000:.4f};"]
+    if getattr(module, "DONT_USE", False):
+        lines.append("    dont_use : true;")
+    lines.append(f"    cell_leakage_power : {liberty.number(np.mean(list(leak.values())) / liberty.LEAKAGE)};")
     for state, watts in leak.items():
         lines += ["    leakage_power () {", f'      when : "{arcs.condition(state).replace(" ", "")}";',
                   f"      value : {liberty.number(watts / liberty.LEAKAGE)};", "    }"]

@@ -1,0 +1,69 @@
+// Five registered 2-bit operands are reduced by a (5:2) compressor of our row cells and added into a
+// registered 4-bit result.
+//
+// Each bit of the compressor is a slice instantiated by hand: five XOR-XNOR cells make the XOR tree,
+// the output XOR makes sum, and three muxes selected by X and XN of the tree give cout1, cout2 and
+// carry. cout1 and cout2 of bit 0 enter bit 1, and those of bit 1 carry weight 4 into the result.
+// The adder behind the compressor is left to synthesis, which may use kit cells only.
+module block (
+    input clk,
+    input rst_n,
+    input [1:0] x1,
+    input [1:0] x2,
+    input [1:0] x3,
+    input [1:0] x4,
+    input [1:0] x5,
+    output [3:0] result
+);
+    wire [9:0] operands = {x5, x4, x3, x2, x1};
+    wire [9:0] held;
+    wire [1:0] sum, carry;
+    wire [2:0] cin1, cin2;
+    wire [3:0] total;
+
+    // Operand registers
+    genvar i;
+    generate
+        for (i = 0; i < 10; i = i + 1) begin : operand
+            sg13g2_dfrbp_1 flop (.CLK(clk), .D(operands[i]), .RESET_B(rst_n), .Q(held[i]), .Q_N());
+        end
+    endgenerate
+
+    // Bit 0 has no carries in
+    sg13g2_tielo cin1_tie (.L_LO(cin1[0]));
+    sg13g2_tielo cin2_tie (.L_LO(cin2[0]));
+
+    // Compressor slices
+    generate
+        for (i = 0; i < 2; i = i + 1) begin : slice
+            wire x1_bit = held[i];
+            wire x2_bit = held[2 + i];
+            wire x3_bit = held[4 + i];
+            wire x4_bit = held[6 + i];
+            wire x5_bit = held[8 + i];
+            wire a, a_n, b, c, c_n, f, g, g_n;
+
+            jimco_xorxnor2_1 tree_a (.A(x1_bit), .B(x2_bit), .X(a), .XN(a_n));
+            jimco_xorxnor2_1 tree_b (.A(x3_bit), .B(x4_bit), .X(b), .XN());
+            jimco_xorxnor2_1 tree_c (.A(a), .B(b), .X(c), .XN(c_n));
+            jimco_xorxnor2_1 tree_f (.A(x5_bit), .B(cin1[i]), .X(f), .XN());
+            jimco_xorxnor2_1 tree_g (.A(c), .B(f), .X(g), .XN(g_n));
+
+            jimco_xor2_1 sum_xor (.A(g), .B(cin2[i]), .Y(sum[i]));
+
+            jimco_mux2_1 cout1_mux (.S(a), .SN(a_n), .D0(x1_bit), .D1(x3_bit), .Y(cin1[i + 1]));
+            jimco_mux2_1 cout2_mux (.S(c), .SN(c_n), .D0(x4_bit), .D1(cin1[i]), .Y(cin2[i + 1]));
+            jimco_mux2_1 carry_mux (.S(g), .SN(g_n), .D0(x5_bit), .D1(cin2[i]), .Y(carry[i]));
+        end
+    endgenerate
+
+    // The top couts carry weight 4, the same as bit 1 of the carry word
+    assign total = sum + {carry, 1'b0} + {cin1[2], 2'b00} + {cin2[2], 2'b00};
+
+    // Result registers
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : result_bit
+            sg13g2_dfrbp_1 flop (.CLK(clk), .D(total[i]), .RESET_B(rst_n), .Q(result[i]), .Q_N());
+        end
+    endgenerate
+endmodule

@@ -10,7 +10,7 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | Cell | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
 | jimco_xorxnor2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN VDD VSS | 3.84 by 3.78 | 10 |
-| jimco_mux2_1 | Y = S ? D1 : D0, legal only with SN = !S | D0 D1 S SN Y VDD VSS | 2.88 by 3.78 | 10 |
+| jimco_mux2_1 | Y = S ? D1 : D0, legal only with SN = !S | D0 D1 S SN Y VDD VSS | 3.84 by 3.78 | 10 |
 | jimco_xor2_1 | Y = A ^ B | A B Y VDD VSS | 3.36 by 3.78 | 10 |
 
 The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
@@ -20,6 +20,14 @@ other XOR-XNOR cells still overturns the pair. Its datasheet states the drive th
 multiplexer is two tri-state inverters on a shared node and an output inverter, so Y holds while
 both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
 outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
+
+The multiplexer is legal only with SN = !S and the XOR-XNOR's inputs drive its outputs through pass
+devices, and no synthesis or resizing tool knows either, so their Liberty marks both dont_use. They
+are placed by hand instantiation only. jimco_xor2_1 stays free for synthesis. Every input and output
+pin of the three cells has a Metal1 stub on a routing column (x = 0.24 um + k 0.48 um), clear of
+the cell's own Metal2, so that the detailed router finds at least two access points on the tracks
+in each orientation. tests/test_pin_access.py counts them with TritonRoute's pin access on the
+block's tracks.
 
 | View | Where | Made by |
 |---|---|---|
@@ -65,8 +73,33 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Set up once, then build and run the
     make check
 
 `make gds` only draws. `make` draws, extracts every cell with `signoff extract`, characterises
-them and writes every view into build/. `make check` does the same, runs pytest and then the whole
-sign-off, which compares the committed views with the ones just built.
+them and writes every view into build/. `make check` does the same, routes both blocks, runs pytest
+and then the whole sign-off, which compares the committed views with the ones just built.
+
+## Block
+
+flow/block is an OpenROAD-flow-scripts design on ihp-sg13g2 that proves the row cells route beside
+kit cells. Five 2-bit operands are registered in sg13g2_dfrbp_1, reduced by a two-bit (5:2)
+compressor of our row cells instantiated by hand as in golden.slice_table, and added into a
+registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. The adder is
+synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
+kit cells alone, without our Liberty or LEF.
+
+| File | What it sets up |
+|---|---|
+| flow/block/config.mk | die 76.8 by 76.44 um, our LEF, GDS and typical Liberty beside the kit's, the hooks below |
+| flow/block/tracks.tcl | the tech LEF's tracks (vertical 0.48 um from 0.24 um, horizontal 0.42 um from 0.21 um) in place of the platform's, which swap Metal2 and Metal3 |
+| flow/block/pdn.tcl | Metal1 rails with Metal4 and Metal5 stripes, because the platform's ring and TopMetal straps do not fit this die |
+| flow/block/keep.tcl | supplies connected first, then the row cells and their signal nets kept (dont_touch) |
+| flow/block/constraint.sdc | a 4 ns clock |
+
+`make block` and `make block-kit` run the two flows into build/block and build/block_kit, and
+signoff's routed check takes build/block's 6_final.odb and 6_final.gds. tests/test_block.py
+simulates both final netlists with our Verilog and the kit's over all 1024 operand sets against
+the integer sum, and counts their masters. `make block-report` writes doc/results/block.md with
+the area, worst path stage by stage and power of both blocks. The flow's own `make lvs` fails as
+installed and is not used. In this block SUB does not exist apart from VSS, because the kit cells
+and our row cells tap the substrate to VSS.
 
 ## Sign-off
 

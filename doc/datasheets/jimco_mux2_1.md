@@ -9,10 +9,10 @@ Inputs are legal only with S differing from SN.
 
 | Pin | Direction | Capacitance, typical (fF) |
 |---|---|---|
-| D0 | input | 2.54 |
-| D1 | input | 2.37 |
-| S | input | 3.26 |
-| SN | input | 3.05 |
+| D0 | input | 2.59 |
+| D1 | input | 2.43 |
+| S | input | 3.05 |
+| SN | input | 2.92 |
 | Y | output |  |
 | VDD | supply | |
 | VSS | supply | |
@@ -21,7 +21,7 @@ Inputs are legal only with S differing from SN.
 
 | | Width (um) | Area (um2) |
 |---|---|---|
-| jimco_mux2_1 | 2.88 | 10.886 |
+| jimco_mux2_1 | 3.84 | 14.515 |
 | sg13g2_mux2_1 | 4.80 | 18.144 |
 
 ## Timing and energy
@@ -30,14 +30,14 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 | Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 187/188 | 183/204 | 138/96 | 107/93 | 12.82 | 17.60 |
-| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 403/357 | 359/370 | 362/238 | 273/214 | 13.06 | 17.96 |
-| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 179/174 | 218/238 | 138/96 | 107/88 | 10.74 | 18.72 |
-| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 393/349 | 384/384 | 363/239 | 273/211 | 11.72 | 18.63 |
-| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 281/287 | 268/302 | 214/158 | 165/150 | 10.42 | 13.40 |
-| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 604/543 | 534/552 | 560/394 | 421/348 | 10.38 | 13.25 |
-| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 265/261 | 328/361 | 214/158 | 165/144 | 8.68 | 15.40 |
-| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 588/525 | 584/593 | 560/394 | 421/345 | 9.01 | 15.36 |
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 191/194 | 183/204 | 138/96 | 107/93 | 13.49 | 17.60 |
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 410/364 | 359/370 | 362/238 | 273/214 | 13.68 | 17.96 |
+| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 181/178 | 218/238 | 138/97 | 107/88 | 11.00 | 18.72 |
+| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 396/353 | 384/384 | 363/239 | 273/211 | 11.99 | 18.63 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 288/297 | 268/302 | 214/159 | 165/150 | 11.03 | 13.40 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 614/555 | 534/552 | 560/394 | 421/348 | 11.00 | 13.25 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 268/267 | 328/361 | 214/159 | 165/144 | 8.91 | 15.40 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 593/533 | 584/593 | 560/395 | 421/345 | 9.27 | 15.36 |
 
 Maximum load: Y 300 fF.
 
