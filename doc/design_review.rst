@@ -371,8 +371,27 @@ Review of the changed plan
      - Severity
      - Fix
      - Test or run
-   * - M3
-     - The cascade bench as first planned drove B and F from buffers. In
+   * - M1
+     - The study bench at 64 vectors ran one 4-bit column with buffers on
+       30 pins at a 5 ps step at about 11 ns of simulation a minute, so a
+       run took 11 to 12 minutes, and two columns at two corners broke the
+       bench's 4-minute line.
+     - high
+     - CI runs 32 vectors a corner and ``make study N=4 VECTORS=1024`` the
+       long study. The vectors are cut into pieces, each starting settled on
+       the vector before its first, which run side by side, one ngspice thread each,
+       at a 40 ps maximum step, which tests/test_bench_second_checks.py
+       holds to a 1 ps run of the same vector.
+     - In CI on a clean clone of commit 436a13a on 8 cores, c52_vs_kit took
+       23 s at typical and 19 s at slow inside signoff's spec check of
+       200 s, and the whole of .ci/run took 25 minutes.
+       doc/results/study_4bit.md comes from the 1024-vector study at commit
+       57c386a (the 6-site mux), which took 86 minutes with 6 workers on a
+       machine shared with other runs. Its worst delay ratio is 1.25 at
+       typical and 1.23 at slow, its energy ratio 0.93 at both, and our
+       peak current is no lower than the kit column's in 197 and 225 of
+       1024 vectors.
+ drove B and F from buffers. In
        the slice cin1 comes from a multiplexer, whose output inverter is
        weaker than a buffer, and F low with x5 = cin1 = 0 is finished by the
        feedback NMOS alone, which a resize could weaken. Sizes chosen on
@@ -409,7 +428,10 @@ Review of the changed plan
        right. The cascade bench counts late levels in the same way.
      - Spec rows column_function and column_late. tests/test_column.py
        checks that a wrong vector is never timed and that a moving one is
-       late. Results below.
+       late. Results below. In the 1024-vector study (M1) neither column
+       had a wrong or late vector at either corner. Our slowest correct
+       vector took 916 ps of its 2.5 ns period at typical and 1449 ps of
+       4 ns at slow, and the kit column's took 733 ps and 1175 ps.
 
 The figures below come from ``signoff run signoff/jimco.toml`` and
 ``pytest tests/test_cascade_corners.py`` on the cells of commit 260fc2e, on
