@@ -5,6 +5,8 @@ Y = S ? D1 : D0.
 
 Inputs are legal only with S differing from SN.
 
+Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is placed by hand instantiation only.
+
 ## Ports
 
 | Pin | Direction | Capacitance, typical (fF) |

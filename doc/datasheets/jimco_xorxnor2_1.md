@@ -3,6 +3,8 @@
 
 X = A ^ B and XN = !(A ^ B).
 
+Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is placed by hand instantiation only.
+
 ## Ports
 
 | Pin | Direction | Capacitance, typical (fF) |
