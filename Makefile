@@ -49,12 +49,13 @@ study: extract
 	$(PYTHON) -m jimco.benches.study --bits $(N) --vectors $(VECTORS)
 
 # Routed compressor block of our row cells, and the same compressor from kit cells alone
-FLOW_HOME ?= /opt/orfs/flow
+flow = $(if $(FLOW_HOME),$(MAKE) -C $(FLOW_HOME),$(error FLOW_HOME is not set, so OpenROAD-flow-scripts cannot be found))
+
 block: gds
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block
+	$(flow) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block
 
 block-kit:
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block_kit/config.mk WORK_HOME=$(CURDIR)/build/block_kit
+	$(flow) DESIGN_CONFIG=$(CURDIR)/flow/block_kit/config.mk WORK_HOME=$(CURDIR)/build/block_kit
 
 block-report:
 	$(PYTHON) -m jimco.block_report

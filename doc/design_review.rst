@@ -305,8 +305,9 @@ cascade bench, and L2, L3, L5 and L6 with the routed block (flow/block).
        that D1, SN, S and D0 each get a Metal1 stub of their own across
        both channel tracks, on routing columns 1, 2, 4 and 5, and the n
        jumper sits alone on column 3. In jimco_xor2_1 A had one access
-       point, so its Y jumper moved onto column 4 and A runs past it to
-       column 5. The longer stack nodes and n wire cost supply current.
+       point on the tracks and Y none, because Y's Metal2 jumper stood
+       between two columns. The jumper moved onto column 4 and A runs past
+       it to column 5. The longer stack nodes and n wire cost supply current.
        On c52_vs_kit's 32 vectors our peak current is no lower than the
        kit column's in 11 and 10 vectors at the typical and slow corners
        (6 and 7 with the 6-site mux, as the pending list of commit 57c386a
@@ -316,9 +317,9 @@ cascade bench, and L2, L3, L5 and L6 with the routed block (flow/block).
        runs TritonRoute's pin access on the block's tracks and requires
        two access points on the tracks for every signal pin (now at least
        3 on each pin of the mux and 2 on the output XOR's). The earlier
-       output XOR's LEF
-       is kept as a case with one access point, which the test must
-       catch. signoff routed passes on flow/block.
+       output XOR's LEF is kept as a case, and the test must find its
+       one access point on A and none on Y. signoff routed passes on
+       flow/block.
    * - L3
      - The platform's make_tracks.tcl sets Metal2 at a 0.42 um pitch and
        Metal3 at 0.48 um, the reverse of the tech LEF, while our Metal2
@@ -333,7 +334,8 @@ cascade bench, and L2, L3, L5 and L6 with the routed block (flow/block).
      - By reasoning, synthesis or resizing could pick jimco_mux2_1, whose
        Liberty function leaves SN out, or jimco_xorxnor2_1 on its own.
      - medium
-     - Both are dont_use in every Liberty file and are placed by hand only.
+     - Both are dont_use in every Liberty file and are used only where a
+       netlist instantiates them by name.
        jimco_xor2_1 stays free for synthesis.
      - tests/test_mapping.py maps a small design with parity, selects and
        an adder with yosys and abc against our Liberty and the kit's. It

@@ -6,21 +6,17 @@ import re
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from jimco.benches.sizing import commit
+
 ROOT = Path(__file__).parents[1]
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
-KIT_LEF = PLATFORM / "lef" / "sg13g2_stdcell.lef"
-KIT_LIBERTY = PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 OUR_LIBERTY = ROOT / "lib" / "jimco_typ_1p20V_25C.lib"
 REPORT_TCL = ROOT / "flow" / "block" / "report.tcl"
 RESULTS = Path("results") / "ihp-sg13g2" / "block" / "base"
 
 ROW_CELL_PREFIX = "jimco_"
-
-# A cell with a pin of this name is taken for a register, as the kit's flops all have one
 CLOCK_PIN = "CLK"
 
 
@@ -29,28 +25,10 @@ class ReportError(Exception):
 
 
 @dataclass
-class Macro:
-    width: float
-    height: float
-    pins: dict = field(default_factory=dict)
-
-    @property
-    def area(self):
-        return self.width * self.height
-
-
-@dataclass
-class Instance:
+class Cell:
     name: str
     master: str
-    pins: dict
-
-
-@dataclass
-class Netlist:
-    module: str
-    ports: dict
-    instances: list
+    area: float
 
 
 @dataclass
@@ -79,186 +57,6 @@ class TimingPath:
     slack_ns: float
 
 
-# LEF
-
-def read_lef(text, origin="LEF"):
-    """Size and pin directions of every macro in a LEF file."""
-    macros = {}
-    current = pin = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "MACRO" and len(words) == 2:
-            current = words[1]
-            macros[current] = Macro(width=-1.0, height=-1.0)
-        elif current is None:
-            continue
-        elif words[0] == "SIZE":
-            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
-            try:
-                macros[current].width, macros[current].height = float(match[1]), float(match[2])
-            except (TypeError, ValueError):
-                raise ReportError(f"{origin} line {number}: cannot read the size of {current}: {line.strip()}")
-        elif words[0] == "PIN" and len(words) == 2:
-            pin = words[1]
-            macros[current].pins[pin] = None
-        elif words[0] == "DIRECTION" and pin is not None:
-            macros[current].pins[pin] = words[1].rstrip(";")
-        elif words[0] == "END" and len(words) == 2 and words[1] == pin:
-            pin = None
-        elif words[0] == "END" and len(words) == 2 and words[1] == current:
-            current = None
-
-    for name, macro in macros.items():
-        if macro.width <= 0 or macro.height <= 0:
-            raise ReportError(f"{origin}: macro {name} has no size")
-        for pin, direction in macro.pins.items():
-            if direction not in ("INPUT", "OUTPUT", "INOUT"):
-                raise ReportError(f"{origin}: pin {pin} of {name} has no direction")
-    if not macros:
-        raise ReportError(f"{origin}: no macro found")
-    return macros
-
-
-def read_lefs(paths):
-    macros = {}
-    for path in paths:
-        if not Path(path).exists():
-            raise ReportError(f"{path} does not exist")
-        macros.update(read_lef(Path(path).read_text(), origin=str(path)))
-    return macros
-
-
-# Structural Verilog, as OpenROAD writes it
-
-TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBhHdD][0-9a-fA-FxXzZ_]+|\d+|[()\[\]{}.,;:=]")
-
-
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    position = 0
-    found = []
-    for match in TOKEN.finditer(text):
-        gap = text[position:match.start()]
-        if gap.strip():
-            raise ReportError(f"netlist: cannot read {gap.strip()[:40]!r}")
-        found.append(match[0])
-        position = match.end()
-    if text[position:].strip():
-        raise ReportError(f"netlist: cannot read {text[position:].strip()[:40]!r}")
-    return found
-
-
-def statements(text):
-    statement = []
-    for token in tokens(text):
-        if token == "endmodule":
-            if statement:
-                raise ReportError(f"netlist: statement not closed before endmodule: {' '.join(statement)}")
-            yield ["endmodule"]
-        elif token == ";":
-            yield statement
-            statement = []
-        else:
-            statement.append(token)
-    if statement:
-        raise ReportError(f"netlist: statement not closed: {' '.join(statement[:10])}")
-
-
-def net_name(words):
-    """One net from the tokens of a connection: a name, a bit of a bus or a constant."""
-    if len(words) == 1:
-        return None if "'" in words[0] else words[0]
-    if len(words) == 4 and words[1] == "[" and words[2].isdigit() and words[3] == "]":
-        return f"{words[0]}[{words[2]}]"
-    raise ReportError(f"netlist: cannot read the connection {' '.join(words)}")
-
-
-def bits(words):
-    """Names declared by an input, output or wire statement, one for each bit."""
-    width = None
-    if words and words[0] == "[":
-        if len(words) < 5 or words[2] != ":" or words[4] != "]":
-            raise ReportError(f"netlist: cannot read the range in {' '.join(words)}")
-        high, low = int(words[1]), int(words[3])
-        width = range(min(high, low), max(high, low) + 1)
-        words = words[5:]
-    names = [word for word in words if word != ","]
-    if not names or any(not re.fullmatch(r"\\\S+|[A-Za-z_][\w$]*", name) for name in names):
-        raise ReportError(f"netlist: cannot read the declaration {' '.join(words)}")
-    return [f"{name}[{bit}]" for name in names for bit in width] if width else names
-
-
-def instance(words):
-    master, name = words[0], words[1]
-    if words[2] != "(" or words[-1] != ")":
-        raise ReportError(f"netlist: cannot read the instance {' '.join(words[:6])}")
-    pins = {}
-    body = words[3:-1]
-    while body:
-        if body[0] == ",":
-            body = body[1:]
-            continue
-        if len(body) < 4 or body[0] != "." or body[2] != "(" or ")" not in body[3:]:
-            raise ReportError(f"netlist: cannot read the pins of {name}: {' '.join(body[:6])}")
-        close = body.index(")", 3)
-        connection = body[3:close]
-        pins[body[1]] = net_name(connection) if connection else None
-        body = body[close + 1:]
-    return Instance(name=name.lstrip("\\"), master=master, pins=pins)
-
-
-def read_netlist(text):
-    module = None
-    ports = {}
-    instances = []
-    aliases = {}
-    for words in statements(text):
-        if not words:
-            raise ReportError("netlist: empty statement")
-        keyword = words[0]
-        if keyword == "module":
-            module = words[1]
-        elif keyword == "endmodule":
-            if module is None:
-                raise ReportError("netlist: endmodule without module")
-            break
-        elif module is None:
-            raise ReportError(f"netlist: {keyword} outside a module")
-        elif keyword in ("input", "output", "inout"):
-            for name in bits(words[1:]):
-                ports[name] = keyword
-        elif keyword == "wire":
-            bits(words[1:])
-        elif keyword == "assign":
-            if "=" not in words:
-                raise ReportError(f"netlist: cannot read {' '.join(words)}")
-            split = words.index("=")
-            target, source = net_name(words[1:split]), net_name(words[split + 1:])
-            if target is not None and source is not None:
-                aliases[target] = source
-        elif len(words) >= 3 and words[2] == "(":
-            instances.append(instance(words))
-        else:
-            raise ReportError(f"netlist: cannot read {' '.join(words[:6])}")
-    else:
-        raise ReportError("netlist: no complete module")
-
-    # An assign only joins two nets
-    def resolve(net):
-        seen = set()
-        while net in aliases and net not in seen:
-            seen.add(net)
-            net = aliases[net]
-        return net
-
-    for cell in instances:
-        cell.pins = {pin: None if net is None else resolve(net) for pin, net in cell.pins.items()}
-    return Netlist(module=module, ports=ports, instances=instances)
-
-
 # DEF
 
 def read_def_components(text):
@@ -277,69 +75,6 @@ def read_def_components(text):
     if sum(found.values()) != int(match[1]):
         raise ReportError(f"DEF: {sum(found.values())} components where COMPONENTS says {match[1]}")
     return found
-
-
-# Cells between the registers
-
-def masters(netlist):
-    return Counter(cell.master for cell in netlist.instances)
-
-
-def directions(cell, macros):
-    if cell.master not in macros:
-        raise ReportError(f"no LEF for {cell.master} ({cell.name})")
-    pins = macros[cell.master].pins
-    unknown = set(cell.pins) - set(pins)
-    if unknown:
-        raise ReportError(f"{cell.name} connects {', '.join(sorted(unknown))}, which {cell.master} does not have")
-    return {pin: pins[pin] for pin in cell.pins}
-
-
-def is_register(cell, macros):
-    return CLOCK_PIN in macros[cell.master].pins
-
-
-def between_registers(netlist, macros):
-    """Cells on some path from a register output to a register data input."""
-    drivers, loads = {}, {}
-    for cell in netlist.instances:
-        for pin, direction in directions(cell, macros).items():
-            net = cell.pins[pin]
-            if net is None:
-                continue
-            if direction == "OUTPUT":
-                if net in drivers:
-                    raise ReportError(f"net {net} is driven by both {drivers[net].name} and {cell.name}")
-                drivers[net] = cell
-            elif direction == "INPUT":
-                loads.setdefault(net, []).append(cell)
-
-    def nets(cell, direction, skip=()):
-        return [cell.pins[pin] for pin, found in directions(cell, macros).items()
-                if found == direction and pin not in skip and cell.pins[pin] is not None]
-
-    def walk(start, neighbours, onward):
-        reached, queue = {}, list(start)
-        while queue:
-            for cell in neighbours(queue.pop()):
-                if cell.name in reached or is_register(cell, macros):
-                    continue
-                reached[cell.name] = cell
-                queue.extend(nets(cell, onward))
-        return reached
-
-    registers = [cell for cell in netlist.instances if is_register(cell, macros)]
-    if not registers:
-        raise ReportError("the netlist has no register")
-    after = walk([net for cell in registers for net in nets(cell, "OUTPUT")],
-                 lambda net: loads.get(net, []), "OUTPUT")
-    before = walk([net for cell in registers for net in nets(cell, "INPUT", skip=(CLOCK_PIN,))],
-                  lambda net: [drivers[net]] if net in drivers else [], "INPUT")
-    return [cell for name, cell in after.items() if name in before]
-
-
-def area(cells, macros):
-    return sum(macros[cell.master].area for cell in cells)
 
 
 # OpenROAD report
@@ -453,6 +188,23 @@ def read_overloads(text):
     return sorted(found, key=lambda item: item[1] - item[2])
 
 
+def read_between(text):
+    """Cells on some path from a register output to a register data input, with their masters' areas."""
+    cells = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            name, master, area = words
+            cells.append(Cell(name, master, float(area)))
+        except ValueError:
+            raise ReportError(f"cannot read the cell line {line.strip()!r}")
+    if not cells:
+        raise ReportError("no cell lies between the registers")
+    return cells
+
+
 def read_report(text):
     if "== end" not in text:
         raise ReportError("the OpenROAD report stops early")
@@ -463,7 +215,7 @@ def read_report(text):
     path = worst_path(section(text, "timing"))
     period_ns = float(period[1])
     return {"period_ns": period_ns, "path": path, "power": read_power(section(text, "power")),
-            "overloads": read_overloads(section(text, "capacitance")),
+            "overloads": read_overloads(section(text, "capacitance")), "between": read_between(section(text, "between")),
             "fmax_mhz": 1e3 / (period_ns - path.slack_ns)}
 
 
@@ -474,7 +226,6 @@ class Block:
     title: str
     work: Path
     liberty: list
-    lefs: list
 
     @property
     def results(self):
@@ -488,9 +239,11 @@ class Block:
 
 
 def blocks(root=ROOT):
-    ours = [path for path in sorted((root / "lef").glob(f"{ROW_CELL_PREFIX}*.lef")) if path.stem != "jimco_site"]
-    return [Block("row cells", root / "build" / "block", [KIT_LIBERTY, OUR_LIBERTY], [KIT_LEF, *ours]),
-            Block("kit cells", root / "build" / "block_kit", [KIT_LIBERTY], [KIT_LEF])]
+    if "FLOW_HOME" not in os.environ:
+        raise ReportError("FLOW_HOME is not set, so the platform's Liberty cannot be found")
+    kit = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    return [Block("row cells", root / "build" / "block", [kit, OUR_LIBERTY]),
+            Block("kit cells", root / "build" / "block_kit", [kit])]
 
 
 OPENROAD = ["openroad", "-no_init", "-no_splash", "-exit", str(REPORT_TCL)]
@@ -507,27 +260,16 @@ def run_openroad(block):
 
 
 def measure(block):
-    macros = read_lefs(block.lefs)
-    netlist = read_netlist(block.result("v").read_text())
-    between = between_registers(netlist, macros)
+    found = read_report(run_openroad(block))
+    between = found["between"]
     row_cells = [cell for cell in between if cell.master.startswith(ROW_CELL_PREFIX)]
     kit_cells = [cell for cell in between if not cell.master.startswith(ROW_CELL_PREFIX)]
-    return {"block": block, "masters": masters(netlist), "between": between, "row_cells": row_cells,
-            "kit_cells": kit_cells, "between_area": area(between, macros), "row_area": area(row_cells, macros),
-            "kit_area": area(kit_cells, macros),
-            **read_report(run_openroad(block))}
+    return {**found, "block": block, "row_cells": row_cells, "kit_cells": kit_cells,
+            "between_area": sum(cell.area for cell in between), "row_area": sum(cell.area for cell in row_cells),
+            "kit_area": sum(cell.area for cell in kit_cells)}
 
 
 # Document
-
-def commit():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if found.returncode:
-        raise ReportError("the commit of this run cannot be read")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
 
 def cell_list(cells):
     return ", ".join(f"{count} {master}" for master, count in sorted(Counter(cell.master for cell in cells).items()))
@@ -551,17 +293,17 @@ def document(found, revision):
         f"<!-- Written by python -m jimco.block_report (make block-report) at commit {revision}; do not edit. -->",
         "# Routed compressor block", "",
         "The block registers five 2-bit operands, reduces them with a two-bit (5:2) compressor and registers the "
-        "4-bit sum. In flow/block the compressor is made of our row cells, instantiated by hand, and the adder "
+        "4-bit sum. In flow/block the compressor is made of our row cells, instantiated by name in its Verilog, "
+        "and the adder "
         "behind it is synthesised from kit cells. flow/block_kit is the same block written behaviourally and "
         "synthesised from kit cells alone, without our Liberty or LEF. Both go through OpenROAD-flow-scripts on "
         "ihp-sg13g2 with the same die (76.8 by 76.44 um), tracks, power grid and 4 ns clock. Every flop is "
         "sg13g2_dfrbp_1.", "",
         "## Area", "",
-        "Areas are LEF sizes summed over the masters of each 6_final.v. For our block we count the row cells of "
-        "the compressor. The kit block has no such border, so we count every cell on a path from a register output "
-        "to a register data input, which is the compressor together with its adder. For a like-for-like view the "
-        "same count is given for our block too. Flops, clock tree, port buffers, tie and fill cells are not "
-        "counted.", "",
+        "Areas are the sizes of the masters in each 6_final.odb, summed over the cells between the registers, "
+        "which OpenSTA finds both in the fanout of a register output and in the fanin of a register data input. "
+        "In both blocks these are the compressor with its adder. For our block the row cells of the compressor "
+        "are also given alone. Flops, clock tree, port buffers, tie and fill cells are not counted.", "",
         "| Block | Counted | Cells | Area (um2) |",
         "|---|---|---|---|",
         f"| row cells | row cells of the compressor | {cell_list(ours['row_cells'])} | {ours['row_area']:.1f} |",
@@ -608,7 +350,7 @@ def document(found, revision):
         "    make block block-kit", "    make block-report", "",
         "The report runs flow/block/report.tcl in OpenROAD on each block (report_checks -path_delay max from the "
         "registers' clock pins to their data pins, -fields {slew cap input_pins}, then report_check_types "
-        "-max_capacitance -violators and report_power).", ""]
+        "-max_capacitance -violators, get_fanout and get_fanin between the registers, and report_power).", ""]
     return "\n".join(lines)
 
 

@@ -108,8 +108,8 @@ def sheet(module, loaded, driving=None):
     if getattr(module, "LEGAL", None):
         lines += [f"Inputs are legal only with {module.LEGAL.replace('^', 'differing from')}.", ""]
     if ours_cell.attributes.get("dont_use") == "true":
-        lines += ["Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is placed by hand "
-                  "instantiation only.", ""]
+        lines += ["Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is used only where a "
+                  "netlist instantiates it by name.", ""]
 
     lines += ["## Ports", "", "| Pin | Direction | Capacitance, typical (fF) |", "|---|---|---|"]
     for pin in module.PORTS.split():

@@ -8,15 +8,15 @@ from pathlib import Path
 import pytest
 
 from jimco import golden
-from jimco.block_report import (CLOCK_PIN, Instance, Macro, Netlist, ReportError, between_registers, masters,
-                                read_def_components, read_lef, read_netlist, read_overloads, read_power, read_report,
-                                worst_path)
+from jimco import block_report
+from jimco.block_report import (Cell, ReportError, read_between, read_def_components, read_overloads, read_power,
+                                read_report, worst_path)
 
 ROOT = Path(__file__).parents[1]
 RESULTS = Path("results") / "ihp-sg13g2" / "block" / "base"
 BLOCK = ROOT / "build" / "block" / RESULTS
 KIT_BLOCK = ROOT / "build" / "block_kit" / RESULTS
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+KIT_VERILOG = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 TESTBENCH = ROOT / "tests" / "cases" / "block_testbench.v"
 
 # Per bit five XOR-XNOR cells, one output XOR and three muxes; ten operand flops and four result flops
@@ -104,139 +104,52 @@ def test_sum_reader_refuses_a_short_or_garbled_run(change, message):
 # Masters
 
 def test_routed_block_holds_every_row_cell_and_its_flops():
-    netlist = read_netlist(final(BLOCK, "v").read_text())
-    database = read_def_components(final(BLOCK, "def").read_text())
-    for found in (masters(netlist), database):
-        for master, count in {**ROW_CELLS, **FLOPS}.items():
-            assert found[master] == count, f"{found[master]} of {master}, not {count}"
-        stray = {master for master in found if master.startswith("jimco_")} - set(ROW_CELLS)
-        assert not stray, f"unexpected row cells {stray}"
+    found = read_def_components(final(BLOCK, "def").read_text())
+    for master, count in {**ROW_CELLS, **FLOPS}.items():
+        assert found[master] == count, f"{found[master]} of {master}, not {count}"
+    stray = {master for master in found if master.startswith("jimco_")} - set(ROW_CELLS)
+    assert not stray, f"unexpected row cells {stray}"
 
 
 def test_kit_block_holds_no_row_cell():
-    netlist = read_netlist(final(KIT_BLOCK, "v").read_text())
-    database = read_def_components(final(KIT_BLOCK, "def").read_text())
-    for found in (masters(netlist), database):
-        assert not [master for master in found if master.startswith("jimco_")]
-        assert found["sg13g2_dfrbp_1"] == FLOPS["sg13g2_dfrbp_1"]
+    found = read_def_components(final(KIT_BLOCK, "def").read_text())
+    assert not [master for master in found if master.startswith("jimco_")]
+    assert found["sg13g2_dfrbp_1"] == FLOPS["sg13g2_dfrbp_1"]
 
 
-# LEF reader
+# Cells between the registers
 
-LEF = """MACRO cell_a
-  SIZE 0.96 BY 3.78 ;
-  PIN A
-    DIRECTION INPUT ;
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-  END Y
-END cell_a
-"""
+def test_row_cell_area_is_the_drawn_sizes():
+    final(BLOCK, "odb")
+    ours = block_report.measure(block_report.blocks()[0])
+    assert sorted(cell.master for cell in ours["row_cells"]) == sorted(
+        master for master, count in ROW_CELLS.items() for _ in range(count))
+
+    # 8 sites of 0.48 um for the XOR-XNOR and the mux, 7 for the output XOR, on a 3.78 um row
+    by_hand = (10 + 6) * 8 * 0.48 * 3.78 + 2 * 7 * 0.48 * 3.78
+    assert ours["row_area"] == pytest.approx(by_hand, rel=1e-4)
 
 
-def test_lef_reader_takes_size_and_pins():
-    macro = read_lef(LEF)["cell_a"]
-    assert macro.area == pytest.approx(0.96 * 3.78)
-    assert macro.pins == {"A": "INPUT", "Y": "OUTPUT"}
+def test_between_reader_takes_each_cell():
+    cells = read_between("\nslice[0].tree_a jimco_xorxnor2_1 14.5152\n_11_ sg13g2_nand3_1 7.2576\n")
+    assert cells == [Cell("slice[0].tree_a", "jimco_xorxnor2_1", 14.5152), Cell("_11_", "sg13g2_nand3_1", 7.2576)]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no macro"),
-    (LEF.replace("  SIZE 0.96 BY 3.78 ;\n", ""), "no size"),
-    (LEF.replace("0.96 BY", "0.96 x"), "cannot read the size"),
-    (LEF.replace("    DIRECTION OUTPUT ;\n", ""), "no direction"),
+    ("", "no cell"),
+    ("slice[0].tree_a jimco_xorxnor2_1\n", "cannot read"),
+    ("slice[0].tree_a jimco_xorxnor2_1 14.5 extra\n", "cannot read"),
+    ("slice[0].tree_a jimco_xorxnor2_1 wide\n", "cannot read"),
 ])
-def test_lef_reader_refuses_a_missing_or_garbled_macro(text, message):
+def test_between_reader_refuses_a_missing_or_garbled_list(text, message):
     with pytest.raises(ReportError, match=message):
-        read_lef(text)
+        read_between(text)
 
 
-# Netlist reader and the cells between registers
-
-MACROS = {
-    "flop": Macro(13.92, 3.78, {CLOCK_PIN: "INPUT", "D": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT",
-                                "Q_N": "OUTPUT", "VDD": "INOUT"}),
-    "buf": Macro(1.92, 3.78, {"A": "INPUT", "X": "OUTPUT"}),
-    "nand": Macro(1.44, 3.78, {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}),
-    "tie": Macro(0.96, 3.78, {"L_LO": "OUTPUT"}),
-    "diode": Macro(0.96, 3.78, {"A": "INPUT"}),
-}
-
-NETLIST = r"""module top (clk, rst_n, a, y);
- input clk;
- input rst_n;
- input [1:0] a;
- output y;
-
- wire \q[0] ;
- wire [1:0] q;
- /* a comment */
- buf input_0 (.A(a[0]), .X(d0));
- buf input_1 (.A(a[1]), .X(d1));
- buf reset (.A(rst_n), .X(r));
- buf clock (.A(clk), .X(c));
- flop \first[0]$_DFF_ (.CLK(c), .D(d0), .RESET_B(r), .Q(\q[0] ), .Q_N());
- flop second (.CLK(c), .D(d1), .RESET_B(r), .Q(q[1]), .Q_N());
- nand inner (.A(\q[0] ), .B(q[1]), .Y(n));
- buf last (.A(n), .X(m));
- tie low (.L_LO(zero));
- nand tied (.A(zero), .B(m), .Y(k));
- diode guard (.A(\q[0] ));
- flop third (.CLK(c), .D(k), .RESET_B(r), .Q(out), .Q_N());
- buf output_0 (.A(out), .X(w));
- assign y = w;
-endmodule
-"""
-
-
-def test_netlist_reader_takes_ports_instances_and_assigns():
-    netlist = read_netlist(NETLIST)
-    assert netlist.module == "top"
-    assert netlist.ports == {"clk": "input", "rst_n": "input", "a[0]": "input", "a[1]": "input", "y": "output"}
-    cells = {cell.name: cell for cell in netlist.instances}
-    assert cells["first[0]$_DFF_"].pins == {CLOCK_PIN: "c", "D": "d0", "RESET_B": "r", "Q": r"\q[0]", "Q_N": None}
-    assert cells["inner"].pins == {"A": r"\q[0]", "B": "q[1]", "Y": "n"}
-
-
-@pytest.mark.parametrize("text, message", [
-    (NETLIST.replace("endmodule\n", ""), "no complete module"),
-    (NETLIST.replace(" buf last (.A(n), .X(m));\n", " buf last (.A(n) .X(m);\n"), "cannot read"),
-    (NETLIST.replace(" assign y = w;\n", " always @(posedge clk) y <= w;\n"), "cannot read"),
-    (NETLIST.replace(".A(a[0])", ".A({a[0], a[1]})"), "cannot read the connection"),
-    (NETLIST.replace(" wire [1:0] q;\n", " wire [1:] q;\n"), "cannot read"),
-])
-def test_netlist_reader_refuses_a_garbled_netlist(text, message):
-    with pytest.raises(ReportError, match=message):
-        read_netlist(text)
-
-
-def test_between_registers_keeps_only_register_to_register_cells():
-    between = {cell.name for cell in between_registers(read_netlist(NETLIST), MACROS)}
-
-    # One cell past either border (input, reset, clock and output buffers, the tie and the diode) is out
-    assert between == {"inner", "last", "tied"}
-
-
-def test_between_registers_follows_a_chain_in_either_order():
-    for order in (1, -1):
-        cells = [Instance("launch", "flop", {CLOCK_PIN: "c", "D": "i", "Q": "q"}),
-                 Instance("one", "buf", {"A": "q", "X": "n1"}),
-                 Instance("two", "buf", {"A": "n1", "X": "n2"}),
-                 Instance("capture", "flop", {CLOCK_PIN: "c", "D": "n2", "Q": "o"})][::order]
-        found = between_registers(Netlist("top", {}, cells), MACROS)
-        assert sorted(cell.name for cell in found) == ["one", "two"]
-
-
-@pytest.mark.parametrize("cells, message", [
-    ([Instance("one", "buf", {"A": "a", "X": "b"})], "no register"),
-    ([Instance("one", "inverter", {"A": "a", "Y": "b"})], "no LEF for inverter"),
-    ([Instance("one", "buf", {"A": "a", "Z": "b"})], "does not have"),
-    ([Instance("one", "buf", {"A": "a", "X": "b"}), Instance("two", "buf", {"A": "c", "X": "b"})], "driven by both"),
-])
-def test_between_registers_refuses_what_it_cannot_place(cells, message):
-    with pytest.raises(ReportError, match=message):
-        between_registers(Netlist("top", {}, cells), MACROS)
+def test_blocks_need_the_flow(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(ReportError, match="FLOW_HOME"):
+        block_report.blocks()
 
 
 # DEF reader
@@ -327,10 +240,13 @@ slice[1].tree_a/X                       0.0234    0.0423   -0.0189 (VIOLATED)
 """
 
 
-def report_text(period="4.000000", time_unit="1ns", paths=None, power=POWER, overloads=OVERLOADS):
+BETWEEN = "gate sg13g2_xor2_1 9.072\n"
+
+
+def report_text(period="4.000000", time_unit="1ns", paths=None, power=POWER, overloads=OVERLOADS, between=BETWEEN):
     paths = paths if paths is not None else path_text("first", "last", 3.544)
     return (f"== units\n time {time_unit}\n capacitance 1pF\n resistance 1kohm\n== period {period}\n"
-            f"== timing\n{paths}\n== capacitance\n{overloads}== power\n{power}== end\n")
+            f"== timing\n{paths}\n== capacitance\n{overloads}== between\n{between}== power\n{power}== end\n")
 
 
 def test_overloads_are_listed_most_overloaded_first_in_either_order():
@@ -413,6 +329,8 @@ def test_fmax_is_one_over_period_less_slack():
     (report_text().replace("== period 4.000000\n", ""), "no clock period"),
     (report_text(power=""), "power report"),
     (report_text().replace("== capacitance\n" + OVERLOADS, ""), "no capacitance"),
+    (report_text().replace("== between\n" + BETWEEN, ""), "no between"),
+    (report_text(between=""), "no cell"),
 ])
 def test_report_reader_refuses_a_short_or_foreign_report(text, message):
     with pytest.raises(ReportError, match=message):

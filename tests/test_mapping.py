@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -7,8 +8,8 @@ import pytest
 from jimco.cells import CELLS
 
 ROOT = Path(__file__).parents[1]
-KIT_LIB = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-HAND_ONLY = sorted(name for name, module in CELLS.items() if getattr(module, "DONT_USE", False))
+KIT_LIB = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+DONT_USE = sorted(name for name, module in CELLS.items() if getattr(module, "DONT_USE", False))
 
 
 class MappingError(Exception):
@@ -47,10 +48,10 @@ def libraries():
     return [KIT_LIB, ROOT / "lib" / "jimco_typ_1p20V_25C.lib"]
 
 
-def test_synthesis_never_picks_the_hand_placed_cells(tmp_path):
+def test_synthesis_never_picks_the_dont_use_cells(tmp_path):
     found = mapped_cells(ROOT / "tests" / "cases" / "map_parity.v", libraries(), tmp_path)
-    assert HAND_ONLY == ["jimco_mux2_1", "jimco_xorxnor2_1"]
-    assert not set(found) & set(HAND_ONLY), found
+    assert DONT_USE == ["jimco_mux2_1", "jimco_xorxnor2_1"]
+    assert not set(found) & set(DONT_USE), found
 
 
 def test_synthesis_may_pick_the_output_xor(tmp_path):
@@ -59,12 +60,12 @@ def test_synthesis_may_pick_the_output_xor(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_every_liberty_marks_the_hand_placed_cells(corner):
+def test_every_liberty_marks_the_dont_use_cells(corner):
     text = (ROOT / "lib" / f"jimco_{corner}.lib").read_text()
     for name in CELLS:
         body = text[text.index(f"cell ({name})"):]
         marked = "dont_use : true;" in body[:body.index("pin (")]
-        assert marked == (name in HAND_ONLY), name
+        assert marked == (name in DONT_USE), name
 
 
 def test_instances_counts_each_master():

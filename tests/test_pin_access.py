@@ -10,7 +10,7 @@ from jimco.cells import CELLS
 from jimco.frame import SITE_WIDTH
 
 ROOT = Path(__file__).parents[1]
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
+KIT_LEF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 TRACKS = ROOT / "flow" / "block" / "tracks.tcl"
 ORIENTATIONS = ("R0", "MY", "MX", "R180")
 LEAST = 2
@@ -41,9 +41,9 @@ def access(lefs, cells, orientation, run):
 
 
 def on_track(point):
-    """A via access point whose Metal2 lands on a routing column."""
+    """An access point on a routing column, from which Metal2 leaves on its track."""
     x, _, layer = point
-    return layer == "Metal1" and x % SITE_WIDTH == SITE_WIDTH // 2 or layer == "Metal2"
+    return layer in ("Metal1", "Metal2") and x % SITE_WIDTH == SITE_WIDTH // 2
 
 
 def short_pins(found, least=LEAST):
@@ -69,7 +69,7 @@ def test_every_row_cell_pin_has_two_access_points(tmp_path):
 
 def test_one_access_point_is_caught(tmp_path):
     found = access(lefs(ROOT / "tests" / "cases" / "xor2_one_access.lef"), ["jimco_xor2_1"], "R0", tmp_path)
-    assert short_pins(found) == {"jimco_xor2_1/A": 1}
+    assert short_pins(found) == {"jimco_xor2_1/A": 1, "jimco_xor2_1/Y": 0}
 
 
 def test_off_track_points_do_not_count():
@@ -77,6 +77,7 @@ def test_off_track_points_do_not_count():
     assert short_pins({"c/A": [(column, 1470, "Metal1"), (between, 1470, "Metal1")]}) == {"c/A": 1}
     assert short_pins({"c/A": [(column, 1470, "Metal1"), (column, 1890, "Metal1")]}) == {}
     assert short_pins({"c/A": [(column, 1470, "Metal1"), (column, 1470, "Metal2")]}) == {"c/A": 1}
+    assert short_pins({"c/A": [(column, 1470, "Metal2"), (between, 1890, "Metal2")]}) == {"c/A": 1}
     assert short_pins({"c/A": []}) == {"c/A": 0}
 
 

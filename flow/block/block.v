@@ -1,7 +1,7 @@
 // Five registered 2-bit operands are reduced by a (5:2) compressor of our row cells and added into a
 // registered 4-bit result.
 //
-// Each bit of the compressor is a slice instantiated by hand: five XOR-XNOR cells make the XOR tree,
+// Each bit of the compressor is a slice instantiated cell by cell: five XOR-XNOR cells make the XOR tree,
 // the output XOR makes sum, and three muxes selected by X and XN of the tree give cout1, cout2 and
 // carry. cout1 and cout2 of bit 0 enter bit 1, and those of bit 1 carry weight 4 into the result.
 // The adder behind the compressor is left to synthesis, which may use kit cells only.

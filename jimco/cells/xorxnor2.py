@@ -18,7 +18,7 @@ PASS_INPUTS = True
 MAX_CAPACITANCE = {"X": 23.4e-15, "XN": 23.4e-15}
 
 # Its inputs drive its outputs through pass devices, which no synthesis or resizing tool models,
-# so it is placed only by hand.
+# so it is used only where a netlist instantiates it by name.
 DONT_USE = True
 
 # The feedback PMOS (MP5) is weak, so that XN can fall through an NMOS pass device whose passed level has

@@ -1,4 +1,4 @@
-# The LEF of jimco_xor2_1 as drawn before its Y jumper moved to column 4: A has one access point.
+# The LEF of jimco_xor2_1 as drawn before its Y jumper moved to column 4: A has one access point on the tracks and Y none.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

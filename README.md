@@ -23,7 +23,7 @@ outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 
 The multiplexer is legal only with SN = !S and the XOR-XNOR's inputs drive its outputs through pass
 devices, and no synthesis or resizing tool knows either, so their Liberty marks both dont_use. They
-are placed by hand instantiation only. jimco_xor2_1 stays free for synthesis. Every input and output
+are used only where a netlist instantiates them by name. jimco_xor2_1 stays free for synthesis. Every input and output
 pin of the three cells has a Metal1 stub on a routing column (x = 0.24 um + k 0.48 um), clear of
 the cell's own Metal2, so that the detailed router finds at least two access points on the tracks
 in each orientation. tests/test_pin_access.py counts them with TritonRoute's pin access on the
@@ -80,7 +80,7 @@ and then the whole sign-off, which compares the committed views with the ones ju
 
 flow/block is an OpenROAD-flow-scripts design on ihp-sg13g2 that proves the row cells route beside
 kit cells. Five 2-bit operands are registered in sg13g2_dfrbp_1, reduced by a two-bit (5:2)
-compressor of our row cells instantiated by hand as in golden.slice_table, and added into a
+compressor of our row cells instantiated by name as in golden.slice_table, and added into a
 registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. The adder is
 synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
 kit cells alone, without our Liberty or LEF.

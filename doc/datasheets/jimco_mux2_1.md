@@ -5,7 +5,7 @@ Y = S ? D1 : D0.
 
 Inputs are legal only with S differing from SN.
 
-Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is placed by hand instantiation only.
+Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is used only where a netlist instantiates it by name.
 
 ## Ports
 

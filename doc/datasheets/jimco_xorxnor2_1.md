@@ -3,7 +3,7 @@
 
 X = A ^ B and XN = !(A ^ B).
 
-Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is placed by hand instantiation only.
+Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is used only where a netlist instantiates it by name.
 
 ## Ports
 

@@ -1,11 +1,11 @@
-<!-- Written by python -m jimco.block_report (make block-report) at commit 03c78d7; do not edit. -->
+<!-- Written by python -m jimco.block_report (make block-report) at commit e67a281 with uncommitted changes; do not edit. -->
 # Routed compressor block
 
-The block registers five 2-bit operands, reduces them with a two-bit (5:2) compressor and registers the 4-bit sum. In flow/block the compressor is made of our row cells, instantiated by hand, and the adder behind it is synthesised from kit cells. flow/block_kit is the same block written behaviourally and synthesised from kit cells alone, without our Liberty or LEF. Both go through OpenROAD-flow-scripts on ihp-sg13g2 with the same die (76.8 by 76.44 um), tracks, power grid and 4 ns clock. Every flop is sg13g2_dfrbp_1.
+The block registers five 2-bit operands, reduces them with a two-bit (5:2) compressor and registers the 4-bit sum. In flow/block the compressor is made of our row cells, instantiated by name in its Verilog, and the adder behind it is synthesised from kit cells. flow/block_kit is the same block written behaviourally and synthesised from kit cells alone, without our Liberty or LEF. Both go through OpenROAD-flow-scripts on ihp-sg13g2 with the same die (76.8 by 76.44 um), tracks, power grid and 4 ns clock. Every flop is sg13g2_dfrbp_1.
 
 ## Area
 
-Areas are LEF sizes summed over the masters of each 6_final.v. For our block we count the row cells of the compressor. The kit block has no such border, so we count every cell on a path from a register output to a register data input, which is the compressor together with its adder. For a like-for-like view the same count is given for our block too. Flops, clock tree, port buffers, tie and fill cells are not counted.
+Areas are the sizes of the masters in each 6_final.odb, summed over the cells between the registers, which OpenSTA finds both in the fanout of a register output and in the fanin of a register data input. In both blocks these are the compressor with its adder. For our block the row cells of the compressor are also given alone. Flops, clock tree, port buffers, tie and fill cells are not counted.
 
 | Block | Counted | Cells | Area (um2) |
 |---|---|---|---|
@@ -77,4 +77,4 @@ The clock reaches the launching flop after 160 ps and the capturing flop after 1
     make block block-kit
     make block-report
 
-The report runs flow/block/report.tcl in OpenROAD on each block (report_checks -path_delay max from the registers' clock pins to their data pins, -fields {slew cap input_pins}, then report_check_types -max_capacitance -violators and report_power).
+The report runs flow/block/report.tcl in OpenROAD on each block (report_checks -path_delay max from the registers' clock pins to their data pins, -fields {slew cap input_pins}, then report_check_types -max_capacitance -violators, get_fanout and get_fanin between the registers, and report_power).
