@@ -80,9 +80,9 @@ def current_plot(folder, index, pieces, period, path_svg):
     Path(path_svg).write_text("\n".join(lines + ["</svg>"]) + "\n")
 
 
-def report(bits, count, seed, found, svg):
+def report(bits, count, seed, found, svg, revision):
     names = list(column.CELLS)
-    lines = [f"<!-- Written by python -m jimco.benches.study --bits {bits} --vectors {count} at commit {commit()}; "
+    lines = [f"<!-- Written by python -m jimco.benches.study --bits {bits} --vectors {count} at commit {revision}; "
              "do not edit. -->", f"# Our {bits}-bit column against the kit column", "",
              f"Both columns run the same {count} random vectors (seed {seed}) with sg13g2_buf_1 on every pin, from one "
              "supply that feeds the column and all its buffers. Delay runs from the earliest input crossing to the "
@@ -117,6 +117,9 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
+
+    # The commit is read before any plot is written, so that the run's own outputs do not count as changes.
+    revision = commit()
     steps = column.vectors(args.vectors, args.bits, args.seed)
     count = max(1, args.workers // 2) * 4
     found, svg = {}, {}
@@ -144,7 +147,7 @@ def main(argv=None):
     except (column.ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    (args.out / f"study_{args.bits}bit.md").write_text(report(args.bits, args.vectors, args.seed, found, svg))
+    (args.out / f"study_{args.bits}bit.md").write_text(report(args.bits, args.vectors, args.seed, found, svg, revision))
     return 0
 
 
