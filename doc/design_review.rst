@@ -103,8 +103,8 @@ the list when the check lands.
      - The block's Verilog instantiates each row cell by name, fill and decap
        cells included. They are placed before routing and kept with
        dont_touch, and the filler is given our fill cells only.
-     - tests/test_block.py counts the masters of flow/block's final
-       netlist and DEF and finds 10 jimco_xorxnor2_1, 6 jimco_mux2_1 and
+     - tests/test_block.py counts the masters of flow/block's final DEF
+       and finds 10 jimco_xorxnor2_1, 6 jimco_mux2_1 and
        2 jimco_xor2_1, all instantiated by name and kept, and signoff
        routed passes on it. Fill and decap cells are not drawn yet
        (``plan:block:fill``).
@@ -393,7 +393,8 @@ Review of the changed plan
        typical and 1.23 at slow, its energy ratio 0.93 at both, and our
        peak current is no lower than the kit column's in 197 and 225 of
        1024 vectors.
- drove B and F from buffers. In
+   * - M3
+     - The cascade bench as first planned drove B and F from buffers. In
        the slice cin1 comes from a multiplexer, whose output inverter is
        weaker than a buffer, and F low with x5 = cin1 = 0 is finished by the
        feedback NMOS alone, which a resize could weaken. Sizes chosen on
@@ -415,9 +416,9 @@ Review of the changed plan
        platform can pick it.
      - medium
      - flow/block_kit runs without our Liberty and LEF, and its areas come
-       from the final netlist's masters and the LEF sizes.
-     - tests/test_block.py finds no jimco_ master in the kit block's
-       final netlist and DEF.
+       from the masters of its final database.
+     - tests/test_block.py finds no ``jimco_`` master in the kit block's
+       final DEF.
    * - M5
      - With 2 ns vectors at the slow corner the trial's slowest correct
        vector took 1.54 ns, so a slow vector still moving in its last

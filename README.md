@@ -23,11 +23,11 @@ outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 
 The multiplexer is legal only with SN = !S and the XOR-XNOR's inputs drive its outputs through pass
 devices, and no synthesis or resizing tool knows either, so their Liberty marks both dont_use. They
-are used only where a netlist instantiates them by name. jimco_xor2_1 stays free for synthesis. Every input and output
-pin of the three cells has a Metal1 stub on a routing column (x = 0.24 um + k 0.48 um), clear of
-the cell's own Metal2, so that the detailed router finds at least two access points on the tracks
-in each orientation. tests/test_pin_access.py counts them with TritonRoute's pin access on the
-block's tracks.
+are used only where a netlist instantiates them by name. jimco_xor2_1 stays free for synthesis.
+Every signal pin of the three cells has at least two access points on the tracks in each
+orientation, which tests/test_pin_access.py counts with TritonRoute's pin access on the block's
+tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their own
+(x = 0.24 um + k 0.48 um), clear of its Metal2 jumper.
 
 | View | Where | Made by |
 |---|---|---|
