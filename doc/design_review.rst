@@ -388,11 +388,11 @@ Review of the changed plan
        23 s at typical and 19 s at slow inside signoff's spec check of
        200 s, and the whole of .ci/run took 25 minutes.
        doc/results/study_4bit.md comes from the 1024-vector study at commit
-       57c386a (the 6-site mux), which took 86 minutes with 6 workers on a
-       machine shared with other runs. Its worst delay ratio is 1.25 at
-       typical and 1.23 at slow, its energy ratio 0.93 at both, and our
-       peak current is no lower than the kit column's in 197 and 225 of
-       1024 vectors.
+       ce65e0a, on the cells as now drawn, which took 52 minutes on 8
+       cores. Its worst delay ratio is 1.25 at typical and 1.23 at slow,
+       its energy ratio 0.93 at both, and our peak current is no lower
+       than the kit column's in 202 and 233 of 1024 vectors. A first run
+       on the 6-site mux (commit 57c386a) gave 197 and 225.
    * - M3
      - The cascade bench as first planned drove B and F from buffers. In
        the slice cin1 comes from a multiplexer, whose output inverter is
@@ -433,7 +433,7 @@ Review of the changed plan
        checks that a wrong vector is never timed and that a moving one is
        late. Results below. In the 1024-vector study (M1) neither column
        had a wrong or late vector at either corner. Our slowest correct
-       vector took 916 ps of its 2.5 ns period at typical and 1449 ps of
+       vector took 912 ps of its 2.5 ns period at typical and 1442 ps of
        4 ns at slow, and the kit column's took 733 ps and 1175 ps.
 
 The figures below come from ``signoff run signoff/jimco.toml`` and
