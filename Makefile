@@ -9,8 +9,9 @@ KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
 
 all: gds views extract lib datasheet
 
+# make gds CELLS="jimco_mux2_1" draws only the cells named
 gds:
-	$(PYTHON) -m jimco gds
+	$(PYTHON) -m jimco gds $(CELLS)
 
 views:
 	$(PYTHON) -m jimco lef

@@ -62,9 +62,10 @@ the list when the check lands.
      - SUB is a separate port in each slice and array, so cell LVS shows that
        no source or VSS rail touches it. In the block the column's SUB pins
        join VSS, and the block's README states where.
-     - signoff routed runs LVS on flow/block, whose kit cells and row cells
-       share one VSS. The column and its SUB pins join the block later
-       (``plan:block:column``).
+     - signoff lvs of jimco_fa_slice, whose schematic puts every NMOS body on
+       the SUB port. signoff routed runs LVS on flow/block, whose kit cells
+       and row cells share one VSS. The column and its SUB pins join the
+       block later (``plan:block:column``).
    * - R4
      - Characterising the (5:2) slice over 7 pins, 49 grid points, 64 side
        states and 2 corners takes 686 transients of about 400 ns each. That
@@ -91,10 +92,12 @@ the list when the check lands.
        its rails. The LEF puts the VDD and VSS pins on the straps and the SUB
        pins on Metal4 in the end slices. The block's power script lays Metal5
        stripes across the column onto the straps.
-     - Pending: ``plan:slice:jimco_c52_slice`` and the other slice
-       rows for the straps, and ``plan:block:column`` for the Metal5
-       stripes onto them. flow/block/pdn.tcl already lays Metal4 and Metal5
-       stripes over the Metal1 rails.
+     - jimco_fa_slice carries both straps, and its LEF puts VDD and VSS on
+       them (signoff drc, lvs and lef). Pending: ``plan:slice:jimco_c52_slice``
+       and the other slice rows, ``plan:tiler`` for the SUB pins in the end
+       slices, and ``plan:block:column`` for the Metal5 stripes onto the
+       straps. flow/block/pdn.tcl already lays Metal4 and Metal5 stripes over
+       the Metal1 rails.
    * - R6
      - The flow's filler places only the widest cell of each width, so some
        fill and decap cells never appear in the block. Decap cells added
@@ -170,11 +173,14 @@ the list when the check lands.
        of 3.36 um to 4.32 um give a pitch of 34.6 um to 36.0 um, which is
        174 um2 to 181 um2 against 141.5 um2 for the kit's cells alone.
      - medium
-     - None for the first template. The pitch estimate is raised and fixed
-       once the central cells are drawn, and the row stays a stretch target
-       for a denser template, printed on each run.
-     - Pending: ``plan:spec:area_vs_kit`` and ``plan:tiler`` (a test that the
-       slice width is the sum of its cells plus the frame).
+     - None for the first template. The pitch is fixed at 34.08 um from the
+       drawn cells (the slice template adds no width), which gives
+       171.8 um2, and the row stays a stretch target for a denser template,
+       printed on each run.
+     - tests/test_slice.py computes the pitch of both slices from the drawn
+       cell widths and checks that the full-adder slice is exactly as wide
+       as its cells. Pending: ``plan:spec:area_vs_kit`` and ``plan:tiler``
+       (the same sum on the tiled column).
 
 The design review left out the feedback pair's sizing, contention and
 start-up, the input capacitance of the pass-device cells, the block flow's

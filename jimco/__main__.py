@@ -6,7 +6,8 @@ from pathlib import Path
 
 from jimco import datasheet
 from jimco.cells import CELLS
-from jimco.lef import macro, site
+from jimco.lef import block, macro, site
+from jimco.slices import SLICES
 from jimco.verilog import model
 
 
@@ -17,18 +18,19 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="folder that receives gds, lef and verilog")
     args = parser.parse_args(argv)
 
-    unknown = [name for name in args.cells if name not in CELLS]
+    every = CELLS | SLICES
+    unknown = [name for name in args.cells if name not in every]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(every)}")
     out = Path(args.out)
     if args.view == "datasheet":
-        datasheet.write([CELLS[name] for name in args.cells or CELLS], out / "datasheets")
+        datasheet.write([every[name] for name in args.cells or every], out / "datasheets")
         return 0
     if args.view in ("lef", "all"):
         (out / "lef").mkdir(parents=True, exist_ok=True)
         (out / "lef" / "jimco_site.lef").write_text(site("python -m jimco lef"))
-    for name in args.cells or CELLS:
-        module = CELLS[name]
+    for name in args.cells or every:
+        module = every[name]
         cell = module.draw()
         ports = module.PORTS.split()
         if args.view in ("gds", "all"):
@@ -36,7 +38,8 @@ def main(argv=None):
         if args.view in ("lef", "all"):
             path = out / "lef" / f"{name}.lef"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(macro(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
+            writer = block if name in SLICES else macro
+            path.write_text(writer(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
         if args.view in ("verilog", "all"):
             path = out / "verilog" / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)

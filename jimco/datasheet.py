@@ -1,14 +1,16 @@
-"""One-page datasheets of the row cells beside the kit's cells of the same function."""
+"""One-page datasheets of the row cells and slices beside the kit's cells of the same function."""
 
 import os
 from pathlib import Path
 
 import numpy as np
 
-from jimco.benches import drive
+from jimco import golden
+from jimco.benches import adder, drive, levels
 from jimco.characterise import liberty, spice
-from jimco.characterise.run import LOADS, SLEWS
+from jimco.characterise.run import LOADS, SLEWS, SLICE_LOADS, SLICE_SLEWS
 from jimco.frame import SITE_HEIGHT, SITE_WIDTH
+from jimco.slices import SLICES
 
 ROOT = Path(__file__).parents[1]
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -24,7 +26,20 @@ COMPARED = {
     "jimco_xor2_1": [("A", "Y", "sg13g2_xor2_1", "A", "X")],
 }
 KIT_AREA = {"jimco_xorxnor2_1": ["sg13g2_xor2_1", "sg13g2_xnor2_1"], "jimco_mux2_1": ["sg13g2_mux2_1"],
-            "jimco_xor2_1": ["sg13g2_xor2_1"]}
+            "jimco_xor2_1": ["sg13g2_xor2_1"], "jimco_fa_slice": ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_mux2_1"]}
+
+# Slice grid points shown, indices of the 5 by 5 slice grid
+SLICE_POINTS = ((1, 1), (2, 2))
+
+# Slice pins
+SLICE_PINS = {"jimco_fa_slice": {"A": "addend", "B": "addend", "CI": "carry in", "S": "sum", "CO": "carry out"}}
+SUPPLY_PINS = {"VDD": "power", "VSS": "ground", "SUB": "NMOS body and the quiet tap line"}
+SLICE_TEXT = {
+    "jimco_fa_slice": "The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco_xor2_1 "
+                      "(S = P ^ CI) and a jimco_mux2_1 (CO = P ? CI : A), routed over the cells as one block. "
+                      "A and B reach P and PN through the XOR-XNOR's pass devices and charge the routing and gates "
+                      "on them, so their capacitance is several times CI's.",
+}
 
 
 def cell_group(library, name):
@@ -165,9 +180,117 @@ def sheet(module, loaded, driving=None):
     return "\n".join(lines)
 
 
+def bench_figures(module, folder):
+    """The adder bench at each corner, ours and the kit's."""
+    if module.NAME != adder.NAME:
+        raise adder.AdderError(f"no bench compares {module.NAME} with the kit")
+    return {corner: adder.run(spice.corners()[corner], Path(folder) / corner) for corner in CORNERS}
+
+
+def checked_bench(bench):
+    """The bench figures, refused where a transition settled wrong or late."""
+    for corner in CORNERS:
+        for library, found in bench[corner].items():
+            if found["wrong"] or found["late"]:
+                raise adder.AdderError(f"{library} adder at {corner}: {found['wrong']} transitions wrong and "
+                                       f"{found['late']} late; the datasheet takes none")
+    return bench
+
+
+def bench_lines(bench):
+    typical = bench[CORNERS[0]]["ours"]
+    periods = " and ".join(f"{adder.PERIODS[corner] * 1e9:g} ns at {corner}" for corner in CORNERS)
+    lines = ["## Bench against the kit", "",
+             f"The bench steps the slice through a fixed walk that takes each of the {typical['transitions']} "
+             "ordered pairs of distinct (A, B, CI) vectors exactly once. Every pin goes through a sg13g2_buf_1, "
+             "ideal 50 ps steps drive the input buffers, and one supply feeds the slice and all buffers, so energy "
+             f"and current include the buffers. The vector period is {periods}.", "",
+             "Delay runs from the earliest input pin crossing half the supply to the last crossing of the latest "
+             f"output that changed. The {typical['transitions'] - typical['timed']} transitions that change no "
+             "output are not timed. Energy is what the supply gives over the transition's period, as the mean over "
+             "the walk, and the peak current is the largest in any period. Transitions are written as A B CI before "
+             "and after. Every output settled to the golden model's level and was quiet in the last "
+             f"{levels.WINDOW * 1e12:g} ps of every period.", "",
+             "The kit figures come from the same bench with two sg13g2_xor2_1 (P = A ^ B and S = P ^ CI) and one "
+             "sg13g2_mux2_1 (CO = P ? CI : A) in place of the slice. The kit cells are joined by ideal wires while "
+             "our slice carries its own extracted routing, which favours the kit.", "",
+             "| Corner | Adder | Worst delay (ps) | Worst transition | Median delay (ps) | Mean energy (fJ) | "
+             "Largest peak (uA) | Peak transition |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for library, shown in (("ours", "jimco_fa_slice"), ("kit", "kit cells")):
+            found = bench[corner][library]
+            lines.append(f"| {corner} | {shown} | {found['worst_ps']:.0f} | {found['worst_at']} | "
+                         f"{found['median_ps']:.0f} | {found['energy_fj']:.1f} | {found['peak_ua']:.0f} | "
+                         f"{found['peak_at']} |")
+    return lines + [""]
+
+
+def slice_sheet(module, loaded, bench):
+    name = module.NAME
+    drawing = module.draw()
+    width, height = drawing.width / 1000, drawing.height / 1000
+    typical_ours, typical_kit = loaded[CORNERS[0]]
+    ours_cell = cell_group(typical_ours, name)
+    kit_area = sum(float(cell_group(typical_kit, kit).attributes["area"]) for kit in KIT_AREA[name])
+    lines = ["<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the adder "
+             "bench; do not edit. -->", f"# {name}", "",
+             " and ".join(f"{output} = {function}" for output, function in module.FUNCTIONS.items()) + ".", "",
+             SLICE_TEXT[name], ""]
+
+    lines += ["## Ports", "", "| Pin | Direction | Capacitance, typical (fF) | Description |", "|---|---|---|---|"]
+    for pin in module.PORTS.split():
+        if pin in SUPPLY_PINS:
+            lines.append(f"| {pin} | supply | | {SUPPLY_PINS[pin]} |")
+            continue
+        group = ours_cell.first("pin", pin)
+        value = f"{float(group.attributes['capacitance']) * 1000:.2f}" if "capacitance" in group.attributes else ""
+        lines.append(f"| {pin} | {group.attributes['direction']} | {value} | {SLICE_PINS[name][pin]} |")
+    if "SUB" in module.PORTS.split():
+        lines += ["", "SUB carries the NMOS body on a tap line of its own, apart from VSS, so that the body stays "
+                  "quiet while the cells switch. It must be tied to 0 V.", ""]
+
+    kit_names = " + ".join(f"{KIT_AREA[name].count(kit)} x {kit}" if KIT_AREA[name].count(kit) > 1 else kit
+                           for kit in dict.fromkeys(KIT_AREA[name]))
+    lines += ["## Size", "", "| | Width (um) | Height (um) | Area (um2) |", "|---|---|---|---|",
+              f"| {name} | {width:.2f} | {height:.2f} | {width * height:.3f} |",
+              f"| {kit_names} | {kit_area / (SITE_HEIGHT / 1000):.2f} | {SITE_HEIGHT / 1000:.2f} | {kit_area:.3f} |",
+              "", "The kit's width is its summed Liberty area over its row height.", ""]
+
+    lines += ["## Timing", "",
+              "Delay and transition are the slowest arc from the input to the output, over the when conditions.", ""]
+    header = ["| Corner | Arc"]
+    for form in ("Delay", "Transition"):
+        header += [f"{form} rise/fall (ps) at {SLICE_SLEWS[slew] * 1e12:g} ps, {SLICE_LOADS[load] * 1e15:g} fF"
+                   for slew, load in SLICE_POINTS]
+    lines += [" | ".join(header) + " |", "|" + "---|" * (len(header) + 1)]
+    for corner in CORNERS:
+        mine = cell_group(loaded[corner][0], name)
+        for output in module.FUNCTIONS:
+            for related in golden.CELLS[name].inputs:
+                figures = ["/".join(f"{worst(mine, related, output, form, point) * 1000:.0f}" for form in forms)
+                           for forms in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
+                           for point in SLICE_POINTS]
+                lines.append(f"| {corner} | {related} to {output} | " + " | ".join(figures) + " |")
+    limits = [f"{output} {float(ours_cell.first('pin', output).attributes['max_capacitance']) * 1000:g} fF"
+              for output in module.FUNCTIONS]
+    lines += ["", f"Maximum load: {', '.join(limits)}.", ""]
+
+    lines += bench_lines(checked_bench(bench))
+    lines += ["Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by "
+              "`python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its "
+              "Liberty. The bench figures come from jimco/benches/adder.py, run by `python -m jimco datasheet` on "
+              "the extracted netlists of the slice and the kit cells.", ""]
+    return "\n".join(lines)
+
+
 def write(modules, folder):
     loaded = {corner: libraries(corner) for corner in CORNERS}
     Path(folder).mkdir(parents=True, exist_ok=True)
     for module in modules:
+        if module.NAME in SLICES:
+            bench = bench_figures(module, Path(folder).parent / "adder")
+            (Path(folder) / f"{module.NAME}.md").write_text(slice_sheet(module, loaded, bench))
+            continue
         driving = drive_figures(module, Path(folder).parent / "drive") if getattr(module, "PASS_INPUTS", False) else None
         (Path(folder) / f"{module.NAME}.md").write_text(sheet(module, loaded, driving))

@@ -1,4 +1,4 @@
-"""Golden model of the central cells, the (5:2) slice and a column of slices."""
+"""Golden model of the central cells, the slices and a column of slices."""
 
 from typing import Callable, NamedTuple
 
@@ -31,10 +31,15 @@ def _always_legal(**pins):
     return True
 
 
+def _fa_slice(A, B, CI):
+    return fa_table(A, B, CI)
+
+
 CELLS = {
     "jimco_xorxnor2_1": Cell(("A", "B"), _xorxnor2, _always_legal),
     "jimco_mux2_1": Cell(("D0", "D1", "S", "SN"), _mux2, _mux2_legal),
     "jimco_xor2_1": Cell(("A", "B"), _xor2, _always_legal),
+    "jimco_fa_slice": Cell(("A", "B", "CI"), _fa_slice, _always_legal),
 }
 
 
@@ -100,6 +105,18 @@ def slice_nets(x1, x2, x3, x4, x5, cin1, cin2):
 def slice_table(x1, x2, x3, x4, x5, cin1, cin2):
     nets = slice_nets(x1, x2, x3, x4, x5, cin1, cin2)
     return {name: nets[name] for name in SLICE_OUTPUTS}
+
+
+# (3,2) full-adder slice, equation form and cell form
+
+def full_adder(A, B, CI):
+    return {"S": A ^ B ^ CI, "CO": (A & B) | (A & CI) | (B & CI)}
+
+
+def fa_table(A, B, CI):
+    propagate, propagate_inverse = _xorxnor(A, B)
+    total = evaluate("jimco_xor2_1", A=propagate, B=CI)["Y"]
+    return {"S": total, "CO": _mux(propagate, propagate_inverse, CI, A)}
 
 
 # Column of slices

@@ -9,6 +9,9 @@ TIMING_LIBERTY = Path(__file__).parents[1] / "lib" / "jimco_typ_1p20V_25C.lib"
 # Path delays are the table entries at 174 ps input transition and 23.4 fF load.
 SLEW_INDEX, LOAD_INDEX = 2, 1
 
+# The slices' 5 by 5 grid has no 23.4 fF, so theirs are taken at 174 ps and 39 fF.
+SLICE_INDEX = 1, 1
+
 
 def expression(function):
     return function.replace("!", "~")
@@ -26,15 +29,16 @@ def delays(name, path=TIMING_LIBERTY):
     for pin in cells[0].all("pin"):
         for timing in pin.all("timing"):
             key = (timing.attributes["related_pin"], pin.name)
-            rise = liberty.values(timing.first("cell_rise"))[SLEW_INDEX, LOAD_INDEX]
-            fall = liberty.values(timing.first("cell_fall"))[SLEW_INDEX, LOAD_INDEX]
+            rises, falls = liberty.values(timing.first("cell_rise")), liberty.values(timing.first("cell_fall"))
+            point = (SLEW_INDEX, LOAD_INDEX) if rises.shape == (7, 7) else SLICE_INDEX
+            rise, fall = rises[point], falls[point]
             old = found.get(key, (0, 0))
             found[key] = (max(old[0], rise), max(old[1], fall))
     return found
 
 
 def model(name, ports, functions, command, path=TIMING_LIBERTY):
-    signals = [port for port in ports if port not in ("VDD", "VSS")]
+    signals = [port for port in ports if port not in ("VDD", "VSS", "SUB")]
     inputs = [port for port in signals if port not in functions]
     lines = [f"// Written by {command}; do not edit.",
              "`timescale 1ns/1ps", "`celldefine",

@@ -9,6 +9,7 @@ import pytest
 from jimco import golden
 from jimco.benches import cascade
 from jimco.characterise.measure import MeasureError
+from jimco.slices import fa
 from tests.waves import stepped
 
 ROOT = Path(__file__).parents[1]
@@ -100,3 +101,42 @@ def test_measure_fails_on_a_missing_or_garbled_raw_file(tmp_path):
     (tmp_path / cascade.RAW).write_bytes(b"Title: x\nNo. Variables: 2\nBinary:\n\x00\x01")
     garbled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert garbled.returncode == 1 and "garbled" in garbled.stderr
+
+
+def routed(slice_module, net, extracted):
+    """Wiring on a slice net less what its cells' own extractions hold on the pins it joins."""
+    total = cascade.wiring(extracted / f"{slice_module.NAME}.spice")[net.lower()]
+    for _, module, nets in slice_module.CELLS:
+        own = cascade.wiring(extracted / f"{module.NAME}.spice")
+        total -= sum(own.get(pin, 0.0) for pin, joined in nets.items() if joined == net)
+    return total
+
+
+@pytest.mark.parametrize("net", ["P", "PN"])
+def test_the_allowance_covers_the_full_adder_wiring_on_xorxnor_outputs(net):
+    """The bench's XOR-XNOR outputs carry cwire besides their cells, which must be no less than what the
+    router laid on the same outputs in the full-adder slice."""
+    extracted = Path(__file__).parents[1] / "build" / "extracted"
+    found = routed(fa, net, extracted)
+    assert 0.5e-15 < found <= cascade.WIRE
+
+
+def test_wiring_sums_coupling_on_both_nets(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n"
+                    "Cw0 A Y 1e-15\nCw1 A VSS 2.5e-15\nCw2 Y VDD 0.5e-15\n.ends\n")
+    found = cascade.wiring(path)
+    assert found["A"] == pytest.approx(3.5e-15)
+    assert found["Y"] == pytest.approx(1.5e-15)
+
+
+def test_wiring_fails_on_a_garbled_capacitor_or_a_missing_file(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y\nCw0 A Y one\n.ends\n")
+    with pytest.raises(MeasureError, match="cannot read the capacitor"):
+        cascade.wiring(path)
+    path.write_text(".subckt cell A Y\n.ends\n")
+    with pytest.raises(MeasureError, match="holds no capacitor"):
+        cascade.wiring(path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        cascade.wiring(tmp_path / "missing.spice")

@@ -64,6 +64,15 @@ def test_mux_is_legal_only_with_complementary_selects():
         golden.evaluate("jimco_mux2_1", D0=0, D1=1, S=1, SN=1)
 
 
+# Full-adder slice
+
+def test_full_adder_forms_agree_and_count_the_ones():
+    for vector in itertools.product((0, 1), repeat=3):
+        outputs = golden.full_adder(*vector)
+        assert golden.fa_table(*vector) == outputs, vector
+        assert outputs["S"] + 2 * outputs["CO"] == sum(vector), vector
+
+
 # Column
 
 def test_column_adds_every_set_of_five_2bit_operands():

@@ -5,6 +5,7 @@ import pytest
 
 from jimco import verilog
 from jimco.cells import CELLS, mux2, xorxnor2
+from jimco.slices import SLICES
 from jimco.characterise import liberty, run, spice
 
 ROOT = Path(__file__).parents[1]
@@ -70,6 +71,7 @@ def test_pass_input_capacitance_range_holds_the_maximum_load():
 
 # The point that jimco/verilog.py states for its path delays, in the Liberty's units (ns, pF)
 VERILOG_SLEW, VERILOG_LOAD = 0.174, 0.0234
+SLICE_LOAD = 0.039
 
 
 def entry_at(timing, form, slew, load):
@@ -83,21 +85,22 @@ def entry_at(timing, form, slew, load):
     return liberty.values(table)[rows[0], columns[0]]
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(CELLS) + sorted(SLICES))
 def test_verilog_delays_are_the_stated_table_entries(name):
     text = (ROOT / "verilog" / f"{name}.v").read_text()
     for (related, output), (rise, fall) in verilog.delays(name).items():
         assert f"({related} => {output}) = ({rise:.3f}, {fall:.3f});" in text
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(CELLS) + sorted(SLICES))
 def test_verilog_delay_point_is_the_stated_slew_and_load(name):
     cell = ours(name)
+    load = SLICE_LOAD if name in SLICES else VERILOG_LOAD
     paths = verilog.delays(name)
     assert paths, f"{name} has no path delay"
     for (related, output), (rise, fall) in paths.items():
         tables = [timing for timing in cell.first("pin", output).all("timing") if timing.attributes["related_pin"] == related]
-        stated = [max(entry_at(timing, form, VERILOG_SLEW, VERILOG_LOAD) for timing in tables)
+        stated = [max(entry_at(timing, form, VERILOG_SLEW, load) for timing in tables)
                   for form in ("cell_rise", "cell_fall")]
         assert (rise, fall) == (stated[0], stated[1]), \
-            f"{name} {related} to {output}: the Verilog delays are not the entries at 174 ps and 23.4 fF"
+            f"{name} {related} to {output}: the Verilog delays are not the entries at 174 ps and {load * 1000:g} fF"

@@ -28,6 +28,28 @@ MAX_STEP = 10e-12
 WIRE = 5e-15
 
 
+def wiring(path):
+    """Capacitance on each net of an extracted netlist, with coupling counted in full on both nets."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        if not line[:1].upper() == "C":
+            continue
+        fields = line.split()
+        try:
+            farads = float(fields[3])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: cannot read the capacitor {line!r}") from None
+        for net in fields[1:3]:
+            found[net] = found.get(net, 0.0) + farads
+    if not found:
+        raise MeasureError(f"{path} holds no capacitor")
+    return found
+
+
 def zero_kind(nets, name):
     """How an XOR-XNOR output holds a low: 'weak' through its feedback NMOS alone (inputs 00), else 'strong'."""
     first, second = golden.XOR_TREE[name]

@@ -1,10 +1,11 @@
-"""Characterise the row cells: python -m jimco.characterise [--corner NAME ...]"""
+"""Characterise the row cells and slices: python -m jimco.characterise [--corner NAME ...]"""
 
 import argparse
 import sys
 import time
 
 from jimco.cells import CELLS
+from jimco.slices import SLICES
 from jimco.characterise import library, spice
 
 
@@ -20,7 +21,7 @@ def main(argv=None):
 
     for name in args.corner or sorted(corners):
         start = time.monotonic()
-        work = library.Characterisation(CELLS.values(), corners[name], args.extracted, args.work, args.workers)
+        work = library.Characterisation(list(CELLS.values()) + list(SLICES.values()), corners[name], args.extracted, args.work, args.workers)
         work.plan()
         library.write(work, f"{args.out}/jimco_{name}.lib")
         library.dump(work, f"{args.out}/jimco_{name}.json")

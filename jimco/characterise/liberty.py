@@ -34,8 +34,15 @@ def table(name, template, index_1, index_2, values, scale, indent):
     return lines + [f"{pad}}}"]
 
 
-def header(name, corner, slews, loads, command):
-    return [
+def templates(slews, loads):
+    """Names of the delay, energy and input-energy templates of a grid."""
+    size = f"{len(slews)}x{len(loads)}"
+    return f"delay_{size}", f"energy_{size}", f"energy_{len(slews)}"
+
+
+def header(name, corner, grids, command):
+    """The library's head, with the templates of each (slews, loads) grid."""
+    lines = [
         f"/* Written by {command}; do not edit. */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -44,7 +51,7 @@ def header(name, corner, slews, loads, command):
         '  leakage_power_unit : "1pW";',
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
-        "  default_max_transition : " + number(slews[-1] / TIME) + ";",
+        "  default_max_transition : " + number(max(max(slews) for slews, _ in grids) / TIME) + ";",
         "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
         "  slew_derate_from_library : 1;",
@@ -54,15 +61,20 @@ def header(name, corner, slews, loads, command):
         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {corner.temp:g};",
         f"    voltage : {corner.vdd:g};", "  }", f"  default_operating_conditions : {name};",
         f"  voltage_map (VDD, {corner.vdd:g});", "  voltage_map (VSS, 0);",
-        "  lu_table_template (delay_7x7) {", "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row(np.asarray(slews) / TIME)}");', f'    index_2 ("{row(np.asarray(loads) / CAP)}");', "  }",
-        "  power_lut_template (energy_7x7) {", "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{row(np.asarray(slews) / TIME)}");', f'    index_2 ("{row(np.asarray(loads) / CAP)}");', "  }",
-        "  power_lut_template (energy_7) {", "    variable_1 : input_transition_time;",
-        f'    index_1 ("{row(np.asarray(slews) / TIME)}");', "  }",
     ]
+    for slews, loads in grids:
+        delay, energy, energy_input = templates(slews, loads)
+        lines += [
+            f"  lu_table_template ({delay}) {{", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{row(np.asarray(slews) / TIME)}");', f'    index_2 ("{row(np.asarray(loads) / CAP)}");', "  }",
+            f"  power_lut_template ({energy}) {{", "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{row(np.asarray(slews) / TIME)}");', f'    index_2 ("{row(np.asarray(loads) / CAP)}");', "  }",
+            f"  power_lut_template ({energy_input}) {{", "    variable_1 : input_transition_time;",
+            f'    index_1 ("{row(np.asarray(slews) / TIME)}");', "  }",
+        ]
+    return lines
 
 
 def sdf_condition(when):

@@ -10,7 +10,6 @@ import numpy as np
 
 from jimco.characterise import arcs, liberty, run
 from jimco.characterise.measure import MeasureError, slowest
-from jimco.frame import SITE_HEIGHT
 
 COMMAND = "python -m jimco.characterise"
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -67,25 +66,33 @@ class Characterisation:
 
     def plan(self):
         """Side states swept at two points, then the slowest over the grid, then the quiet toggles."""
-        grid, ends = tuple(run.grid()), (run.grid()[0], run.grid()[-1])
-        sweeps = [Job(name, *canonical(group.moving, state), ends)
+        sweeps = [Job(name, *canonical(group.moving, state), self.ends(name))
                   for name in self.cells for group in arcs.groups(name) if len(group.states) > 1 for state in group.states]
         self.simulate(sweeps)
         self.chosen = {}
         jobs = []
         for name in self.cells:
+            grid, ends = tuple(self.cells[name].grid()), self.ends(name)
             for group in arcs.groups(name):
                 states = self.slowest_states(name, group, ends) if len(group.states) > 1 else list(group.states)
                 self.chosen[name, group] = states
                 jobs += [Job(name, *canonical(group.moving, state), grid) for state in states]
-            quiet_points = tuple(run.Point(slew, run.LOADS[0]) for slew in run.SLEWS)
-            jobs += [Job(name, *canonical(item.moving, item.state), quiet_points) for item in self.quiet(name)]
+            jobs += [Job(name, *canonical(item.moving, item.state), self.quiet_points(name)) for item in self.quiet(name)]
         self.simulate(jobs)
         self.leakages = {}
         with ThreadPoolExecutor(self.workers) as pool:
             for name, found in zip(self.cells, pool.map(
                     lambda name: run.leakage(self.cells[name], self.corner, self.folder / name / "leakage"), self.cells)):
                 self.leakages[name] = found
+
+    def ends(self, name):
+        """The smallest and the largest point of the cell's grid, where side states are swept."""
+        grid = self.cells[name].grid()
+        return grid[0], grid[-1]
+
+    def quiet_points(self, name):
+        cell = self.cells[name]
+        return tuple(run.Point(slew, cell.loads[0]) for slew in cell.slews)
 
     def quiet(self, name):
         found = []
@@ -111,21 +118,23 @@ class Characterisation:
 
     def table(self, name, group, quantity, in_edge):
         """The slowest chosen state's figure at each grid point, as slews by loads."""
-        grid = run.grid()
+        cell = self.cells[name]
+        grid = cell.grid()
         values = np.zeros(len(grid))
         for state in self.chosen[name, group]:
             moving, _ = canonical(group.moving, state)
             results = self.runs(name, group.moving, state, grid)
             found = [getattr(result, quantity)[group.output, window(group.pin, moving, in_edge)] for result in results]
             values = np.maximum(values, found)
-        return values.reshape(len(run.SLEWS), len(run.LOADS))
+        return values.reshape(len(cell.slews), len(cell.loads))
 
     def energy(self, name, group, in_edge):
         """Internal energy of the output's edge from in_edge, shared among the outputs that switch.
 
         It counts the supplies alone, so where an input charges the load through a pass device it
         can be negative. What the input gives is its pin's charge, in the capacitance ranges."""
-        cell, grid = self.cells[name], run.grid()
+        cell = self.cells[name]
+        grid = cell.grid()
         tables = []
         for state in self.chosen[name, group]:
             moving, _ = canonical(group.moving, state)
@@ -144,12 +153,12 @@ class Characterisation:
                 load = switching * result.point.load * self.corner.vdd ** 2 / 2
                 values.append((drawn - load - watts * span) / switching)
             tables.append(values)
-        return np.mean(tables, axis=0).reshape(len(run.SLEWS), len(run.LOADS))
+        return np.mean(tables, axis=0).reshape(len(cell.slews), len(cell.loads))
 
     def capacitances(self, name, pin, load):
         """Charge over swing of the pin's own source at the fastest slew and the given load, by edge."""
         found = {"rise": [], "fall": []}
-        point = run.Point(run.SLEWS[0], load)
+        point = run.Point(self.cells[name].slews[0], load)
         for key, results in self.results.items():
             if key[0] != name or pin not in key[1]:
                 continue
@@ -164,7 +173,7 @@ class Characterisation:
     def quiet_energy(self, name, item, in_edge):
         cell = self.cells[name]
         moving, _ = canonical(item.moving, item.state)
-        points = tuple(run.Point(slew, run.LOADS[0]) for slew in run.SLEWS)
+        points = self.quiet_points(name)
         edge = window(item.pin, moving, in_edge)
         after = dict(item.state) | {item.pin: int(in_edge == "rise")}
         if item.partner:
@@ -181,9 +190,10 @@ class Characterisation:
 def cell_lines(work, name):
     module, cell = work.modules[name], work.cells[name]
     groups = arcs.groups(name)
-    width = module.SITES * 0.48
+    drawing = module.draw()
+    delay, energy, energy_input = liberty.templates(cell.slews, cell.loads)
     leak = work.leakages[name]
-    lines = [f"  cell ({name}) {{", f"    area : {width * SITE_HEIGHT / 1000:.4f};"]
+    lines = [f"  cell ({name}) {{", f"    area : {drawing.width * drawing.height / 1e6:.4f};"]
     if getattr(module, "DONT_USE", False):
         lines.append("    dont_use : true;")
     lines.append(f"    cell_leakage_power : {liberty.number(np.mean(list(leak.values())) / liberty.LEAKAGE)};")
@@ -193,9 +203,13 @@ def cell_lines(work, name):
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
 
+    # The slices' NMOS bodies are on SUB, a port of its own that the block ties to VSS
+    if "SUB" in cell.ports:
+        lines += ["    pg_pin (SUB) {", "      pg_type : pwell;", "      voltage_name : VSS;", "    }"]
+
     limits = getattr(module, "MAX_CAPACITANCE", {})
     for pin in cell.inputs:
-        light = work.capacitances(name, pin, run.LOADS[0])
+        light = work.capacitances(name, pin, cell.loads[0])
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {liberty.number(max(light['rise'] + light['fall']) / liberty.CAP)};",
@@ -212,7 +226,7 @@ def cell_lines(work, name):
             lines += ["      internal_power () {", f'        when : "{item.when.replace(" ", "")}";',
                       "        related_pg_pin : VDD;"]
             for edge in ("rise", "fall"):
-                lines += liberty.table(f"{edge}_power", "energy_7", run.SLEWS, None,
+                lines += liberty.table(f"{edge}_power", energy_input, cell.slews, None,
                                        work.quiet_energy(name, item, edge), liberty.ENERGY, 8)
             lines.append("      }")
         lines.append("    }")
@@ -221,7 +235,7 @@ def cell_lines(work, name):
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{functions[output]}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {liberty.number(limits.get(output, run.LOADS[-1]) / liberty.CAP)};"]
+                  f"      max_capacitance : {liberty.number(limits.get(output, cell.loads[-1]) / liberty.CAP)};"]
         for group in [group for group in groups if group.output == output]:
             lines += timing_lines(work, name, group)
         lines += default_arcs(work, name, [group for group in groups if group.output == output])
@@ -230,7 +244,7 @@ def cell_lines(work, name):
                       f'        when : "{group.when.replace(" ", "")}";', "        related_pg_pin : VDD;"]
             for out_edge in ("rise", "fall"):
                 in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
-                lines += liberty.table(f"{out_edge}_power", "energy_7x7", run.SLEWS, run.LOADS,
+                lines += liberty.table(f"{out_edge}_power", energy, cell.slews, cell.loads,
                                        work.energy(name, group, in_edge), liberty.ENERGY, 8)
             lines.append("      }")
         lines.append("    }")
@@ -238,20 +252,24 @@ def cell_lines(work, name):
 
 
 def timing_lines(work, name, group):
+    cell = work.cells[name]
+    delay, _, _ = liberty.templates(cell.slews, cell.loads)
     lines = ["      timing () {", f'        related_pin : "{group.pin}";', f"        timing_sense : {group.sense};",
              "        timing_type : combinational;", f'        when : "{group.when.replace(" ", "")}";',
              f'        sdf_cond : "{liberty.sdf_condition(group.when)}";']
     for out_edge in ("rise", "fall"):
         in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
-        lines += liberty.table(f"cell_{out_edge}", "delay_7x7", run.SLEWS, run.LOADS,
+        lines += liberty.table(f"cell_{out_edge}", delay, cell.slews, cell.loads,
                                work.table(name, group, "delays", in_edge), liberty.TIME, 8)
-        lines += liberty.table(f"{out_edge}_transition", "delay_7x7", run.SLEWS, run.LOADS,
+        lines += liberty.table(f"{out_edge}_transition", delay, cell.slews, cell.loads,
                                work.table(name, group, "slews", in_edge), liberty.TIME, 8)
     return lines + ["      }"]
 
 
 def default_arcs(work, name, groups):
     """A non-unate arc without a when for each pin whose arcs have both senses, at the slower of them."""
+    cell = work.cells[name]
+    delay, _, _ = liberty.templates(cell.slews, cell.loads)
     lines = []
     for pin in dict.fromkeys(group.pin for group in groups):
         mine = [group for group in groups if group.pin == pin]
@@ -263,14 +281,15 @@ def default_arcs(work, name, groups):
             for quantity, form in (("delays", f"cell_{out_edge}"), ("slews", f"{out_edge}_transition")):
                 worst = np.max([work.table(name, group, quantity, out_edge if group.sense == "positive_unate"
                                            else OPPOSITE[out_edge]) for group in mine], axis=0)
-                lines += liberty.table(form, "delay_7x7", run.SLEWS, run.LOADS, worst, liberty.TIME, 8)
+                lines += liberty.table(form, delay, cell.slews, cell.loads, worst, liberty.TIME, 8)
         lines.append("      }")
     return lines
 
 
 def write(work, path):
     name = f"jimco_{work.corner.name}"
-    lines = liberty.header(name, work.corner, run.SLEWS, run.LOADS, f"{COMMAND} --corner {work.corner.name}")
+    grids = list(dict.fromkeys((cell.slews, cell.loads) for cell in work.cells.values()))
+    lines = liberty.header(name, work.corner, grids, f"{COMMAND} --corner {work.corner.name}")
     for cell in work.cells:
         lines += cell_lines(work, cell)
     lines.append("}")

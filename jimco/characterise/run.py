@@ -14,6 +14,12 @@ SLEWS = (18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12
 LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
 SLEW_SPAN = measure.SLEW_UPPER - measure.SLEW_LOWER
 
+# Slices use a 5 by 5 subset of it
+SLICE_SLEWS = tuple(SLEWS[index] for index in (0, 2, 4, 5, 6))
+SLICE_LOADS = tuple(LOADS[index] for index in (0, 2, 4, 5, 6))
+
+SUPPLIES = ("VDD", "VSS", "SUB")
+
 # The largest step that holds delays within 1 ps on the step test's arc
 MAX_STEP = 10e-12
 
@@ -39,8 +45,8 @@ class Result:
     charges: dict = field(default_factory=dict)
 
 
-def grid():
-    return [Point(slew, load) for slew, load in itertools.product(SLEWS, LOADS)]
+def grid(slews=SLEWS, loads=LOADS):
+    return [Point(slew, load) for slew, load in itertools.product(slews, loads)]
 
 
 def ramp(slew):
@@ -63,29 +69,36 @@ class Cell:
     """A cell's ports and function, as the characteriser sees them."""
 
     def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False,
-                 per_farad=SETTLE_PER_FARAD):
+                 per_farad=SETTLE_PER_FARAD, slews=SLEWS, loads=LOADS):
         self.name = name
         self.ports = ports.split()
         self.inputs = list(inputs)
         self.function, self.legal = function, legal
-        self.outputs = [port for port in self.ports if port not in self.inputs and port not in ("VDD", "VSS")]
+        self.outputs = [port for port in self.ports if port not in self.inputs and port not in SUPPLIES]
         self.netlist = Path(netlist)
         self.passed = passed
         self.per_farad = per_farad
+        self.slews, self.loads = tuple(slews), tuple(loads)
 
     @classmethod
     def of(cls, module, netlist):
-        """One of our row cells, with its golden function."""
+        """One of our cells or slices, with its golden function; slices take the 5 by 5 grid."""
         inputs, function, legal = golden.CELLS[module.NAME]
+        block = "SUB" in module.PORTS.split()
         return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False),
-                   getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD))
+                   getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD),
+                   SLICE_SLEWS if block else SLEWS, SLICE_LOADS if block else LOADS)
+
+    def grid(self):
+        return grid(self.slews, self.loads)
 
     def node(self, port):
         return port.lower()
 
     def instance(self, corner):
-        return [f"xdut {' '.join(self.node(port) for port in self.ports)} {self.name}",
-                f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+        lines = [f"xdut {' '.join(self.node(port) for port in self.ports)} {self.name}",
+                 f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+        return lines + (["vsub sub 0 0"] if "SUB" in self.ports else [])
 
 
 def pwl(points):

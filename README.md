@@ -29,6 +29,27 @@ orientation, which tests/test_pin_access.py counts with TritonRoute's pin access
 tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their own
 (x = 0.24 um + k 0.48 um), clear of its Metal2 jumper.
 
+## Slices
+
+| Slice | Function | Ports | Size (um) | Transistors |
+|---|---|---|---|---|
+| jimco_fa_slice | S = A ^ B ^ CI, CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS SUB | 11.04 by 5.04 | 30 |
+
+A slice is a row of the central cells in a frame 5.04 um tall that adds a quiet substrate tap line
+(SUB), a VDD and a VSS strap on Metal4, and the wiring over the cells. The full-adder slice is one
+XOR-XNOR (P, PN = A ^ B), one output XOR (S = P ^ CI) and one multiplexer (CO = P ? CI : A). CI
+enters on the left edge and CO leaves on the right edge, both on Metal3 track 2, so full-adder
+slices abut into a ripple-carry adder. A and B are at the top edge and S at the bottom edge, on
+Metal2. Inside a slice the cells have no ptap1 strip of their own and every NMOS body is on SUB, a
+port apart from VSS. doc/slice_template.rst gives every number of the frame.
+
+jimco/router.py lays the wiring: Metal3 trunks on the slice's 12 tracks, Metal2 branches on the
+routing columns, left-edge track assignment with a vertical-constraint graph and doglegs for
+cycles. It stops with an error that names the nets it could not place. A slice's LEF is a block
+(CLASS BLOCK) with pins on its edges, VDD and VSS on the straps, SUB on the tap line and every other
+shape as an obstruction. Its Liberty uses a 5 by 5 subset of the kit's grid (transition 18.6 to
+2507.4 ps, load 1 to 300 fF).
+
 | View | Where | Made by |
 |---|---|---|
 | GDS | build/gds/CELL.gds | `make gds` (not committed) |
