@@ -1,5 +1,5 @@
 * XOR tree of the (5:2) slice in its real context, written by python -m jimco.benches.cascade deck; do not edit
-.param cwire=5e-15
+.param cwire=7e-15
 
 vdd vdd 0 {vdd}
 vss vss 0 0

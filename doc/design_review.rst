@@ -32,9 +32,13 @@ the list when the check lands.
      - high
      - Each arc's input cone is taken from the golden model and can span
        three slices. Candidate side states are composed over that cone.
-     - Pending: ``plan:test:arc_cones``, which flips each golden-model input
-       and compares the result with the arcs of jimco_c52_col2, and
-       ``plan:array:jimco_c52_col2`` for its liberty and arcs checks.
+     - Within one slice, jimco/characterise/cones.py takes each arc's cone
+       from the slice's cells and groups its side states by the nets that
+       enter the cone from outside, and signoff liberty and arcs run on
+       jimco_c52_slice. Pending: ``plan:test:arc_cones``, which flips each
+       golden-model input and compares the result with the arcs of
+       jimco_c52_col2, and ``plan:array:jimco_c52_col2`` for its liberty and
+       arcs checks across three slices.
    * - R2
      - The select edges of an XOR-XNOR cell overlap. With x1 = x3 = 1 and x2
        falling, both selects of the cout1 mux are low for about 1.4 ns at
@@ -81,8 +85,9 @@ the list when the check lands.
        grid points and prints its transient count per cell and corner.
        tests/test_side_states.py compares the chosen states with the full
        sweep at the middle grid point, and tests/test_step.py sets the
-       10 ps maximum step. The slices' 5 by 5 grid waits for the slices
-       (``plan:slice:jimco_c52_slice``).
+       10 ps maximum step. Slices use the 5 by 5 grid and a step and a
+       settling rule of their own, and the (5:2) slice groups its side
+       states (M2).
    * - R5
      - The column's VDD and VSS are Metal1 rails under an obstruction on
        Metal1 to Metal3, and the platform has no macro grid. Nothing reaches
@@ -118,7 +123,7 @@ the list when the check lands.
      - medium
      - One measured supply feeds the column and the buffers around it, in
        both runs. The buffers are identical, so they cancel.
-     - c52_vs_kit runs both columns from one supply, vdd, which feeds the
+     - c52_vs_kit runs each column from one supply, vdd, which feeds the
        column and every buffer around it. tests/test_bench_second_checks.py
        sums C times the rise of every node by hand when x1 rises on a
        1-bit column of our cells, with gate and junction capacitance from
@@ -165,9 +170,12 @@ the list when the check lands.
        The cell stays LVS-clean and gives Y = D0 and D1 for legal inputs,
        which the logic check must catch. The x5 and cin1 swap of the slice is
        also made in both views.
-     - The fault tests/faults/mux_select_data.patch (``build = "make gds"``)
-       fails logic of jimco_mux2_1 in signoff's faults check. Pending:
-       ``plan:fault:swap_x5_cin1``, which must fail logic of the slice.
+     - In signoff's faults check, tests/faults/mux_select_data.patch fails
+       logic of jimco_mux2_1, and tests/faults/swap_x5_cin1.patch fails
+       logic of jimco_c52_slice on cout2. The mux fault draws the mux alone
+       (``make gds CELLS=jimco_mux2_1``), because the full-adder slice
+       reaches the mux's pins where they are drawn and cannot be drawn
+       around the swapped ones.
    * - R12
      - The area stretch row cannot be met by the first template. Nine cells
        of 3.36 um to 4.32 um give a pitch of 34.6 um to 36.0 um, which is
@@ -399,6 +407,39 @@ Review of the changed plan
        its energy ratio 0.93 at both, and our peak current is no lower
        than the kit column's in 202 and 233 of 1024 vectors. A first run
        on the 6-site mux (commit 57c386a) gave 197 and 225.
+   * - M2
+     - Characterising the (5:2) slice with the row cells' settling rule
+       gives 54.8 ns at the heaviest grid point, so all 64 side states of
+       7 pins at two points would take about 71 CPU-minutes a corner.
+     - high
+     - Time one slice arc first, give slices a settling rule that follows
+       their restoring outputs, group the side states by the golden
+       model's internal nodes (about 16 a pin) and prove the grouping
+       against the full sweep at one grid point.
+     - One arc of jimco_c52_slice (x1 to sum, every other input low) took
+       5.6 s at the heaviest grid point at each corner, one ngspice thread
+       at a 10 ps step. Slices settle for 3 ns plus the ramp plus
+       60 ns/pF, the output stages' own rule after a base that covers the
+       longest path (the row cells' 1 ns left sum unsettled at the light
+       point at the slow corner, and 30 ns/pF left S of jimco_fa_slice
+       unsettled at 300 fF). They run at a 20 ps step, the largest that
+       tests/test_step.py finds within 1 ps of a 1 ps step on that arc at
+       the slow corner. jimco/characterise/cones.py groups each arc's side
+       states by the levels of the nets that enter its paths from outside
+       and of the other input of every XOR-XNOR that a net of the path
+       feeds (x2, B, F and cin2 for x1 to sum), which leaves 83 states to
+       sweep for the seven inputs in place of 448. tests/test_cones.py
+       runs all 64 side states of each input at the middle grid point and
+       holds the slowest of those 83 within 1.5% of the slowest of all,
+       for every output and edge. Without the XOR-XNOR loads in the key,
+       x1 to cout2 fell 2.9% short. The characteriser then runs, for each
+       arc and output edge, the slowest state at either sweep point over
+       the grid, and printed 941 transients at the slow corner and 991 at
+       the typical one for jimco_c52_slice. In the ``make update-views``
+       that wrote lib/, the whole characterisation took 379 s at the slow
+       corner and 393 s at the typical one on 8 cores, against 87 s a
+       corner before the (5:2) slice, which is past the 6-minute line for
+       slices and arrays (``plan:budget:slices``).
    * - M3
      - The cascade bench as first planned drove B and F from buffers. In
        the slice cin1 comes from a multiplexer, whose output inverter is
@@ -409,7 +450,9 @@ Review of the changed plan
      - benches/xorxnor_cascade.sp holds the slice's whole XOR tree, with
        cin1 from a jimco_mux2_1 and every other input from sg13g2_buf_1,
        the three multiplexers and the output XOR as loads, a buffer on each
-       output and 5 fF of routing on each net. Its walk of 45 steps takes
+       output and 7 fF of routing on each net, which covers the routed
+       wiring of the extracted slices (6.6 fF on A of jimco_c52_slice at
+       most, tests/test_cascade.py). Its walk of 45 steps takes
        every change of a tree cell's input levels, under each mix of weak
        lows (held by a feedback NMOS alone) and strong lows that the slice
        can put on them, and both edges of every output.

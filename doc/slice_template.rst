@@ -6,7 +6,7 @@ straps and the wiring over the cells. Slices of one column abut left to right, s
 k leaves on the same Metal3 track on which bit k+1 takes it, and the rails, the tap line and the
 wells run on without a gap. jimco/slice.py draws the frame and jimco/router.py the wiring; each
 slice is a short table of cells, connections, access columns, edge pins and strap columns
-(jimco/slices/fa.py is the first).
+(jimco/slices/fa.py and jimco/slices/c52.py).
 
 Inside a slice the cells are drawn without their ptap1 strip under VSS. The substrate is tied only
 by the tap line, which carries no switching current, and the slice schematic puts every NMOS body

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from jimco import golden
-from jimco.benches import adder, drive, levels
+from jimco.benches import drive, levels, slice_walk
 from jimco.characterise import liberty, spice
 from jimco.characterise.run import LOADS, SLEWS, SLICE_LOADS, SLICE_SLEWS
 from jimco.frame import SITE_HEIGHT, SITE_WIDTH
@@ -26,19 +26,54 @@ COMPARED = {
     "jimco_xor2_1": [("A", "Y", "sg13g2_xor2_1", "A", "X")],
 }
 KIT_AREA = {"jimco_xorxnor2_1": ["sg13g2_xor2_1", "sg13g2_xnor2_1"], "jimco_mux2_1": ["sg13g2_mux2_1"],
-            "jimco_xor2_1": ["sg13g2_xor2_1"], "jimco_fa_slice": ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_mux2_1"]}
+            "jimco_xor2_1": ["sg13g2_xor2_1"], "jimco_fa_slice": ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_mux2_1"],
+            "jimco_c52_slice": ["sg13g2_xor2_1"] * 6 + ["sg13g2_mux2_1"] * 3}
 
 # Slice grid points shown, indices of the 5 by 5 slice grid
 SLICE_POINTS = ((1, 1), (2, 2))
 
 # Slice pins
-SLICE_PINS = {"jimco_fa_slice": {"A": "addend", "B": "addend", "CI": "carry in", "S": "sum", "CO": "carry out"}}
+SLICE_PINS = {
+    "jimco_fa_slice": {"A": "addend", "B": "addend", "CI": "carry in", "S": "sum", "CO": "carry out"},
+    "jimco_c52_slice": {"x1": "operand bit", "x2": "operand bit", "x3": "operand bit", "x4": "operand bit",
+                        "x5": "operand bit", "cin1": "carry in, from cout1 of the next lower bit",
+                        "cin2": "carry in, from cout2 of the next lower bit", "sum": "sum",
+                        "carry": "carry to the next higher bit", "cout1": "carry out to cin1 of the next higher bit",
+                        "cout2": "carry out to cin2 of the next higher bit"},
+}
 SUPPLY_PINS = {"VDD": "power", "VSS": "ground", "SUB": "NMOS body and the quiet tap line"}
 SLICE_TEXT = {
     "jimco_fa_slice": "The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco_xor2_1 "
                       "(S = P ^ CI) and a jimco_mux2_1 (CO = P ? CI : A), routed over the cells as one block. "
                       "A and B reach P and PN through the XOR-XNOR's pass devices and charge the routing and gates "
                       "on them, so their capacitance is several times CI's.",
+    "jimco_c52_slice": "The slice contains five jimco_xorxnor2_1 for the XOR tree (A = x1 ^ x2, B = x3 ^ x4, "
+                       "C = A ^ B, F = x5 ^ cin1 and G = C ^ F), a jimco_xor2_1 (sum = G ^ cin2) and three "
+                       "jimco_mux2_1 (cout1 = A ? x3 : x1, cout2 = C ? cin1 : x4 and carry = G ? cin2 : x5), routed "
+                       "over the cells as one block. Every stage is a single central cell. The slice holds no sized "
+                       "variant and no restoring stage, because the cascade bench (xorxnor_cascade) and the column "
+                       "study found none needed.\n\n"
+                       "cout1 and cout2 leave on the right edge on the tracks on which cin1 and cin2 enter, so slices "
+                       "abut into a column. cout1 depends on x1 to x3 alone and cout2 does not depend on cin2, so a "
+                       "carry that enters on cin1 goes no further than the sum and carry of the next higher bit.",
+}
+
+# How each slice's bench walks its inputs and what stands in for it from the kit
+WALK_TEXT = {
+    "jimco_fa_slice": "The bench steps the slice through a fixed walk that takes each of the {transitions} ordered "
+                      "pairs of distinct (A, B, CI) vectors exactly once.",
+    "jimco_c52_slice": "The bench steps the slice through a fixed walk of {transitions} transitions from 0000000. The "
+                       "first {sampled} go to random vectors (seed {seed}), each to a vector other than the one "
+                       "before. The rest flip x1 or x2 alone from every vector, once each way. They are taken in "
+                       "groups with the other five inputs fixed, and a single flip of one of those five moves the "
+                       "walk on to the next group. x1 and x2 reach the outputs through A, which also drives the "
+                       "select of the cout1 multiplexer, and in a trial on the flips of x1 to x4 with x5, cin1 and "
+                       "cin2 low theirs were the slowest in our slice and in the kit's.",
+}
+KIT_TEXT = {
+    "jimco_fa_slice": "two sg13g2_xor2_1 (P = A ^ B and S = P ^ CI) and one sg13g2_mux2_1 (CO = P ? CI : A)",
+    "jimco_c52_slice": "six sg13g2_xor2_1 (A, B, C, F and G of the tree and sum = G ^ cin2) and three "
+                       "sg13g2_mux2_1 (cout1, cout2 and carry, selected by A, C and G)",
 }
 
 
@@ -181,49 +216,78 @@ def sheet(module, loaded, driving=None):
 
 
 def bench_figures(module, folder):
-    """The adder bench at each corner, ours and the kit's."""
-    if module.NAME != adder.NAME:
-        raise adder.AdderError(f"no bench compares {module.NAME} with the kit")
-    return {corner: adder.run(spice.corners()[corner], Path(folder) / corner) for corner in CORNERS}
+    """The slice bench at each corner, ours and the kit's."""
+    return {corner: slice_walk.run(spice.corners()[corner], module.NAME, Path(folder) / corner) for corner in CORNERS}
 
 
-def checked_bench(bench):
+def checked_bench(name, bench):
     """The bench figures, refused where a transition settled wrong or late."""
     for corner in CORNERS:
         for library, found in bench[corner].items():
             if found["wrong"] or found["late"]:
-                raise adder.AdderError(f"{library} adder at {corner}: {found['wrong']} transitions wrong and "
-                                       f"{found['late']} late; the datasheet takes none")
+                raise slice_walk.WalkError(f"{library} {name} at {corner}: {found['wrong']} transitions wrong and "
+                                           f"{found['late']} late; the datasheet takes none")
     return bench
 
 
-def bench_lines(bench):
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def bench_lines(name, bench):
     typical = bench[CORNERS[0]]["ours"]
-    periods = " and ".join(f"{adder.PERIODS[corner] * 1e9:g} ns at {corner}" for corner in CORNERS)
+    inputs = slice_walk.bench(name).inputs
+    periods = listed(f"{slice_walk.bench(name).periods[corner] * 1e9:g} ns at {corner}" for corner in CORNERS)
+    untimed = typical["transitions"] - typical["timed"]
+    walk = WALK_TEXT[name].format(transitions=typical["transitions"], sampled=typical["sampled"],
+                                  seed=slice_walk.SEED)
+    timing = ["Delay runs from the earliest input pin crossing half the supply to the last crossing of the latest "
+              "output that changed."]
+    if untimed:
+        timing.append(f"The {untimed} transitions that change no output are not timed." if untimed > 1 else
+                      "The one transition that changes no output is not timed.")
+    if typical["sampled"] == typical["transitions"]:
+        timing.append("Energy is what the supply gives over the transition's period, as the mean over the walk.")
+    else:
+        timing.append("Energy is what the supply gives over the transition's period, as the mean over the first "
+                      f"{typical['sampled']} transitions. The median delay is taken over the same transitions, "
+                      "because the flips that follow move one input at a time.")
+    timing += ["The peak current is the largest in one period, given for the worst transition's period and as the "
+               "largest of the walk.", f"Transitions are written as {' '.join(inputs)} before and after.",
+               "Every output settled to the golden model's level and was quiet in the last "
+               f"{levels.WINDOW * 1e12:g} ps of every period."]
     lines = ["## Bench against the kit", "",
-             f"The bench steps the slice through a fixed walk that takes each of the {typical['transitions']} "
-             "ordered pairs of distinct (A, B, CI) vectors exactly once. Every pin goes through a sg13g2_buf_1, "
-             "ideal 50 ps steps drive the input buffers, and one supply feeds the slice and all buffers, so energy "
-             f"and current include the buffers. The vector period is {periods}.", "",
-             "Delay runs from the earliest input pin crossing half the supply to the last crossing of the latest "
-             f"output that changed. The {typical['transitions'] - typical['timed']} transitions that change no "
-             "output are not timed. Energy is what the supply gives over the transition's period, as the mean over "
-             "the walk, and the peak current is the largest in any period. Transitions are written as A B CI before "
-             "and after. Every output settled to the golden model's level and was quiet in the last "
-             f"{levels.WINDOW * 1e12:g} ps of every period.", "",
-             "The kit figures come from the same bench with two sg13g2_xor2_1 (P = A ^ B and S = P ^ CI) and one "
-             "sg13g2_mux2_1 (CO = P ? CI : A) in place of the slice. The kit cells are joined by ideal wires while "
-             "our slice carries its own extracted routing, which favours the kit.", "",
-             "| Corner | Adder | Worst delay (ps) | Worst transition | Median delay (ps) | Mean energy (fJ) | "
-             "Largest peak (uA) | Peak transition |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"{walk} Every pin goes through a sg13g2_buf_1, ideal 50 ps steps drive the input buffers, and one "
+             "supply feeds the slice and all buffers, so energy and current include the buffers. The vector period "
+             f"is {periods}.", "", " ".join(timing), "",
+             f"The kit figures come from the same bench with {KIT_TEXT[name]} in place of the slice. The kit cells "
+             "are joined by ideal wires while our slice carries its own extracted routing, which favours the kit.", "",
+             "| Corner | Slice | Worst delay (ps) | Worst transition | Peak at worst (uA) | Median delay (ps) | "
+             "Mean energy (fJ) | Largest peak (uA) | Peak transition |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        for library, shown in (("ours", "jimco_fa_slice"), ("kit", "kit cells")):
+        for library, shown in (("ours", name), ("kit", "kit cells")):
             found = bench[corner][library]
             lines.append(f"| {corner} | {shown} | {found['worst_ps']:.0f} | {found['worst_at']} | "
-                         f"{found['median_ps']:.0f} | {found['energy_fj']:.1f} | {found['peak_ua']:.0f} | "
-                         f"{found['peak_at']} |")
+                         f"{found['worst_peak_ua']:.0f} | {found['median_ps']:.0f} | {found['energy_fj']:.1f} | "
+                         f"{found['peak_ua']:.0f} | {found['peak_at']} |")
     return lines + [""]
+
+
+def support(name, output):
+    """The inputs on which an output of a slice depends, in the order of the golden model."""
+    inputs = golden.CELLS[name].inputs
+    found = []
+    for at, pin in enumerate(inputs):
+        for number in range(1 << len(inputs)):
+            vector = [(number >> bit) & 1 for bit in range(len(inputs))]
+            flipped = vector[:at] + [1 - vector[at]] + vector[at + 1:]
+            if golden.evaluate(name, **dict(zip(inputs, vector)))[output] != \
+                    golden.evaluate(name, **dict(zip(inputs, flipped)))[output]:
+                found.append(pin)
+                break
+    return found
 
 
 def slice_sheet(module, loaded, bench):
@@ -233,19 +297,21 @@ def slice_sheet(module, loaded, bench):
     typical_ours, typical_kit = loaded[CORNERS[0]]
     ours_cell = cell_group(typical_ours, name)
     kit_area = sum(float(cell_group(typical_kit, kit).attributes["area"]) for kit in KIT_AREA[name])
-    lines = ["<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the adder "
+    lines = ["<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the slice "
              "bench; do not edit. -->", f"# {name}", "",
-             " and ".join(f"{output} = {function}" for output, function in module.FUNCTIONS.items()) + ".", "",
+             listed(f"{output} = {function}" for output, function in module.FUNCTIONS.items()) + ".", "",
              SLICE_TEXT[name], ""]
 
-    lines += ["## Ports", "", "| Pin | Direction | Capacitance, typical (fF) | Description |", "|---|---|---|---|"]
+    lines += ["## Ports", "", "| Pin | Direction | Edge | Capacitance, typical (fF) | Description |",
+              "|---|---|---|---|---|"]
     for pin in module.PORTS.split():
         if pin in SUPPLY_PINS:
-            lines.append(f"| {pin} | supply | | {SUPPLY_PINS[pin]} |")
+            lines.append(f"| {pin} | supply | | | {SUPPLY_PINS[pin]} |")
             continue
         group = ours_cell.first("pin", pin)
         value = f"{float(group.attributes['capacitance']) * 1000:.2f}" if "capacitance" in group.attributes else ""
-        lines.append(f"| {pin} | {group.attributes['direction']} | {value} | {SLICE_PINS[name][pin]} |")
+        lines.append(f"| {pin} | {group.attributes['direction']} | {module.EDGES[pin][0]} | {value} | "
+                     f"{SLICE_PINS[name][pin]} |")
     if "SUB" in module.PORTS.split():
         lines += ["", "SUB carries the NMOS body on a tap line of its own, apart from VSS, so that the body stays "
                   "quiet while the cells switch. It must be tied to 0 V.", ""]
@@ -267,7 +333,7 @@ def slice_sheet(module, loaded, bench):
     for corner in CORNERS:
         mine = cell_group(loaded[corner][0], name)
         for output in module.FUNCTIONS:
-            for related in golden.CELLS[name].inputs:
+            for related in support(name, output):
                 figures = ["/".join(f"{worst(mine, related, output, form, point) * 1000:.0f}" for form in forms)
                            for forms in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
                            for point in SLICE_POINTS]
@@ -276,11 +342,11 @@ def slice_sheet(module, loaded, bench):
               for output in module.FUNCTIONS]
     lines += ["", f"Maximum load: {', '.join(limits)}.", ""]
 
-    lines += bench_lines(checked_bench(bench))
+    lines += bench_lines(name, checked_bench(name, bench))
     lines += ["Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by "
               "`python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its "
-              "Liberty. The bench figures come from jimco/benches/adder.py, run by `python -m jimco datasheet` on "
-              "the extracted netlists of the slice and the kit cells.", ""]
+              "Liberty. The bench figures come from jimco/benches/slice_walk.py, run by `python -m jimco datasheet` "
+              "on the extracted netlists of the slice and the kit cells.", ""]
     return "\n".join(lines)
 
 
@@ -289,7 +355,10 @@ def write(modules, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     for module in modules:
         if module.NAME in SLICES:
-            bench = bench_figures(module, Path(folder).parent / "adder")
+            # Find a missing cell before the bench, which takes minutes
+            for corner in CORNERS:
+                cell_group(loaded[corner][0], module.NAME)
+            bench = bench_figures(module, Path(folder).parent / "slice_walk" / module.NAME)
             (Path(folder) / f"{module.NAME}.md").write_text(slice_sheet(module, loaded, bench))
             continue
         driving = drive_figures(module, Path(folder).parent / "drive") if getattr(module, "PASS_INPUTS", False) else None

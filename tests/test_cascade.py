@@ -9,7 +9,7 @@ import pytest
 from jimco import golden
 from jimco.benches import cascade
 from jimco.characterise.measure import MeasureError
-from jimco.slices import fa
+from jimco.slices import c52, fa
 from tests.waves import stepped
 
 ROOT = Path(__file__).parents[1]
@@ -112,12 +112,14 @@ def routed(slice_module, net, extracted):
     return total
 
 
-@pytest.mark.parametrize("net", ["P", "PN"])
-def test_the_allowance_covers_the_full_adder_wiring_on_xorxnor_outputs(net):
+@pytest.mark.parametrize("module, net", [(fa, "P"), (fa, "PN")] + [(c52, name + suffix) for name in golden.XOR_TREE
+                                                                      for suffix in ("", "N") if name + suffix in
+                                                                      ("A", "AN", "B", "C", "CN", "F", "G", "GN")])
+def test_the_allowance_covers_the_slices_wiring_on_xorxnor_outputs(module, net):
     """The bench's XOR-XNOR outputs carry cwire besides their cells, which must be no less than what the
-    router laid on the same outputs in the full-adder slice."""
+    router laid on the same outputs in the slices."""
     extracted = Path(__file__).parents[1] / "build" / "extracted"
-    found = routed(fa, net, extracted)
+    found = routed(module, net, extracted)
     assert 0.5e-15 < found <= cascade.WIRE
 
 

@@ -1,4 +1,5 @@
 import itertools
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 
 from jimco import golden
 from jimco.benches import column
+from jimco.characterise import spice
 from jimco.characterise.measure import MeasureError
 from tests.waves import stepped
 
@@ -180,3 +182,153 @@ def test_the_bench_fails_without_its_environment_or_a_known_corner(tmp_path):
     env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "nokit_1p00V"}
     unknown = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
     assert unknown.returncode == 2 and "no vector period" in unknown.stderr
+
+
+# Slice column
+
+OLD_FIGURES = ["vectors", "wrong_vectors", "late_vectors", "worst_ps", "median_ps", "peak_ua", "rms_ua", "energy_fj",
+               "kit_wrong_vectors", "kit_late_vectors", "kit_worst_ps", "kit_median_ps", "kit_peak_ua", "kit_rms_ua",
+               "kit_energy_fj", "worst_ratio", "energy_ratio", "peak_misses", "rms_misses"]
+SLICE_FIGURES = ["slice_wrong_vectors", "slice_late_vectors", "slice_worst_ps", "slice_median_ps", "slice_peak_ua",
+                 "slice_rms_ua", "slice_energy_fj", "slice_worst_ratio", "slice_energy_ratio", "slice_peak_misses",
+                 "slice_rms_misses"]
+
+
+def instances(lines, cell):
+    return [line.split() for line in lines if line.startswith("x") and line.split()[-1] == cell]
+
+
+def test_the_slice_column_is_one_block_a_bit_with_carries_joined_by_name_and_sub_on_vss():
+    steps = [(0, 0, 0, 0, 0), (3, 1, 2, 0, 1)]
+    netlists = column.netlists("slices")
+    lines = column.deck("header.spice", netlists, steps, BITS, PERIOD, "column.raw", "slices", inner=True)
+    assert f".include {netlists[0]}" in lines and netlists[0].name == "jimco_c52_slice.spice"
+
+    slices = instances(lines, "jimco_c52_slice")
+    assert [words[0] for words in slices] == ["xslice_0", "xslice_1"]
+    for bit, words in enumerate(slices):
+        ports = dict(zip(column.SLICE_PORTS, words[1:-1], strict=True))
+        assert {port: ports[port] for port in ("x1", "x5", "sum", "carry", "cout1", "cout2")} == \
+            {"x1": f"x1_{bit}", "x5": f"x5_{bit}", "sum": f"sum_{bit}", "carry": f"carry_{bit}",
+             "cout1": f"cout1_{bit}", "cout2": f"cout2_{bit}"}
+        carries = ("vss", "vss") if bit == 0 else (f"cout1_{bit - 1}", f"cout2_{bit - 1}")
+        assert (ports["cin1"], ports["cin2"]) == carries
+        assert (ports["vdd"], ports["vss"], ports["sub"]) == ("vdd", "vss", "vss")
+
+    # Buffers on every pin and no cell of the other columns
+    buffers = {words[0]: words[1:3] for words in instances(lines, "sg13g2_buf_1")}
+    assert buffers == {f"xb{pin}": [pin, f"s{pin}"] for pin in column.inputs(BITS)} | \
+        {f"xb{pin}": [f"o{pin}", pin] for pin in column.outputs(BITS)}
+    assert {line.split()[-1] for line in lines if line.startswith("x")} == {"jimco_c52_slice", "sg13g2_buf_1"}
+    assert [line for line in lines if line.startswith("vdd ")] == ["vdd vdd 0 {vdd}"]
+
+    # The tree's nets are saved from inside the block
+    saved = next(line for line in lines if line.startswith("write ")).split()
+    assert {"v(xslice_1.g)", "v(xslice_0.a)", "v(cout1_0)"} <= set(saved)
+    assert column.drivers(BITS, "slices")["xslice_1.c"] == ["xslice_1.a", "xslice_1.b"]
+
+
+def test_a_slice_netlist_with_other_ports_or_none_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(column, "EXTRACTED", tmp_path)
+    with pytest.raises(column.ColumnError, match="jimco_c52_slice.spice is missing"):
+        column.netlists("slices")
+    (tmp_path / "sg13g2_buf_1.spice").write_text("")
+    for case, message in (("c52_slice_swapped_ports.spice", "has ports x1 x2 x3 x4 x5 cin2 cin1"),
+                          ("c52_slice_no_subckt.spice", "holds no jimco_c52_slice")):
+        (tmp_path / "jimco_c52_slice.spice").write_text((ROOT / "tests" / "cases" / case).read_text())
+        with pytest.raises(column.ColumnError, match=message):
+            column.netlists("slices")
+
+
+def test_the_old_figures_keep_their_names_and_values_and_the_slice_ones_follow():
+    ours = [vector(delay=3e-10, peak=1e-4), vector(delay=5e-10, energy=2e-13)]
+    kit = [vector(delay=2e-10, peak=2e-4), vector(delay=4e-10, rms=1e-5)]
+    slices = [vector(delay=6e-10, peak=3e-4, energy=3e-13), vector("late", None)]
+    alone, beside = column.figures(ours, kit), column.figures(ours, kit, slices)
+    assert list(alone) == OLD_FIGURES
+    assert list(beside) == OLD_FIGURES + SLICE_FIGURES
+    assert {name: beside[name] for name in OLD_FIGURES} == alone
+    assert beside["slice_worst_ps"] == pytest.approx(600) and beside["slice_worst_ratio"] == pytest.approx(1.5)
+    assert beside["slice_late_vectors"] == 1 and beside["slice_peak_ua"] == pytest.approx(300)
+    assert beside["slice_energy_fj"] == pytest.approx(200) and beside["slice_energy_ratio"] == pytest.approx(2)
+
+
+def test_slice_misses_count_against_the_kit_in_either_order():
+    ours = [vector(peak=9e-4, rms=9e-4)]
+    for mine, theirs, missed in ((2.5e-4, 2e-4, [1]), (2e-4, 2.5e-4, []), (2e-4 * 0.999, 2e-4, []), (2e-4, 2e-4, [1])):
+        slices, kit = [vector(peak=mine, rms=mine)], [vector(peak=theirs, rms=theirs)]
+        found = column.figures(ours, kit, slices)
+        assert column.misses(slices, kit, "peak") == column.misses(slices, kit, "rms") == missed
+        assert (found["slice_peak_misses"], found["slice_rms_misses"]) == (len(missed), len(missed))
+        assert (found["peak_misses"], found["rms_misses"]) == (1, 1)
+
+    # Peak and RMS counted apart, each way round
+    kit = [vector(peak=2e-4, rms=2e-4)]
+    for peak, rms, counts in ((3e-4, 1e-4, (1, 0)), (1e-4, 3e-4, (0, 1))):
+        found = column.figures(ours, kit, [vector(peak=peak, rms=rms)])
+        assert (found["slice_peak_misses"], found["slice_rms_misses"]) == counts
+
+
+def test_the_slice_columns_loudest_vector_is_picked_in_either_order():
+    quiet, loud = vector(peak=1e-4, rms=0.5e-4), vector(peak=3e-4, rms=2e-4)
+    for slices in ([quiet, loud], [loud, quiet]):
+        found = column.figures([vector()] * 2, [vector()] * 2, slices)
+        assert (found["slice_peak_ua"], found["slice_rms_ua"]) == (pytest.approx(300), pytest.approx(200))
+
+
+def test_slice_figures_fail_without_a_timed_vector_or_on_unequal_runs():
+    with pytest.raises(column.ColumnError, match="no vector of the slice column"):
+        column.figures([vector()], [vector()], [vector("wrong", None)])
+    with pytest.raises(column.ColumnError, match="ran 2 and 2 and 1"):
+        column.figures([vector()] * 2, [vector()] * 2, [vector()])
+
+
+def test_slice_misses_are_written_under_their_own_names(tmp_path):
+    steps = [(0, 0, 0, 0, 0), (1, 0, 0, 0, 0), (1, 1, 0, 0, 0)]
+    slices, kit = [vector(peak=0.5e-4, rms=0.4e-4), vector(peak=3e-4)], [vector(peak=2e-4), vector(peak=2e-4)]
+    column.write_misses(tmp_path / "slice_misses.csv", steps, slices, kit, "slice_")
+    assert (tmp_path / "slice_misses.csv").read_text().splitlines() == [
+        "vector,operands_before,operands_after,slice_peak_ua,kit_peak_ua,slice_rms_ua,kit_rms_ua",
+        "2,1 0 0 0 0,1 1 0 0 0,300.0,200.0,50.0,50.0"]
+
+
+def test_a_slice_column_vector_against_ngspice_measures_at_a_1ps_step(tmp_path):
+    """The first vector of the slice column as the bench measures it, against ngspice's own measures of the same
+    vector on a run with a 1 ps step."""
+    corner = spice.corners()["typ_1p20V_25C"]
+    period, bits, half = column.PERIODS[corner.name], 4, corner.vdd / 2
+    steps = column.vectors(1, bits, 1)
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(spice.header(corner, [], "slice column")[1:]) + "\n")
+    lines = column.deck(header, column.netlists("slices"), steps, bits, period, "column.raw", "slices")
+    spice.simulate(lines, tmp_path / "bench", "column")
+    bench = column.measure_vectors(spice.read_raw(tmp_path / "bench" / "column.raw"), steps, bits, period)[0]
+
+    # Every pin's first (input) or last (output) half-supply crossing in the vector, where it crosses at all
+    window = f"from={period:.4e} to={2 * period:.4e}"
+    measures = [f"meas tran low min i(vdd) {window}", f"meas tran high max i(vdd) {window}",
+                f"meas tran rms rms i(vdd) {window}", f"meas tran charge integ i(vdd) {window}"]
+    for pin in column.inputs(bits) + column.outputs(bits):
+        which = "cross=1" if pin in column.inputs(bits) else "cross=last"
+        measures += [f"meas tran top_{pin} max v({pin}) {window}", f"meas tran bottom_{pin} min v({pin}) {window}",
+                     f"if top_{pin} gt {half} and bottom_{pin} lt {half}",
+                     f"meas tran at_{pin} when v({pin})={half} {which} {window}", "end"]
+    lines = [re.sub(r" 0 [\d.e-]+$", " 0 1e-12", line) if line.startswith("tran ") else line
+             for line in lines if not line.startswith(("write ", "set filetype"))]
+    lines[lines.index(".endc"):lines.index(".endc")] = measures
+    output = spice.simulate(lines, tmp_path / "second", "second")
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.M)}
+
+    before, after = (column.levels_of(operands, bits) for operands in steps)
+    crossed = {pin for pin in column.inputs(bits) + column.outputs(bits) if f"at_{pin}" in found}
+    assert {pin for pin in column.inputs(bits) if pin in crossed} == \
+        {pin for pin in column.inputs(bits) if before[pin] != after[pin]}
+    assert {pin for pin in column.outputs(bits) if before[pin] != after[pin]} <= crossed
+    delay = max(found[f"at_{pin}"] for pin in column.outputs(bits) if pin in crossed) - \
+        min(found[f"at_{pin}"] for pin in column.inputs(bits) if pin in crossed)
+
+    assert bench.verdict == "right"
+    assert bench.delay == pytest.approx(delay, rel=0.02, abs=3e-12)
+    assert bench.peak == pytest.approx(max(-found["low"], found["high"]), rel=0.1)
+    assert bench.rms == pytest.approx(found["rms"], rel=0.05)
+    assert bench.energy == pytest.approx(-corner.vdd * found["charge"], rel=0.02)

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from jimco.cells import xorxnor2
 from jimco.characterise import run, spice
+from jimco.slices import c52
 
 ROOT = Path(__file__).parents[1]
 CANDIDATES = (2e-12, 5e-12, 10e-12, 20e-12)
@@ -22,3 +23,25 @@ def test_the_maximum_step_is_the_largest_that_holds_delays_within_1ps(tmp_path):
               if max(abs(a - b) for a, b in zip(delays(step, tmp_path / f"{step:g}"), reference)) <= 1e-12]
     assert within, "no candidate step holds the delays within 1 ps"
     assert run.MAX_STEP == max(within)
+
+
+# A slice's longest arc, x1 to sum with every other input low, at the slow corner where its delays are longest
+SLICE_CANDIDATES = (10e-12, 20e-12, 40e-12)
+SLICE_REFERENCE = 1e-12
+
+
+def slice_delays(step, folder):
+    cell = run.Cell.of(c52, ROOT / "build" / "extracted" / f"{c52.NAME}.spice")
+    corner = spice.corners()["slow_1p08V_125C"]
+    grid = cell.grid()
+    state = tuple((pin, 0) for pin in cell.inputs if pin != "x1")
+    results = run.transients(cell, corner, ("x1",), state, [grid[0], grid[-1]], folder, step=step)
+    return [value for result in results for value in result.delays.values()]
+
+
+def test_the_slices_maximum_step_is_the_largest_that_holds_delays_within_1ps(tmp_path):
+    reference = slice_delays(SLICE_REFERENCE, tmp_path / "reference")
+    within = [step for step in SLICE_CANDIDATES
+              if max(abs(a - b) for a, b in zip(slice_delays(step, tmp_path / f"{step:g}"), reference)) <= 1e-12]
+    assert within, "no candidate step holds the slice's delays within 1 ps"
+    assert run.SLICE_MAX_STEP == max(within)

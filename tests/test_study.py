@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jimco.benches import study
+from jimco.benches import column, study
 
 VDD = 1.2
 
@@ -29,3 +29,37 @@ def test_a_net_that_never_crosses_ends_the_path_empty():
     time = np.linspace(0, 4e-9, 401)
     waves = {"time": time, "v(g)": np.zeros_like(time)}
     assert study.path(waves, VDD, 0, 4e-9, "g", {"g": ["c"]}) == []
+
+
+def vector(delay, peak, rms=50e-6, energy=100e-15):
+    return column.Vector("right", delay, peak, rms, energy)
+
+
+def test_the_report_gives_the_slice_column_beside_the_cell_and_kit_columns():
+    ours = [vector(300e-12, 200e-6), vector(500e-12, 100e-6)]
+    slices = [vector(600e-12, 250e-6, energy=150e-15), vector(400e-12, 90e-6)]
+    kit = [vector(250e-12, 210e-6), vector(400e-12, 120e-6)]
+    results = {"ours": ours, "slices": slices, "kit": kit}
+    steps = [(0, 0, 0, 0, 0), (1, 2, 3, 4, 5), (5, 4, 3, 2, 1)]
+    found = {"typ_1p20V_25C": {
+        "figures": column.figures(ours, kit, slices),
+        "loudest": [(k + 1, steps[k], steps[k + 1], {library: results[library][k] for library in results})
+                    for k in (0, 1)],
+        "paths": {"ours": (2, [("x1_0", 10e-12), ("sum_0", 480e-12)]),
+                  "slices": (1, [("x3_1", 12e-12), ("xslice_1.b", 200e-12), ("carry_1", 590e-12)]),
+                  "kit": (2, [("x2_0", 9e-12), ("sum_0", 390e-12)])}}}
+    text = study.report(4, 2, 1, found, {"typ_1p20V_25C": "plot.svg"}, "abc1234")
+    lines = text.splitlines()
+
+    head = next(line for line in lines if line.startswith("| Figure |"))
+    assert head == "| Figure | cells, typ_1p20V_25C | slices, typ_1p20V_25C | kit, typ_1p20V_25C |"
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.startswith("| ")]
+    rows = {row[0]: row[1:] for row in cells}
+    assert rows["Worst delay (ps)"] == ["500", "600", "400"]
+    assert rows["Worst delay over the kit's"] == ["1.25", "1.5", ""]
+    assert rows["Energy per vector (fJ)"] == ["100", "125", "100"]
+    assert rows["Peak current not below the kit's (vectors)"] == ["0", "1", ""]
+    assert "| 1 | 0 0 0 0 0 | 1 2 3 4 5 | 200 | 250 | 210 | 50 | 50 | 50 |" in lines
+    assert "Slowest vector of the slice column, vector 1, stage by stage " \
+           "(crossing after the earliest input crossing):" in lines
+    assert "| xslice_1.b | 200 |" in lines and "![Supply current of vector 1](plot.svg)" in lines

@@ -12,7 +12,7 @@ module jimco_fa_slice (A, B, CI, S, CO);
   assign CO = (A & B) | (A & CI) | (B & CI);
 
   specify
-    (A => S) = (0.552, 0.407);
+    (A => S) = (0.553, 0.407);
     (B => S) = (0.555, 0.409);
     (CI => S) = (0.428, 0.283);
     (A => CO) = (0.429, 0.395);

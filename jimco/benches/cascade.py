@@ -23,9 +23,9 @@ PERIOD = 4e-9
 EDGE = 50e-12
 MAX_STEP = 10e-12
 
-# Routing allowance on every net between cells: a Metal3 trunk across half the slice pitch
-# (17 um at 0.18 fF/um) and two Metal2 branches, until the slice's own extraction replaces it.
-WIRE = 5e-15
+# Routing allowance on every net between cells, no less than the routed wiring that the extracted slices
+# put on any net of the tree (A of the (5:2) slice has the most)
+WIRE = 7e-15
 
 
 def wiring(path):

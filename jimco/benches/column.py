@@ -1,4 +1,5 @@
-"""Our column of (5:2) slices and the same column of kit cells, on the same random vectors (bench c52_vs_kit)."""
+"""Our (5:2) column, of cells and of drawn slices, against the same column of kit cells on the same random vectors
+(bench c52_vs_kit)."""
 
 import argparse
 import os
@@ -19,8 +20,17 @@ ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 
 # The cells of each column, as signoff extract wrote them; under signoff our XOR-XNOR comes from signoff itself.
+# The slice column takes the block's own extraction, so signoff's XOR-XNOR does not reach it.
 CELLS = {"ours": ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1"),
-         "kit": ("sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_buf_1")}
+         "kit": ("sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_buf_1"),
+         "slices": ("jimco_c52_slice", "sg13g2_buf_1")}
+
+# Figure names of each column; the cell column keeps the bare names that the locked specification rows read.
+PREFIXES = {"ours": "", "kit": "kit_", "slices": "slice_"}
+TITLES = {"ours": "cell", "kit": "kit", "slices": "slice"}
+
+# Ports of jimco_c52_slice in netlist order; SUB is the NMOS body, joined to VSS in a block
+SLICE_PORTS = ("x1", "x2", "x3", "x4", "x5", "cin1", "cin2", "sum", "carry", "cout1", "cout2", "vdd", "vss", "sub")
 
 OPERANDS = 5
 EDGE = 50e-12
@@ -67,20 +77,26 @@ def levels_of(operands, bits):
     return found
 
 
-def slice_nets(bit):
-    """The column's net for each net of bit's slice; bit 0's carry inputs are tied low."""
+def slice_nets(bit, library="ours"):
+    """The column's net for each net of bit's slice; bit 0's carry inputs are tied low.
+
+    In the slice column the tree's nets lie inside the block and go by their hierarchical names."""
     net = {name: f"{name}_{bit}".lower() for name in
            ("x1", "x2", "x3", "x4", "x5", "sum", "carry", "cout1", "cout2")}
-    net.update({f"{name}{suffix}": f"{name}{suffix}_{bit}".lower()
+    inside = f"xslice_{bit}.{{}}" if library == "slices" else f"{{}}_{bit}"
+    net.update({f"{name}{suffix}": inside.format(f"{name}{suffix}").lower()
                 for name in golden.XOR_TREE for suffix in ("", "N")})
     net["cin1"], net["cin2"] = ("vss", "vss") if bit == 0 else (f"cout1_{bit - 1}", f"cout2_{bit - 1}")
     return net
 
 
 def slice_lines(bit, library):
-    """One bit of the column, wired as golden.slice_table, of our cells or of the kit's."""
-    net = slice_nets(bit)
+    """One bit of the column, wired as golden.slice_table, of our cells, of the kit's or as one drawn slice."""
+    net = slice_nets(bit, library)
     lines = [f"* bit {bit}"]
+    if library == "slices":
+        pins = net | {"vdd": "vdd", "vss": "vss", "sub": "vss"}
+        return lines + [f"xslice_{bit} {' '.join(pins[port] for port in SLICE_PORTS)} jimco_c52_slice"]
     if library == "ours":
         for name, (first, second) in golden.XOR_TREE.items():
             lines.append(f"x{name.lower()}_{bit} {net[first]} {net[second]} {net[name]} {net[name + 'N']} "
@@ -98,11 +114,11 @@ def slice_lines(bit, library):
     return lines
 
 
-def drivers(bits):
+def drivers(bits, library="ours"):
     """For each net that a cell of the column drives, the nets on that cell's inputs."""
     found = {}
     for bit in range(bits):
-        net = slice_nets(bit)
+        net = slice_nets(bit, library)
         for name, pins in golden.XOR_TREE.items():
             found[net[name]] = [net[pin] for pin in pins]
         found[net["sum"]] = [net["G"], net["cin2"]]
@@ -123,7 +139,8 @@ def deck(header, netlists, steps, bits, period, raw, library="ours", inner=False
     """One run through the given operand sets, the first of which it starts settled on.
 
     One supply, vdd, feeds the column and every buffer around it; the ideal sources drive the input buffers."""
-    lines = [f"* (5:2) column of {bits} bits of {library} cells, {len(steps) - 1} vectors", f".include {header}"]
+    lines = [f"* (5:2) column of {bits} bits, {TITLES[library]} column, {len(steps) - 1} vectors",
+             f".include {header}"]
     lines += [f".include {path}" for path in netlists]
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
     states = [levels_of(operands, bits) for operands in steps]
@@ -133,7 +150,7 @@ def deck(header, netlists, steps, bits, period, raw, library="ours", inner=False
     for bit in range(bits):
         lines += slice_lines(bit, library)
     lines += [f"xb{pin} o{pin} {pin} vdd vss sg13g2_buf_1" for pin in outputs(bits)]
-    inner_nets = [net for net in drivers(bits) if net not in outputs(bits)] if inner else []
+    inner_nets = [net for net in drivers(bits, library) if net not in outputs(bits)] if inner else []
     saved = " ".join(f"v({pin})" for pin in inputs(bits) + outputs(bits) + inner_nets)
     # The run goes on one edge past the last period, so that the last window lies inside it.
     lines += [".control", "set filetype=binary", f"tran 5p {len(steps) * period + EDGE:.4e} 0 {MAX_STEP:.3g}",
@@ -208,11 +225,25 @@ def netlists(library, own=None):
     for path in paths:
         if not path.exists():
             raise ColumnError(f"{path} is missing: run make first")
+    if library == "slices":
+        check_slice_ports(paths[0])
     return paths
 
 
+def check_slice_ports(path):
+    """The deck wires the slice by position, so a port order other than SLICE_PORTS would miswire it."""
+    for line in Path(path).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "jimco_c52_slice"]:
+            if tuple(words[2:]) != SLICE_PORTS:
+                raise ColumnError(f"{path}: jimco_c52_slice has ports {' '.join(words[2:])}, "
+                                  f"not {' '.join(SLICE_PORTS)}")
+            return
+    raise ColumnError(f"{path} holds no jimco_c52_slice subcircuit")
+
+
 def simulate(header, cells, steps, bits, period, folder, workers, count=PIECES, inner=False):
-    """Both columns in pieces side by side; each column's vectors in order, and the run folders by piece."""
+    """Every column in pieces side by side; each column's vectors in order, and the run folders by piece."""
     runs = pieces(steps, count)
     jobs = [(library, index) for library in cells for index in range(len(runs))]
 
@@ -228,36 +259,51 @@ def simulate(header, cells, steps, bits, period, folder, workers, count=PIECES, 
     return {library: [vector for index in range(len(runs)) for vector in found[library, index]] for library in cells}
 
 
-def figures(ours, kit):
-    """The study's figures: ours, the kit's, and how they compare vector by vector."""
-    if len(ours) != len(kit):
-        raise ColumnError(f"the columns ran {len(ours)} and {len(kit)} vectors")
+def column_figures(prefix, title, results):
+    delays = [vector.delay for vector in results if vector.delay is not None]
+    if not delays:
+        raise ColumnError(f"no vector of the {title} column is timed")
+    return {f"{prefix}wrong_vectors": sum(vector.verdict == "wrong" for vector in results),
+            f"{prefix}late_vectors": sum(vector.verdict == "late" for vector in results),
+            f"{prefix}worst_ps": max(delays) * 1e12, f"{prefix}median_ps": float(np.median(delays)) * 1e12,
+            f"{prefix}peak_ua": max(vector.peak for vector in results) * 1e6,
+            f"{prefix}rms_ua": max(vector.rms for vector in results) * 1e6,
+            f"{prefix}energy_fj": float(np.mean([vector.energy for vector in results])) * 1e15}
+
+
+def figures(ours, kit, slices=None):
+    """The study's figures: each column's, and how ours and the slice column compare with the kit's vector by
+    vector."""
+    lengths = [len(results) for results in (ours, kit, slices) if results is not None]
+    if len(set(lengths)) > 1:
+        raise ColumnError(f"the columns ran {' and '.join(map(str, lengths))} vectors")
     found = {"vectors": len(ours)}
-    for prefix, results in (("", ours), ("kit_", kit)):
-        delays = [vector.delay for vector in results if vector.delay is not None]
-        if not delays:
-            raise ColumnError(f"no vector of the {'kit' if prefix else 'our'} column is timed")
-        found.update({f"{prefix}wrong_vectors": sum(vector.verdict == "wrong" for vector in results),
-                      f"{prefix}late_vectors": sum(vector.verdict == "late" for vector in results),
-                      f"{prefix}worst_ps": max(delays) * 1e12, f"{prefix}median_ps": float(np.median(delays)) * 1e12,
-                      f"{prefix}peak_ua": max(vector.peak for vector in results) * 1e6,
-                      f"{prefix}rms_ua": max(vector.rms for vector in results) * 1e6,
-                      f"{prefix}energy_fj": float(np.mean([vector.energy for vector in results])) * 1e15})
-    found["worst_ratio"] = found["worst_ps"] / found["kit_worst_ps"]
-    found["energy_ratio"] = found["energy_fj"] / found["kit_energy_fj"]
-    found["peak_misses"] = len(misses(ours, kit, "peak"))
-    found["rms_misses"] = len(misses(ours, kit, "rms"))
+    found.update(column_figures("", TITLES["ours"], ours))
+    found.update(column_figures("kit_", TITLES["kit"], kit))
+    found.update(against_kit("", ours, kit, found))
+
+    # The slice column's figures come after all of the cell column's, so that the first names keep their order
+    if slices is not None:
+        found.update(column_figures("slice_", TITLES["slices"], slices))
+        found.update(against_kit("slice_", slices, kit, found))
     return found
 
 
+def against_kit(prefix, results, kit, found):
+    return {f"{prefix}worst_ratio": found[f"{prefix}worst_ps"] / found["kit_worst_ps"],
+            f"{prefix}energy_ratio": found[f"{prefix}energy_fj"] / found["kit_energy_fj"],
+            f"{prefix}peak_misses": len(misses(results, kit, "peak")),
+            f"{prefix}rms_misses": len(misses(results, kit, "rms"))}
+
+
 def misses(ours, kit, figure):
-    """The vectors (counted from 1) in which our column's figure is not below the kit column's."""
+    """The vectors (counted from 1) in which the first column's figure is not below the kit column's."""
     return [index + 1 for index, (mine, theirs) in enumerate(zip(ours, kit))
             if getattr(mine, figure) >= getattr(theirs, figure)]
 
 
-def write_misses(path, steps, ours, kit):
-    lines = ["vector,operands_before,operands_after,peak_ua,kit_peak_ua,rms_ua,kit_rms_ua"]
+def write_misses(path, steps, ours, kit, prefix=""):
+    lines = [f"vector,operands_before,operands_after,{prefix}peak_ua,kit_peak_ua,{prefix}rms_ua,kit_rms_ua"]
     for index in sorted(set(misses(ours, kit, "peak")) | set(misses(ours, kit, "rms"))):
         mine, theirs = ours[index - 1], kit[index - 1]
         lines.append(f"{index},{' '.join(map(str, steps[index - 1]))},{' '.join(map(str, steps[index]))},"
@@ -270,7 +316,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=4)
     parser.add_argument("--vectors", type=int, default=32)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--workers", type=int, default=min(2 * PIECES, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(len(CELLS) * PIECES, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -285,8 +331,9 @@ def main(argv=None):
     try:
         cells = {library: netlists(library, netlist) for library in CELLS}
         results = simulate(header, cells, steps, args.bits, PERIODS[corner], folder, args.workers)
-        found = figures(results["ours"], results["kit"])
+        found = figures(results["ours"], results["kit"], results["slices"])
         write_misses(Path(folder) / "misses.csv", steps, results["ours"], results["kit"])
+        write_misses(Path(folder) / "slice_misses.csv", steps, results["slices"], results["kit"], "slice_")
     except (ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
         print(f"column: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
-"""Our column against the kit column over many vectors: python -m jimco.benches.study --bits 4 --vectors 1024"""
+"""Our cell and slice columns against the kit column over many vectors:
+python -m jimco.benches.study --bits 4 --vectors 1024"""
 
 import argparse
 import os
@@ -14,6 +15,17 @@ from jimco.characterise.measure import MeasureError
 
 ROOT = Path(__file__).parents[2]
 SHOWN = 10
+
+# Columns in the order the report gives them
+LABELS = {"ours": "cells", "slices": "slices", "kit": "kit"}
+COLOURS = {"ours": "#c03020", "slices": "#208040", "kit": "#2050c0"}
+
+# Rows of the results table; the kit column has no ratio or misses of its own
+ROWS = [("Worst delay (ps)", "worst_ps"), ("Median delay (ps)", "median_ps"), ("Peak current (uA)", "peak_ua"),
+        ("RMS current (uA)", "rms_ua"), ("Energy per vector (fJ)", "energy_fj"), ("Wrong vectors", "wrong_vectors"),
+        ("Late vectors", "late_vectors"), ("Worst delay over the kit's", "worst_ratio"),
+        ("Energy over the kit's", "energy_ratio"), ("Peak current not below the kit's (vectors)", "peak_misses"),
+        ("RMS current not below the kit's (vectors)", "rms_misses")]
 
 
 def path(waves, vdd, start, stop, output, graph):
@@ -32,7 +44,7 @@ def path(waves, vdd, start, stop, output, graph):
     return chain[::-1]
 
 
-def worst_path(folder, steps, bits, period, results, pieces):
+def worst_path(folder, steps, bits, period, results, pieces, library="ours"):
     """The path of the slowest timed vector of one column, with the piece that holds it."""
     index = max((k for k, vector in enumerate(results) if vector.delay is not None), key=lambda k: results[k].delay)
     size = len(pieces[0]) - 1
@@ -45,22 +57,22 @@ def worst_path(folder, steps, bits, period, results, pieces):
     _, latest = max((time, pin) for time, pin in outputs if time is not None)
     moved = [levels.first_crossing(waves["time"], waves[f"v({pin})"], vdd, start, stop) for pin in column.inputs(bits)]
     first = min(time for time in moved if time is not None)
-    return index + 1, [(net, time - first) for net, time in path(waves, vdd, start, stop, latest, column.drivers(bits))]
+    chain = path(waves, vdd, start, stop, latest, column.drivers(bits, library))
+    return index + 1, [(net, time - first) for net, time in chain]
 
 
 def current_plot(folder, index, pieces, period, path_svg):
-    """Supply current of both columns over one vector, as an SVG polyline plot."""
+    """Supply current of every column over one vector, as an SVG polyline plot."""
     size = len(pieces[0]) - 1
     piece, offset = (index - 1) // size, (index - 1) % size + 1
     traces = {}
-    for library in column.CELLS:
+    for library in LABELS:
         waves = spice.read_raw(Path(folder) / library / f"piece{piece}" / "column.raw")
         inside = (waves["time"] >= offset * period) & (waves["time"] <= (offset + 1) * period)
         traces[library] = ((waves["time"][inside] - offset * period) * 1e9, -waves["i(vdd)"][inside] * 1e6)
     top = max(float(np.max(np.abs(trace[1]))) for trace in traces.values())
     width, height, margin = 640, 320, 50
     scale_x, scale_y = (width - 2 * margin) / (period * 1e9), (height - 2 * margin) / (2 * top)
-    colours = {"ours": "#c03020", "kit": "#2050c0"}
     lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
              'font-family="DejaVu Sans" font-size="12">',
              f'<rect width="{width}" height="{height}" fill="white"/>',
@@ -75,37 +87,78 @@ def current_plot(folder, index, pieces, period, path_svg):
                      f'text-anchor="middle">{tick}</text>')
     for row, (library, (time, current)) in enumerate(traces.items()):
         points = " L ".join(f"{margin + t * scale_x:.1f} {height / 2 - c * scale_y:.1f}" for t, c in zip(time, current))
-        lines += [f'<path fill="none" stroke="{colours[library]}" stroke-width="1.5" d="M {points}"/>',
-                  f'<text x="{width - margin - 80}" y="{margin + 15 * row}" fill="{colours[library]}">{library}</text>']
+        lines += [f'<path fill="none" stroke="{COLOURS[library]}" stroke-width="1.5" d="M {points}"/>',
+                  f'<text x="{width - margin - 80}" y="{margin + 15 * row}" '
+                  f'fill="{COLOURS[library]}">{LABELS[library]}</text>']
     Path(path_svg).write_text("\n".join(lines + ["</svg>"]) + "\n")
 
 
+def cell(figures, library, name):
+    key = column.PREFIXES[library] + name
+    if key not in figures:
+        return ""
+    return f"{figures[key]:.4g}"
+
+
 def report(bits, count, seed, found, svg, revision):
-    names = list(column.CELLS)
     lines = [f"<!-- Written by python -m jimco.benches.study --bits {bits} --vectors {count} at commit {revision}; "
-             "do not edit. -->", f"# Our {bits}-bit column against the kit column", "",
-             f"Both columns run the same {count} random vectors (seed {seed}) with sg13g2_buf_1 on every pin, from one "
-             "supply that feeds the column and all its buffers. Delay runs from the earliest input crossing to the "
-             "latest output crossing, glitches included, over the vectors that change an output and settle right. "
-             "Peak and RMS current are taken over each vector's period.", "",
-             "| Figure | " + " | ".join(found) + " |", "|---|" + "---|" * len(found)]
-    for name in found[next(iter(found))]["figures"]:
-        lines.append(f"| {name} | " + " | ".join(f"{corner['figures'][name]:.4g}" for corner in found.values()) + " |")
+             "do not edit. -->", f"# Our {bits}-bit columns against the kit column", "",
+             f"Three columns run the same {count} random vectors (seed {seed}) with sg13g2_buf_1 on every pin, each "
+             "from one supply that feeds the column and all its buffers. The cell column joins our extracted cells "
+             "(jimco_xorxnor2_1, jimco_mux2_1 and jimco_xor2_1) with ideal wires. The slice column is built of the "
+             "drawn jimco_c52_slice, so it carries the block's own extracted routing. The kit column is built of "
+             "sg13g2_xor2_1 and sg13g2_mux2_1. Delay runs from the earliest input crossing to the latest output "
+             "crossing, glitches included, over the vectors that change an output and settle right. Peak and RMS "
+             "current are taken over each vector's period. Ratios and misses compare each of our columns with the "
+             "kit column, and a miss is a vector whose current is not below the kit column's.", "",
+             "| Figure | " + " | ".join(f"{LABELS[library]}, {corner}" for corner in found for library in LABELS) +
+             " |", "|---|" + "---|" * len(found) * len(LABELS)]
+    for title, name in ROWS:
+        lines.append(f"| {title} | " + " | ".join(cell(result["figures"], library, name)
+                                                 for result in found.values() for library in LABELS) + " |")
     for corner, result in found.items():
-        lines += ["", f"## {corner}", "", f"The {SHOWN} vectors with the largest peak current of our column:", "",
-                  "| Vector | Operands before | Operands after | Peak (uA) | Kit peak (uA) | RMS (uA) | Kit RMS (uA) |",
-                  "|---|---|---|---|---|---|---|"]
-        for index, before, after, mine, theirs in result["loudest"]:
-            lines.append(f"| {index} | {' '.join(map(str, before))} | {' '.join(map(str, after))} | "
-                         f"{mine.peak * 1e6:.0f} | {theirs.peak * 1e6:.0f} | {mine.rms * 1e6:.0f} | {theirs.rms * 1e6:.0f} |")
-        for library in names:
+        lines += ["", f"## {corner}", "", f"The {SHOWN} vectors with the largest peak current of the cell column:", "",
+                  "| Vector | Operands before | Operands after | " +
+                  " | ".join(f"Peak, {LABELS[library]} (uA)" for library in LABELS) + " | " +
+                  " | ".join(f"RMS, {LABELS[library]} (uA)" for library in LABELS) + " |",
+                  "|---|---|---|" + "---|" * 2 * len(LABELS)]
+        for index, before, after, vectors in result["loudest"]:
+            lines.append(f"| {index} | {' '.join(map(str, before))} | {' '.join(map(str, after))} | " +
+                         " | ".join(f"{vectors[library].peak * 1e6:.0f}" for library in LABELS) + " | " +
+                         " | ".join(f"{vectors[library].rms * 1e6:.0f}" for library in LABELS) + " |")
+        for library in LABELS:
             index, chain = result["paths"][library]
-            lines += ["", f"Slowest vector of {'the kit' if library == 'kit' else 'our'} column, vector {index}, "
+            lines += ["", f"Slowest vector of the {column.TITLES[library]} column, vector {index}, "
                           "stage by stage (crossing after the earliest input crossing):", "",
                       "| Net | Crossing (ps) |", "|---|---|"]
             lines += [f"| {net} | {time * 1e12:.0f} |" for net, time in chain]
         lines += ["", f"![Supply current of vector {result['loudest'][0][0]}]({svg[corner]})"]
     return "\n".join(lines) + "\n"
+
+
+def corner_study(name, steps, bits, cells, work, out, workers, count):
+    """One corner of the study: its figures, loudest vectors, slowest paths and misses, and the plot's file name."""
+    folder = work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(spice.header(spice.corners()[name], [], name)[1:]) + "\n")
+    period = column.PERIODS[name]
+    results = column.simulate(header, cells, steps, bits, period, folder, workers, count, inner=True)
+    pieces = column.pieces(steps, count)
+    ours, kit, slices = results["ours"], results["kit"], results["slices"]
+    loudest = sorted(range(len(ours)), key=lambda k: ours[k].peak, reverse=True)[:SHOWN]
+    found = {
+        "figures": column.figures(ours, kit, slices),
+        "loudest": [(k + 1, steps[k], steps[k + 1], {library: results[library][k] for library in LABELS})
+                    for k in loudest],
+        "paths": {library: worst_path(folder / library, steps, bits, period, results[library], pieces, library)
+                  for library in LABELS}}
+    column.write_misses(folder / "misses.csv", steps, ours, kit)
+    column.write_misses(folder / "slice_misses.csv", steps, slices, kit, "slice_")
+    svg = f"study_{bits}bit_{name}.svg"
+    out.mkdir(parents=True, exist_ok=True)
+    current_plot(folder, loudest[0] + 1, pieces, period, out / svg)
+    return found, svg
 
 
 def main(argv=None):
@@ -125,25 +178,9 @@ def main(argv=None):
     found, svg = {}, {}
     try:
         cells = {library: column.netlists(library) for library in column.CELLS}
-        for name, corner in spice.corners().items():
-            folder = args.work / name
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text("\n".join(spice.header(corner, [], name)[1:]) + "\n")
-            period = column.PERIODS[name]
-            results = column.simulate(header, cells, steps, args.bits, period, folder, args.workers, count, inner=True)
-            pieces = column.pieces(steps, count)
-            ours, kit = results["ours"], results["kit"]
-            loudest = sorted(range(len(ours)), key=lambda k: ours[k].peak, reverse=True)[:SHOWN]
-            found[name] = {
-                "figures": column.figures(ours, kit),
-                "loudest": [(k + 1, steps[k], steps[k + 1], ours[k], kit[k]) for k in loudest],
-                "paths": {library: worst_path(folder / library, steps, args.bits, period, results[library], pieces)
-                          for library in column.CELLS}}
-            column.write_misses(folder / "misses.csv", steps, ours, kit)
-            svg[name] = f"study_{args.bits}bit_{name}.svg"
-            args.out.mkdir(parents=True, exist_ok=True)
-            current_plot(folder, loudest[0] + 1, pieces, period, args.out / svg[name])
+        for name in spice.corners():
+            found[name], svg[name] = corner_study(name, steps, args.bits, cells, args.work, args.out, args.workers,
+                                                  count)
     except (column.ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from jimco.characterise import arcs, liberty, run
+from jimco.characterise import arcs, cones, liberty, run
 from jimco.characterise.measure import MeasureError, slowest
 
 COMMAND = "python -m jimco.characterise"
+
+# A slice arc may take a state already run for another arc of its input if that state is this close to its slowest
+NEAR = 0.01
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -46,6 +49,7 @@ class Characterisation:
         self.folder = Path(folder) / corner.name
         self.workers = workers or os.cpu_count() or 1
         self.results = {}
+        self.timing_groups = {}
         self.counts = {name: 0 for name in self.modules}
 
     def simulate(self, jobs):
@@ -64,17 +68,31 @@ class Characterisation:
     def runs(self, cell, moving, state, points):
         return self.results[(cell, *canonical(moving, state), tuple(points))]
 
+    def grouped(self, name):
+        return getattr(self.modules[name], "GROUPED_ARCS", False)
+
+    def groups(self, name):
+        """Timing groups by when condition, or by sense over grouped side states where the slice asks for it."""
+        if name not in self.timing_groups:
+            self.timing_groups[name] = cones.groups(self.modules[name]) if self.grouped(name) else arcs.groups(name)
+        return self.timing_groups[name]
+
     def plan(self):
         """Side states swept at two points, then the slowest over the grid, then the quiet toggles."""
         sweeps = [Job(name, *canonical(group.moving, state), self.ends(name))
-                  for name in self.cells for group in arcs.groups(name) if len(group.states) > 1 for state in group.states]
+                  for name in self.cells for group in self.groups(name)
+                  if len(group.states) > 1 or self.grouped(name) for state in group.states]
         self.simulate(sweeps)
         self.chosen = {}
         jobs = []
         for name in self.cells:
             grid, ends = tuple(self.cells[name].grid()), self.ends(name)
-            for group in arcs.groups(name):
-                states = self.slowest_states(name, group, ends) if len(group.states) > 1 else list(group.states)
+            arcs_chosen = self.slowest_of_arcs(name, ends) if self.grouped(name) else None
+            for group in self.groups(name):
+                if arcs_chosen is not None:
+                    states = arcs_chosen[group]
+                else:
+                    states = self.slowest_states(name, group, ends) if len(group.states) > 1 else list(group.states)
                 self.chosen[name, group] = states
                 jobs += [Job(name, *canonical(group.moving, state), grid) for state in states]
             jobs += [Job(name, *canonical(item.moving, item.state), self.quiet_points(name)) for item in self.quiet(name)]
@@ -116,6 +134,35 @@ class Characterisation:
                     chosen.append(picked)
         return chosen
 
+    def slowest_of_arcs(self, name, points):
+        """A slice's states: for each input, output and output edge, the slowest at either point over both
+        senses, because a slice's arc carries no when and its table holds the slowest of all side states.
+
+        A state that another arc of the pin already takes is used instead where it comes within NEAR of the
+        slowest, so that one run over the grid serves several arcs."""
+        groups = self.groups(name)
+        chosen = {group: [] for group in groups}
+        taken = {}
+        for arc in dict.fromkeys((group.pin, group.output) for group in groups):
+            mine = [group for group in groups if (group.pin, group.output) == arc]
+            for index, _ in enumerate(points):
+                for out_edge in ("rise", "fall"):
+                    delays = {}
+                    for group in mine:
+                        in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
+                        for state in group.states:
+                            moving, _ = canonical(group.moving, state)
+                            result = self.runs(name, group.moving, state, points)[index]
+                            delays[group, state] = result.delays[group.output, window(group.pin, moving, in_edge)]
+                    limit = delays[slowest(delays)] * (1 - NEAR)
+                    shared = {key: value for key, value in delays.items()
+                              if key[1] in taken.get(arc[0], []) and value >= limit}
+                    group, state = slowest(shared or delays)
+                    if state not in chosen[group]:
+                        chosen[group].append(state)
+                    taken.setdefault(arc[0], []).append(state)
+        return chosen
+
     def table(self, name, group, quantity, in_edge):
         """The slowest chosen state's figure at each grid point, as slews by loads."""
         cell = self.cells[name]
@@ -147,7 +194,7 @@ class Characterisation:
             values = []
             for result in results:
                 switching = sum(1 for output in cell.outputs if (output, edge) in result.delays)
-                first, second, end = run.timing(result.point, cell.per_farad)
+                first, second, end = cell.timing(result.point)
                 span = (second - first) if edge == "rise" else (end - second)
                 drawn = result.supply[edge]
                 load = switching * result.point.load * self.corner.vdd ** 2 / 2
@@ -181,7 +228,7 @@ class Characterisation:
         watts = self.leakages[name][tuple((pin, after[pin]) for pin in cell.inputs)]
         values = []
         for result in self.runs(name, item.moving, item.state, points):
-            first, second, end = run.timing(result.point, cell.per_farad)
+            first, second, end = cell.timing(result.point)
             span = (second - first) if edge == "rise" else (end - second)
             values.append(result.supply[edge] - watts * span)
         return np.array(values)
@@ -189,7 +236,7 @@ class Characterisation:
 
 def cell_lines(work, name):
     module, cell = work.modules[name], work.cells[name]
-    groups = arcs.groups(name)
+    groups = work.groups(name)
     drawing = module.draw()
     delay, energy, energy_input = liberty.templates(cell.slews, cell.loads)
     leak = work.leakages[name]
@@ -210,11 +257,18 @@ def cell_lines(work, name):
     limits = getattr(module, "MAX_CAPACITANCE", {})
     for pin in cell.inputs:
         light = work.capacitances(name, pin, cell.loads[0])
+
+        # A slice's inputs feed chains of pass devices, whose charge depends on the side state and is several
+        # times the median where a feedback pair fights the passed level, so they carry the median and a range.
+        typical = np.median if "SUB" in cell.ports else max
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
-                  f"      capacitance : {liberty.number(max(light['rise'] + light['fall']) / liberty.CAP)};",
-                  f"      rise_capacitance : {liberty.number(max(light['rise']) / liberty.CAP)};",
-                  f"      fall_capacitance : {liberty.number(max(light['fall']) / liberty.CAP)};"]
+                  f"      capacitance : {liberty.number(typical(light['rise'] + light['fall']) / liberty.CAP)};",
+                  f"      rise_capacitance : {liberty.number(typical(light['rise']) / liberty.CAP)};",
+                  f"      fall_capacitance : {liberty.number(typical(light['fall']) / liberty.CAP)};"]
+        if "SUB" in cell.ports:
+            lines += [f"      {edge}_capacitance_range ({liberty.number(min(light[edge]) / liberty.CAP)}, "
+                      f"{liberty.number(max(light[edge]) / liberty.CAP)});" for edge in ("rise", "fall")]
         if cell.passed and limits:
             heavy = work.capacitances(name, pin, max(limits.values()))
             for edge in ("rise", "fall"):
@@ -236,6 +290,10 @@ def cell_lines(work, name):
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{functions[output]}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_capacitance : {liberty.number(limits.get(output, cell.loads[-1]) / liberty.CAP)};"]
+        if work.grouped(name):
+            lines += slice_arcs(work, name, [group for group in groups if group.output == output])
+            lines.append("    }")
+            continue
         for group in [group for group in groups if group.output == output]:
             lines += timing_lines(work, name, group)
         lines += default_arcs(work, name, [group for group in groups if group.output == output])
@@ -251,12 +309,32 @@ def cell_lines(work, name):
     return lines + ["  }"]
 
 
-def timing_lines(work, name, group):
+def slice_arcs(work, name, groups):
+    """One arc from each input without a when, at its slowest side-state group, and its internal energy."""
+    cell = work.cells[name]
+    _, energy, _ = liberty.templates(cell.slews, cell.loads)
+    lines = []
+    for pin in dict.fromkeys(group.pin for group in groups):
+        mine = [group for group in groups if group.pin == pin]
+        lines += default_arcs(work, name, mine) if len(mine) > 1 else timing_lines(work, name, mine[0], False)
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";', "        related_pg_pin : VDD;"]
+        for out_edge in ("rise", "fall"):
+            tables = [work.energy(name, group, out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge])
+                      for group in mine if work.chosen[name, group]]
+            lines += liberty.table(f"{out_edge}_power", energy, cell.slews, cell.loads, np.mean(tables, axis=0),
+                                   liberty.ENERGY, 8)
+        lines.append("      }")
+    return lines
+
+
+def timing_lines(work, name, group, conditional=True):
     cell = work.cells[name]
     delay, _, _ = liberty.templates(cell.slews, cell.loads)
     lines = ["      timing () {", f'        related_pin : "{group.pin}";', f"        timing_sense : {group.sense};",
-             "        timing_type : combinational;", f'        when : "{group.when.replace(" ", "")}";',
-             f'        sdf_cond : "{liberty.sdf_condition(group.when)}";']
+             "        timing_type : combinational;"]
+    if conditional:
+        lines += [f'        when : "{group.when.replace(" ", "")}";',
+                  f'        sdf_cond : "{liberty.sdf_condition(group.when)}";']
     for out_edge in ("rise", "fall"):
         in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
         lines += liberty.table(f"cell_{out_edge}", delay, cell.slews, cell.loads,
@@ -300,7 +378,7 @@ def write(work, path):
 def summary(work):
     """Transient counts and the chosen side states, for the log and the datasheets."""
     return {"corner": work.corner.name, "transients": work.counts,
-            "chosen": {f"{name} {group.pin}->{group.output} when {group.when}": [dict(state) for state in states]
+            "chosen": {f"{name} {group.pin}->{group.output} {group.sense} when {group.when}": [dict(state) for state in states]
                        for (name, group), states in work.chosen.items()}}
 
 

@@ -20,12 +20,19 @@ SLICE_LOADS = tuple(LOADS[index] for index in (0, 2, 4, 5, 6))
 
 SUPPLIES = ("VDD", "VSS", "SUB")
 
-# The largest step that holds delays within 1 ps on the step test's arc
+# The largest step that holds delays within 1 ps on the step test's arc, for row cells and for slices
 MAX_STEP = 10e-12
+SLICE_MAX_STEP = 20e-12
 
 # Settling allowed after each edge, for the slowest output at the slow corner
 SETTLE_BASE = 1e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
+
+# A slice's outputs are the restoring stages of the output XOR and the muxes, so it settles per farad as
+# they do, after a base that covers the longest path through the slice (about 1.4 ns to sum at the slow
+# corner, four XOR-XNOR levels and the XOR).
+SLICE_SETTLE_BASE = 3e-9
+SLICE_SETTLE_PER_FARAD = SETTLE_PER_FARAD
 
 
 @dataclass(frozen=True)
@@ -53,10 +60,10 @@ def ramp(slew):
     return slew / SLEW_SPAN
 
 
-def timing(point, per_farad=SETTLE_PER_FARAD):
+def timing(point, per_farad=SETTLE_PER_FARAD, base=SETTLE_BASE):
     """Start of the run, the two 50% crossings of the moving pins, and the end."""
     full = ramp(point.slew)
-    settle = SETTLE_BASE + full + per_farad * point.load
+    settle = base + full + per_farad * point.load
     first = 0.1e-9 + full / 2
     second = first + full + settle
 
@@ -69,7 +76,7 @@ class Cell:
     """A cell's ports and function, as the characteriser sees them."""
 
     def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False,
-                 per_farad=SETTLE_PER_FARAD, slews=SLEWS, loads=LOADS):
+                 per_farad=SETTLE_PER_FARAD, slews=SLEWS, loads=LOADS, settle_base=SETTLE_BASE, max_step=MAX_STEP):
         self.name = name
         self.ports = ports.split()
         self.inputs = list(inputs)
@@ -77,20 +84,25 @@ class Cell:
         self.outputs = [port for port in self.ports if port not in self.inputs and port not in SUPPLIES]
         self.netlist = Path(netlist)
         self.passed = passed
-        self.per_farad = per_farad
+        self.per_farad, self.settle_base = per_farad, settle_base
+        self.max_step = max_step
         self.slews, self.loads = tuple(slews), tuple(loads)
 
     @classmethod
     def of(cls, module, netlist):
         """One of our cells or slices, with its golden function; slices take the 5 by 5 grid."""
         inputs, function, legal = golden.CELLS[module.NAME]
-        block = "SUB" in module.PORTS.split()
+        if "SUB" in module.PORTS.split():
+            return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, per_farad=SLICE_SETTLE_PER_FARAD,
+                       slews=SLICE_SLEWS, loads=SLICE_LOADS, settle_base=SLICE_SETTLE_BASE, max_step=SLICE_MAX_STEP)
         return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False),
-                   getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD),
-                   SLICE_SLEWS if block else SLEWS, SLICE_LOADS if block else LOADS)
+                   getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD))
 
     def grid(self):
         return grid(self.slews, self.loads)
+
+    def timing(self, point):
+        return timing(point, self.per_farad, self.settle_base)
 
     def node(self, port):
         return port.lower()
@@ -105,8 +117,9 @@ def pwl(points):
     return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
 
 
-def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
+def transient_deck(cell, corner, moving, state, points, step=None):
     """One ngspice run that steps through the points; each writes a binary raw file."""
+    step = step or cell.max_step
     vdd = corner.vdd
     levels = dict(state)
     levels.update({moving[0]: 0})
@@ -121,7 +134,7 @@ def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
     vectors += ["i(vvdd)"] + [f"i(v{cell.node(pin)})" for pin in cell.inputs]
     lines += [".control", "set filetype=binary", f"save {' '.join(vectors)}"]
     for index, point in enumerate(points):
-        first, second, end = timing(point, cell.per_farad)
+        first, second, end = cell.timing(point)
         half = ramp(point.slew) / 2
         for number, pin in enumerate(moving):
             low, high = (0, vdd) if number == 0 else (vdd, 0)
@@ -136,7 +149,7 @@ def transient_deck(cell, corner, moving, state, points, step=MAX_STEP):
 def measure_point(cell, corner, moving, state, point, waves):
     vdd = corner.vdd
     time = waves["time"]
-    _, second, end = timing(point, cell.per_farad)
+    _, second, end = cell.timing(point)
     half = ramp(point.slew) / 2
     if time[-1] < end * (1 - 1e-6):
         raise measure.MeasureError(f"{cell.name}: the run stopped at {time[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")
@@ -176,7 +189,7 @@ def measure_point(cell, corner, moving, state, point, waves):
     return result
 
 
-def transients(cell, corner, moving, state, points, folder, step=MAX_STEP):
+def transients(cell, corner, moving, state, points, folder, step=None):
     """Simulates and measures the points; the raw files are removed once read."""
     folder = Path(folder)
     simulate(transient_deck(cell, corner, moving, state, points, step), folder, "transient")

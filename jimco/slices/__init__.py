@@ -1,5 +1,5 @@
 """The slices, by name."""
 
-from jimco.slices import fa
+from jimco.slices import c52, fa
 
-SLICES = {module.NAME: module for module in (fa,)}
+SLICES = {module.NAME: module for module in (fa, c52)}

@@ -34,6 +34,7 @@ tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their o
 | Slice | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
 | jimco_fa_slice | S = A ^ B ^ CI, CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS SUB | 11.04 by 5.04 | 30 |
+| jimco_c52_slice | (5:2) compressor: sum, carry, cout1, cout2 of x1 to x5, cin1 and cin2 | x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB | 34.08 by 5.04 | 90 |
 
 A slice is a row of the central cells in a frame 5.04 um tall that adds a quiet substrate tap line
 (SUB), a VDD and a VSS strap on Metal4, and the wiring over the cells. The full-adder slice is one
@@ -42,6 +43,15 @@ enters on the left edge and CO leaves on the right edge, both on Metal3 track 2,
 slices abut into a ripple-carry adder. A and B are at the top edge and S at the bottom edge, on
 Metal2. Inside a slice the cells have no ptap1 strip of their own and every NMOS body is on SUB, a
 port apart from VSS. doc/slice_template.rst gives every number of the frame.
+
+The (5:2) slice follows the second architecture of the Gu and Chang paper, whose critical path is
+four XOR delays and one multiplexer delay. It holds five XOR-XNOR cells (A = x1 ^ x2, B = x3 ^ x4,
+C = A ^ B, F = x5 ^ cin1, G = C ^ F), one output XOR (sum = G ^ cin2) and three multiplexers
+(cout1 = A ? x3 : x1, cout2 = C ? cin1 : x4, carry = G ? cin2 : x5). x1 to x5 are at the top edge,
+sum and carry at the bottom edge, cin1 and cin2 on the left edge and cout1 and cout2 on the right
+edge on Metal3 tracks 2 and 3, so that cout1 and cout2 of bit k abut cin1 and cin2 of bit k+1.
+Every stage is a lone central cell, because the cascade bench and the column study found none that
+needs more drive.
 
 jimco/router.py lays the wiring: Metal3 trunks on the slice's 12 tracks, Metal2 branches on the
 routing columns, left-edge track assignment with a vertical-constraint graph and doglegs for
@@ -68,6 +78,12 @@ an arc allows several side states, all of them are simulated at the grid's two c
 slowest are then run over the whole grid. The characteriser prints its count of transients for
 each cell and corner.
 
+Slices use a 5 by 5 subset of that grid, a 20 ps maximum step and a settling time of 3 ns plus the
+ramp plus 60 ns/pF. Each input of the (5:2) slice has up to 64 side states, so its arcs group them
+by the levels of the nets that feed the arc's paths from outside, and of the other input of every
+XOR-XNOR that a net of the path drives, and run one state of each group. Its Liberty has one arc
+from each input to each output without a when, which holds the slowest state at each grid point.
+
 ## Benches
 
 Each bench puts our cells where the slice uses them, with the kit's sg13g2_buf_1 as driver and load.
@@ -78,11 +94,12 @@ signoff runs them on the extracted netlists at both corners.
 | benches/select_overlap.sp | the multiplexer's Y while an XOR-XNOR swaps its selects | written by hand |
 | benches/xorxnor_input_load.sp | the load that an input drives through the pass devices | written by hand |
 | benches/xorxnor_cascade.sp | the slice's XOR tree with cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
-| c52_vs_kit | a 4-bit column of our cells and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of both, and the vectors in which ours is not quieter | `python -m jimco.benches.column`, run by signoff |
+| c52_vs_kit | a 4-bit column of our cells, a 4-bit column of the extracted jimco_c52_slice with carries joined by name, and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of each, and the vectors in which ours is not quieter than the kit's | `python -m jimco.benches.column`, run by signoff |
+| slice walk | each slice and the same function of kit cells on a fixed walk of input transitions, for the slice datasheets | `python -m jimco.benches.slice_walk`, run by `python -m jimco datasheet` |
 
 `make sizing` runs the cascade and drive benches over feedback-pair sizes and writes
-doc/results/xorxnor_sizing.md. `make study N=4 VECTORS=1024` runs both columns on 1024 vectors at
-both corners and writes doc/results/study_4bit.md. pytest runs the cascade bench at the skewed model sections, which
+doc/results/xorxnor_sizing.md. `make study N=4 VECTORS=1024` runs the three columns on 1024 vectors
+at both corners and writes doc/results/study_4bit.md. pytest runs the cascade bench at the skewed model sections, which
 signoff does not: 30 mismatch samples each at ss and sf and the nominal bench at fs, all at 1.08 V
 and 125 C.
 

@@ -1,4 +1,4 @@
-<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the adder bench; do not edit. -->
+<!-- Written by python -m jimco datasheet from lib/jimco_*.lib, the kit's Liberty and the slice bench; do not edit. -->
 # jimco_fa_slice
 
 S = A ^ B ^ CI and CO = (A & B) | (A & CI) | (B & CI).
@@ -7,16 +7,16 @@ The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco
 
 ## Ports
 
-| Pin | Direction | Capacitance, typical (fF) | Description |
-|---|---|---|---|
-| A | input | 30.18 | addend |
-| B | input | 23.74 | addend |
-| CI | input | 8.82 | carry in |
-| S | output |  | sum |
-| CO | output |  | carry out |
-| VDD | supply | | power |
-| VSS | supply | | ground |
-| SUB | supply | | NMOS body and the quiet tap line |
+| Pin | Direction | Edge | Capacitance, typical (fF) | Description |
+|---|---|---|---|---|
+| A | input | top | 17.70 | addend |
+| B | input | top | 14.06 | addend |
+| CI | input | left | 7.96 | carry in |
+| S | output | bottom |  | sum |
+| CO | output | right |  | carry out |
+| VDD | supply | | | power |
+| VSS | supply | | | ground |
+| SUB | supply | | | NMOS body and the quiet tap line |
 
 SUB carries the NMOS body on a tap line of its own, apart from VSS, so that the body stays quiet while the cells switch. It must be tied to 0 V.
 
@@ -35,18 +35,18 @@ Delay and transition are the slowest arc from the input to the output, over the 
 
 | Corner | Arc | Delay rise/fall (ps) at 174 ps, 39 fF | Delay rise/fall (ps) at 640.8 ps, 108 fF | Transition rise/fall (ps) at 174 ps, 39 fF | Transition rise/fall (ps) at 640.8 ps, 108 fF |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A to S | 552/407 | 1301/966 | 462/270 | 1211/706 |
-| typ_1p20V_25C | B to S | 555/409 | 1311/972 | 462/270 | 1211/706 |
-| typ_1p20V_25C | CI to S | 428/283 | 1121/781 | 463/269 | 1211/710 |
-| typ_1p20V_25C | A to CO | 429/395 | 809/687 | 225/150 | 597/388 |
-| typ_1p20V_25C | B to CO | 456/377 | 890/690 | 225/150 | 597/388 |
-| typ_1p20V_25C | CI to CO | 282/267 | 636/544 | 223/150 | 597/390 |
-| slow_1p08V_125C | A to S | 833/618 | 1913/1403 | 719/446 | 1882/1169 |
-| slow_1p08V_125C | B to S | 829/610 | 1921/1408 | 719/446 | 1882/1169 |
-| slow_1p08V_125C | CI to S | 652/433 | 1641/1162 | 719/445 | 1882/1169 |
-| slow_1p08V_125C | A to CO | 694/617 | 1234/1058 | 348/248 | 923/644 |
-| slow_1p08V_125C | B to CO | 728/591 | 1282/1012 | 348/248 | 923/645 |
-| slow_1p08V_125C | CI to CO | 421/407 | 963/841 | 346/248 | 923/645 |
+| typ_1p20V_25C | A to S | 553/407 | 1301/966 | 463/270 | 1211/707 |
+| typ_1p20V_25C | B to S | 555/409 | 1311/972 | 463/271 | 1211/707 |
+| typ_1p20V_25C | CI to S | 428/283 | 1121/781 | 463/270 | 1211/711 |
+| typ_1p20V_25C | A to CO | 429/395 | 809/686 | 225/151 | 597/388 |
+| typ_1p20V_25C | B to CO | 456/377 | 890/690 | 225/151 | 597/388 |
+| typ_1p20V_25C | CI to CO | 282/267 | 636/544 | 224/151 | 597/390 |
+| slow_1p08V_125C | A to S | 833/618 | 1913/1403 | 719/446 | 1882/1170 |
+| slow_1p08V_125C | B to S | 829/611 | 1921/1408 | 719/447 | 1882/1170 |
+| slow_1p08V_125C | CI to S | 652/433 | 1641/1162 | 719/446 | 1882/1169 |
+| slow_1p08V_125C | A to CO | 694/617 | 1234/1057 | 348/249 | 924/645 |
+| slow_1p08V_125C | B to CO | 728/592 | 1282/1011 | 348/249 | 924/645 |
+| slow_1p08V_125C | CI to CO | 421/407 | 963/841 | 346/249 | 923/645 |
 
 Maximum load: S 300 fF, CO 300 fF.
 
@@ -54,15 +54,15 @@ Maximum load: S 300 fF, CO 300 fF.
 
 The bench steps the slice through a fixed walk that takes each of the 56 ordered pairs of distinct (A, B, CI) vectors exactly once. Every pin goes through a sg13g2_buf_1, ideal 50 ps steps drive the input buffers, and one supply feeds the slice and all buffers, so energy and current include the buffers. The vector period is 1.5 ns at typ_1p20V_25C and 2.5 ns at slow_1p08V_125C.
 
-Delay runs from the earliest input pin crossing half the supply to the last crossing of the latest output that changed. The 12 transitions that change no output are not timed. Energy is what the supply gives over the transition's period, as the mean over the walk, and the peak current is the largest in any period. Transitions are written as A B CI before and after. Every output settled to the golden model's level and was quiet in the last 500 ps of every period.
+Delay runs from the earliest input pin crossing half the supply to the last crossing of the latest output that changed. The 12 transitions that change no output are not timed. Energy is what the supply gives over the transition's period, as the mean over the walk. The peak current is the largest in one period, given for the worst transition's period and as the largest of the walk. Transitions are written as A B CI before and after. Every output settled to the golden model's level and was quiet in the last 500 ps of every period.
 
 The kit figures come from the same bench with two sg13g2_xor2_1 (P = A ^ B and S = P ^ CI) and one sg13g2_mux2_1 (CO = P ? CI : A) in place of the slice. The kit cells are joined by ideal wires while our slice carries its own extracted routing, which favours the kit.
 
-| Corner | Adder | Worst delay (ps) | Worst transition | Median delay (ps) | Mean energy (fJ) | Largest peak (uA) | Peak transition |
-|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | jimco_fa_slice | 325 | 000->100 | 132 | 55.7 | 385 | 000->111 |
-| typ_1p20V_25C | kit cells | 273 | 111->100 | 132 | 53.3 | 448 | 111->000 |
-| slow_1p08V_125C | jimco_fa_slice | 519 | 000->100 | 218 | 44.6 | 225 | 111->000 |
-| slow_1p08V_125C | kit cells | 437 | 111->100 | 214 | 42.8 | 244 | 111->000 |
+| Corner | Slice | Worst delay (ps) | Worst transition | Peak at worst (uA) | Median delay (ps) | Mean energy (fJ) | Largest peak (uA) | Peak transition |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | jimco_fa_slice | 325 | 000->100 | 151 | 132 | 55.7 | 385 | 000->111 |
+| typ_1p20V_25C | kit cells | 273 | 111->100 | 276 | 132 | 53.3 | 448 | 111->000 |
+| slow_1p08V_125C | jimco_fa_slice | 519 | 000->100 | 85 | 218 | 44.6 | 225 | 111->000 |
+| slow_1p08V_125C | kit cells | 437 | 111->100 | 150 | 214 | 42.8 | 244 | 111->000 |
 
-Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its Liberty. The bench figures come from jimco/benches/adder.py, run by `python -m jimco datasheet` on the extracted netlists of the slice and the kit cells.
+Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its Liberty. The bench figures come from jimco/benches/slice_walk.py, run by `python -m jimco datasheet` on the extracted netlists of the slice and the kit cells.
