@@ -43,7 +43,7 @@ update-views: lib
 sizing: extract
 	$(PYTHON) -m jimco.benches.sizing
 
-# Our column against the kit column: make study N=4 VECTORS=1024
+# Our columns against the kit column: make study N=4 VECTORS=1024
 N ?= 4
 VECTORS ?= 1024
 study: extract

@@ -401,12 +401,19 @@ Review of the changed plan
      - In CI on a clean clone of commit 436a13a on 8 cores, c52_vs_kit took
        23 s at typical and 19 s at slow inside signoff's spec check of
        200 s, and the whole of .ci/run took 25 minutes.
-       doc/results/study_4bit.md comes from the 1024-vector study at commit
-       ce65e0a, on the cells as now drawn, which took 52 minutes on 8
-       cores. Its worst delay ratio is 1.25 at typical and 1.23 at slow,
-       its energy ratio 0.93 at both, and our peak current is no lower
-       than the kit column's in 202 and 233 of 1024 vectors. A first run
-       on the 6-site mux (commit 57c386a) gave 197 and 225.
+       The 1024-vector study of the cell column at commit ce65e0a took
+       52 minutes on 8 cores. Its worst delay ratio was 1.25 at typical
+       and 1.23 at slow, its energy ratio 0.93 at both, and our peak
+       current was no lower than the kit column's in 202 and 233 of 1024
+       vectors (197 and 225 on the 6-site mux at commit 57c386a).
+       doc/results/study_4bit.md now comes from ``make study N=4
+       VECTORS=256`` at commit 8325d82, which adds the column of drawn
+       jimco_c52_slice and took 25 minutes on 8 cores, so its vectors
+       were cut to 256 to fit this landing. There the slice column's worst
+       delay is 1.71 and 1.69 times the kit column's and its energy 1.16
+       times, against 1.25, 1.23 and 0.93 for the cell column on the same
+       vectors, because the slice carries its extracted routing (6.6 fF on
+       A) where the other columns have ideal wires.
    * - M2
      - Characterising the (5:2) slice with the row cells' settling rule
        gives 54.8 ns at the heaviest grid point, so all 64 side states of
@@ -480,8 +487,9 @@ Review of the changed plan
        right. The cascade bench counts late levels in the same way.
      - Spec rows column_function and column_late. tests/test_column.py
        checks that a wrong vector is never timed and that a moving one is
-       late. Results below. In the 1024-vector study (M1) neither column
-       had a wrong or late vector at either corner. Our slowest correct
+       late. Results below. In the 1024-vector study at ce65e0a (M1)
+       neither column had a wrong or late vector at either corner, nor did
+       any of the three in the 256-vector study at 8325d82. Our slowest correct
        vector took 912 ps of its 2.5 ns period at typical and 1442 ps of
        4 ns at slow, and the kit column's took 733 ps and 1175 ps.
 
