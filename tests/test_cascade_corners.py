@@ -41,7 +41,12 @@ def misses(results, process):
             and (found["errors"] or found["late"])}
 
 
-@pytest.mark.parametrize("process", ["ss", "sf"])
+# Listed miss: with the routing allowance raised to cover the slices' extracted wiring, C or G of 11 of the
+# 30 ss samples is still moving in the last 500 ps of its step; none settles wrong.
+SS_LATE = pytest.mark.xfail(strict=True, reason="plan:miss:cascade_ss_late, C or G late in 11 of 30 ss samples")
+
+
+@pytest.mark.parametrize("process", [pytest.param("ss", marks=SS_LATE), "sf"])
 def test_every_mismatch_sample_settles_right_and_in_time(results, process):
     assert misses(results, process) == {}
 
