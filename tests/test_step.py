@@ -17,12 +17,17 @@ def delays(step, folder):
     return [value for result in results for value in result.delays.values()]
 
 
-def test_the_maximum_step_is_the_largest_that_holds_delays_within_1ps(tmp_path):
-    reference = delays(REFERENCE, tmp_path / "reference")
-    within = [step for step in CANDIDATES
-              if max(abs(a - b) for a, b in zip(delays(step, tmp_path / f"{step:g}"), reference)) <= 1e-12]
+def largest_held(measure, candidates, reference, folder):
+    """The largest candidate step whose delays all lie within 1 ps of the reference step's."""
+    expected = measure(reference, folder / "reference")
+    within = [step for step in candidates
+              if max(abs(a - b) for a, b in zip(measure(step, folder / f"{step:g}"), expected)) <= 1e-12]
     assert within, "no candidate step holds the delays within 1 ps"
-    assert run.MAX_STEP == max(within)
+    return max(within)
+
+
+def test_the_maximum_step_is_the_largest_that_holds_delays_within_1ps(tmp_path):
+    assert run.MAX_STEP == largest_held(delays, CANDIDATES, REFERENCE, tmp_path)
 
 
 # A slice's longest arc, x1 to sum with every other input low, at the slow corner where its delays are longest
@@ -40,8 +45,4 @@ def slice_delays(step, folder):
 
 
 def test_the_slices_maximum_step_is_the_largest_that_holds_delays_within_1ps(tmp_path):
-    reference = slice_delays(SLICE_REFERENCE, tmp_path / "reference")
-    within = [step for step in SLICE_CANDIDATES
-              if max(abs(a - b) for a, b in zip(slice_delays(step, tmp_path / f"{step:g}"), reference)) <= 1e-12]
-    assert within, "no candidate step holds the slice's delays within 1 ps"
-    assert run.SLICE_MAX_STEP == max(within)
+    assert run.SLICE_MAX_STEP == largest_held(slice_delays, SLICE_CANDIDATES, SLICE_REFERENCE, tmp_path)
