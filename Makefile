@@ -5,29 +5,32 @@ CONFIG := signoff/jimco.toml
 # Kit cells extracted for the second checks of our measurements and the benches around our cells
 KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
 
+# Wall and CPU time of a step, added to build/steps.txt, which .ci/run prints
+timed = mkdir -p build && /usr/bin/time -a -o build/steps.txt -f "$(1) %e %U %S"
+
 .PHONY: all gds views extract lib datasheet update-views sizing study block block-kit block-report test check clean
 
 all: gds views extract lib datasheet
 
 # make gds CELLS="jimco_mux2_1" draws only the cells named
 gds:
-	$(PYTHON) -m jimco gds $(CELLS)
+	$(call timed,draw) $(PYTHON) -m jimco gds $(CELLS)
 
 views:
-	$(PYTHON) -m jimco lef
-	$(PYTHON) -m jimco verilog
+	$(call timed,lef) $(PYTHON) -m jimco lef
+	$(call timed,verilog) $(PYTHON) -m jimco verilog
 	mkdir -p build/benches
 	$(PYTHON) -m jimco.benches.cascade deck build/benches/xorxnor_cascade.sp
 
 extract: gds
-	signoff extract $(CONFIG)
-	signoff extract $(CONFIG) $(KIT_CELLS)
+	$(call timed,extract) signoff extract $(CONFIG)
+	$(call timed,extract-kit) signoff extract $(CONFIG) $(KIT_CELLS)
 
 lib: extract
-	$(PYTHON) -m jimco.characterise
+	$(call timed,characterise) $(PYTHON) -m jimco.characterise
 
 datasheet:
-	$(PYTHON) -m jimco datasheet
+	$(call timed,datasheet) $(PYTHON) -m jimco datasheet
 
 # Copies the views just written over the committed ones; Verilog and datasheets read the Liberty.
 update-views: lib
@@ -53,19 +56,19 @@ study: extract
 flow = $(if $(FLOW_HOME),$(MAKE) -C $(FLOW_HOME),$(error FLOW_HOME is not set, so OpenROAD-flow-scripts cannot be found))
 
 block: gds
-	$(flow) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block
+	$(call timed,block) $(flow) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block
 
 block-kit:
-	$(flow) DESIGN_CONFIG=$(CURDIR)/flow/block_kit/config.mk WORK_HOME=$(CURDIR)/build/block_kit
+	$(call timed,block-kit) $(flow) DESIGN_CONFIG=$(CURDIR)/flow/block_kit/config.mk WORK_HOME=$(CURDIR)/build/block_kit
 
 block-report:
 	$(PYTHON) -m jimco.block_report
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(call timed,pytest) $(PYTHON) -m pytest -q --durations=15 tests
 
 check: all block block-kit test
-	signoff run $(CONFIG)
+	$(call timed,signoff) signoff run $(CONFIG)
 
 clean:
 	rm -rf build

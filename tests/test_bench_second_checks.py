@@ -58,9 +58,15 @@ def test_the_slowest_stage_delay_against_ngspice_at_a_1ps_step(tmp_path):
     assert ours["slowest_ps"] * 1e-12 == pytest.approx(second, rel=0.02, abs=3e-12)
 
 
-def test_the_lowest_high_against_a_slow_ramp(tmp_path):
+@pytest.fixture(scope="module")
+def sweep():
+    """The drive sweep at the typical corner, as make ran it for the XOR-XNOR's datasheet."""
+    return drive.stored(ROOT / "build" / "drive" / CORNER.name / "drive")
+
+
+def test_the_lowest_high_against_a_slow_ramp(sweep, tmp_path):
     """A rises over 400 ns on a lone cell: the level at which the cell flips lies within two steps of the sweep's."""
-    found = drive.run(CORNER, [extracted("jimco_xorxnor2_1")], tmp_path / "sweep")
+    found = sweep
     step = 0.02 * CORNER.vdd
     for other in (0, 1):
         lines = spice.header(CORNER, [extracted("jimco_xorxnor2_1")], "slow ramp") + [
@@ -72,9 +78,9 @@ def test_the_lowest_high_against_a_slow_ramp(tmp_path):
         assert found["cases"]["A", other][0] * CORNER.vdd == pytest.approx(flip, abs=2 * step)
 
 
-def test_the_largest_source_against_a_lone_cell(tmp_path):
+def test_the_largest_source_against_a_lone_cell(sweep, tmp_path):
     """The case that sets the largest source flips through it and holds the old state through the next value."""
-    found = drive.run(CORNER, [extracted("jimco_xorxnor2_1")], tmp_path / "sweep")
+    found = sweep
     (pin, other), (_, largest) = min(found["cases"].items(), key=lambda item: item[1][1])
     assert largest == found["largest_ohm"]
     following = drive.RESISTANCES[drive.RESISTANCES.index(largest) + 1]
@@ -90,13 +96,14 @@ def test_the_largest_source_against_a_lone_cell(tmp_path):
 
 
 def test_a_column_vector_against_a_1ps_step(tmp_path):
-    """The first vector of the column bench at the bench's step and at a tenth of it."""
+    """The first vector of the study's cell column at the bench's step and at a tenth of it."""
     steps = column.vectors(1, 4, 1)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.header(CORNER, [], "column")[1:]) + "\n")
     found = {}
     for step in (column.MAX_STEP, 1e-12):
-        lines = column.deck(header, column.netlists("ours"), steps, 4, column.PERIODS[CORNER.name], "column.raw")
+        lines = column.deck(header, column.netlists("cells"), steps, 4, column.PERIODS[CORNER.name], "column.raw",
+                            "cells")
         lines = [re.sub(r" 0 [\d.e-]+$", f" 0 {step:.3g}", line) if line.startswith("tran ") else line for line in lines]
         spice.simulate(lines, tmp_path / f"{step:g}", "column")
         found[step] = column.measure_vectors(spice.read_raw(tmp_path / f"{step:g}" / "column.raw"), steps, 4,
@@ -192,8 +199,8 @@ def test_one_transitions_charge_against_a_hand_sum_of_c_v(tmp_path):
     period = column.PERIODS[CORNER.name]
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.header(CORNER, [], "charge")[1:]) + "\n")
-    netlists = column.netlists("ours")
-    lines = column.deck(header, netlists, steps, 1, period, "charge.raw")
+    netlists = column.netlists("cells")
+    lines = column.deck(header, netlists, steps, 1, period, "charge.raw", "cells")
     lines = [re.sub(r"^write charge\.raw .*$", "write charge.raw", line) for line in lines]
     spice.simulate(lines, tmp_path, "charge")
     waves = spice.read_raw(tmp_path / "charge.raw")

@@ -1,6 +1,5 @@
 """The cascade bench at the skewed model sections, which signoff does not run: mismatch at ss and sf, nominal at fs."""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,7 +30,7 @@ def results(tmp_path_factory):
         process, seed = job
         return cascade.run(CORNERS[process], netlists, folder / f"{process}_{seed}", seed, vectors)
 
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(spice.cores()) as pool:
         return dict(zip(JOBS, pool.map(one, JOBS)))
 
 

@@ -3,8 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jimco.characterise import arcs, liberty, run, spice
+from jimco.cells import xorxnor2
+from jimco.characterise import arcs, library, liberty, run, spice
 from jimco.characterise.liberty import LibertyError
+from jimco.characterise.measure import MeasureError
 from jimco.characterise.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -98,3 +100,41 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
     lines = spice.header(corner, [], "refused") + ["x1 a 0 no_such_cell", ".control", "op", ".endc", ".end"]
     with pytest.raises(SpiceError, match="error|exited"):
         spice.simulate(lines, tmp_path)
+
+
+def characterisation(tmp_path, monkeypatch, calls):
+    """A characterisation of the XOR-XNOR whose transients are recorded instead of simulated."""
+    def transients(cell, corner, moving, state, points, folder):
+        calls.append((moving, state, tuple(points)))
+        return [run.Result(point, delays={("X", "rise"): point.slew}) for point in points]
+
+    monkeypatch.setattr(run, "transients", transients)
+    return library.Characterisation([xorxnor2], spice.corners()["typ_1p20V_25C"], tmp_path, tmp_path, workers=1)
+
+
+def test_a_point_already_run_for_a_state_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+    work = characterisation(tmp_path, monkeypatch, calls)
+    grid = tuple(work.cells[xorxnor2.NAME].grid())
+    state = (("B", 0),)
+    work.simulate([library.Job(xorxnor2.NAME, ("A",), state, (grid[-1], grid[0]))])
+    work.simulate([library.Job(xorxnor2.NAME, ("A",), state, grid), library.Job(xorxnor2.NAME, ("A",), state, grid)])
+    assert calls == [(("A",), state, (grid[-1], grid[0])), (("A",), state, grid[1:-1])]
+    assert work.counts[xorxnor2.NAME] == len(grid)
+    assert [result.point for result in work.runs(xorxnor2.NAME, ("A",), state, grid)] == list(grid)
+
+
+def test_saved_points_read_back_and_a_missing_garbled_or_empty_file_fails(tmp_path, monkeypatch):
+    work = characterisation(tmp_path, monkeypatch, [])
+    grid = tuple(work.cells[xorxnor2.NAME].grid())
+    work.simulate([library.Job(xorxnor2.NAME, ("A",), (("B", 1),), grid[:2])])
+    work.results[xorxnor2.NAME, ("A",), (("B", 1),), grid[0]].supply["rise"] = 3.5e-14
+    library.save(work, tmp_path / "results.json")
+    assert library.stored(tmp_path / "results.json") == work.results
+
+    with pytest.raises(MeasureError, match="run make first"):
+        library.stored(tmp_path / "none.json")
+    for text, message in (("[{", "is garbled"), ('[{"cell": "x"}]', "garbled record"), ("[]", "holds no point")):
+        (tmp_path / "bad.json").write_text(text)
+        with pytest.raises(MeasureError, match=message):
+            library.stored(tmp_path / "bad.json")

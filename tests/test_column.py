@@ -184,14 +184,14 @@ def test_the_bench_fails_without_its_environment_or_a_known_corner(tmp_path):
     assert unknown.returncode == 2 and "no vector period" in unknown.stderr
 
 
-# Slice column
+# Slice column, and the cell column of the study
 
-OLD_FIGURES = ["vectors", "wrong_vectors", "late_vectors", "worst_ps", "median_ps", "peak_ua", "rms_ua", "energy_fj",
-               "kit_wrong_vectors", "kit_late_vectors", "kit_worst_ps", "kit_median_ps", "kit_peak_ua", "kit_rms_ua",
-               "kit_energy_fj", "worst_ratio", "energy_ratio", "peak_misses", "rms_misses"]
-SLICE_FIGURES = ["slice_wrong_vectors", "slice_late_vectors", "slice_worst_ps", "slice_median_ps", "slice_peak_ua",
-                 "slice_rms_ua", "slice_energy_fj", "slice_worst_ratio", "slice_energy_ratio", "slice_peak_misses",
-                 "slice_rms_misses"]
+BENCH_FIGURES = ["vectors", "wrong_vectors", "late_vectors", "worst_ps", "median_ps", "peak_ua", "rms_ua", "energy_fj",
+                 "kit_wrong_vectors", "kit_late_vectors", "kit_worst_ps", "kit_median_ps", "kit_peak_ua", "kit_rms_ua",
+                 "kit_energy_fj", "worst_ratio", "energy_ratio", "peak_misses", "rms_misses"]
+CELL_FIGURES = ["cell_wrong_vectors", "cell_late_vectors", "cell_worst_ps", "cell_median_ps", "cell_peak_ua",
+                "cell_rms_ua", "cell_energy_fj", "cell_worst_ratio", "cell_energy_ratio", "cell_peak_misses",
+                "cell_rms_misses"]
 
 
 def instances(lines, cell):
@@ -240,55 +240,68 @@ def test_a_slice_netlist_with_other_ports_or_none_fails(tmp_path, monkeypatch):
             column.netlists("slices")
 
 
-def test_the_old_figures_keep_their_names_and_values_and_the_slice_ones_follow():
-    ours = [vector(delay=3e-10, peak=1e-4), vector(delay=5e-10, energy=2e-13)]
+def test_the_bench_figures_are_the_slice_columns_and_the_cell_ones_follow_in_the_study():
+    slices = [vector(delay=3e-10, peak=1e-4), vector(delay=5e-10, energy=2e-13)]
     kit = [vector(delay=2e-10, peak=2e-4), vector(delay=4e-10, rms=1e-5)]
-    slices = [vector(delay=6e-10, peak=3e-4, energy=3e-13), vector("late", None)]
-    alone, beside = column.figures(ours, kit), column.figures(ours, kit, slices)
-    assert list(alone) == OLD_FIGURES
-    assert list(beside) == OLD_FIGURES + SLICE_FIGURES
-    assert {name: beside[name] for name in OLD_FIGURES} == alone
-    assert beside["slice_worst_ps"] == pytest.approx(600) and beside["slice_worst_ratio"] == pytest.approx(1.5)
-    assert beside["slice_late_vectors"] == 1 and beside["slice_peak_ua"] == pytest.approx(300)
-    assert beside["slice_energy_fj"] == pytest.approx(200) and beside["slice_energy_ratio"] == pytest.approx(2)
+    cells = [vector(delay=6e-10, peak=3e-4, energy=3e-13), vector("late", None)]
+    bench, study = column.figures(slices, kit), column.figures(slices, kit, cells)
+    assert list(bench) == BENCH_FIGURES
+    assert list(study) == BENCH_FIGURES + CELL_FIGURES
+    assert {name: study[name] for name in BENCH_FIGURES} == bench
+    assert bench["worst_ps"] == pytest.approx(500) and bench["worst_ratio"] == pytest.approx(1.25)
+    assert study["cell_worst_ps"] == pytest.approx(600) and study["cell_worst_ratio"] == pytest.approx(1.5)
+    assert study["cell_late_vectors"] == 1 and study["cell_peak_ua"] == pytest.approx(300)
+    assert study["cell_energy_fj"] == pytest.approx(200) and study["cell_energy_ratio"] == pytest.approx(2)
 
 
-def test_slice_misses_count_against_the_kit_in_either_order():
-    ours = [vector(peak=9e-4, rms=9e-4)]
+def test_the_bench_runs_the_slice_and_kit_columns_alone():
+    assert column.BENCH == ("slices", "kit")
+    assert column.PREFIXES["slices"] == "" and column.CELLS["slices"][0] == "jimco_c52_slice"
+
+
+def test_signoffs_netlist_stands_for_the_slice_alone(tmp_path):
+    own = tmp_path / "signoff.spice"
+    own.write_text((column.EXTRACTED / "jimco_c52_slice.spice").read_text())
+    assert column.netlists("slices", own)[0] == own
+    assert column.netlists("kit", own) == column.netlists("kit")
+
+
+def test_cell_misses_count_against_the_kit_in_either_order():
+    slices = [vector(peak=9e-4, rms=9e-4)]
     for mine, theirs, missed in ((2.5e-4, 2e-4, [1]), (2e-4, 2.5e-4, []), (2e-4 * 0.999, 2e-4, []), (2e-4, 2e-4, [1])):
-        slices, kit = [vector(peak=mine, rms=mine)], [vector(peak=theirs, rms=theirs)]
-        found = column.figures(ours, kit, slices)
-        assert column.misses(slices, kit, "peak") == column.misses(slices, kit, "rms") == missed
-        assert (found["slice_peak_misses"], found["slice_rms_misses"]) == (len(missed), len(missed))
+        cells, kit = [vector(peak=mine, rms=mine)], [vector(peak=theirs, rms=theirs)]
+        found = column.figures(slices, kit, cells)
+        assert column.misses(cells, kit, "peak") == column.misses(cells, kit, "rms") == missed
+        assert (found["cell_peak_misses"], found["cell_rms_misses"]) == (len(missed), len(missed))
         assert (found["peak_misses"], found["rms_misses"]) == (1, 1)
 
     # Peak and RMS counted apart, each way round
     kit = [vector(peak=2e-4, rms=2e-4)]
     for peak, rms, counts in ((3e-4, 1e-4, (1, 0)), (1e-4, 3e-4, (0, 1))):
-        found = column.figures(ours, kit, [vector(peak=peak, rms=rms)])
-        assert (found["slice_peak_misses"], found["slice_rms_misses"]) == counts
+        found = column.figures(slices, kit, [vector(peak=peak, rms=rms)])
+        assert (found["cell_peak_misses"], found["cell_rms_misses"]) == counts
 
 
-def test_the_slice_columns_loudest_vector_is_picked_in_either_order():
+def test_the_cell_columns_loudest_vector_is_picked_in_either_order():
     quiet, loud = vector(peak=1e-4, rms=0.5e-4), vector(peak=3e-4, rms=2e-4)
-    for slices in ([quiet, loud], [loud, quiet]):
-        found = column.figures([vector()] * 2, [vector()] * 2, slices)
-        assert (found["slice_peak_ua"], found["slice_rms_ua"]) == (pytest.approx(300), pytest.approx(200))
+    for cells in ([quiet, loud], [loud, quiet]):
+        found = column.figures([vector()] * 2, [vector()] * 2, cells)
+        assert (found["cell_peak_ua"], found["cell_rms_ua"]) == (pytest.approx(300), pytest.approx(200))
 
 
-def test_slice_figures_fail_without_a_timed_vector_or_on_unequal_runs():
-    with pytest.raises(column.ColumnError, match="no vector of the slice column"):
+def test_cell_figures_fail_without_a_timed_vector_or_on_unequal_runs():
+    with pytest.raises(column.ColumnError, match="no vector of the cell column"):
         column.figures([vector()], [vector()], [vector("wrong", None)])
     with pytest.raises(column.ColumnError, match="ran 2 and 2 and 1"):
         column.figures([vector()] * 2, [vector()] * 2, [vector()])
 
 
-def test_slice_misses_are_written_under_their_own_names(tmp_path):
+def test_cell_misses_are_written_under_their_own_names(tmp_path):
     steps = [(0, 0, 0, 0, 0), (1, 0, 0, 0, 0), (1, 1, 0, 0, 0)]
-    slices, kit = [vector(peak=0.5e-4, rms=0.4e-4), vector(peak=3e-4)], [vector(peak=2e-4), vector(peak=2e-4)]
-    column.write_misses(tmp_path / "slice_misses.csv", steps, slices, kit, "slice_")
-    assert (tmp_path / "slice_misses.csv").read_text().splitlines() == [
-        "vector,operands_before,operands_after,slice_peak_ua,kit_peak_ua,slice_rms_ua,kit_rms_ua",
+    cells, kit = [vector(peak=0.5e-4, rms=0.4e-4), vector(peak=3e-4)], [vector(peak=2e-4), vector(peak=2e-4)]
+    column.write_misses(tmp_path / "cell_misses.csv", steps, cells, kit, "cell_")
+    assert (tmp_path / "cell_misses.csv").read_text().splitlines() == [
+        "vector,operands_before,operands_after,cell_peak_ua,kit_peak_ua,cell_rms_ua,kit_rms_ua",
         "2,1 0 0 0 0,1 1 0 0 0,300.0,200.0,50.0,50.0"]
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from jimco import golden
 from jimco.cells import xorxnor2
-from jimco.characterise import cones, liberty, run, spice
+from jimco.characterise import cones, library, liberty, run, spice
 from jimco.slices import c52, fa
 
 ROOT = Path(__file__).parents[1]
@@ -86,9 +86,15 @@ def slowest(results, output, pin, function):
 GROUPED = 0.015
 
 
+@pytest.fixture(scope="module")
+def characterised():
+    return library.stored(ROOT / "build" / "characterise" / CORNER / "results.json")
+
+
 @pytest.mark.parametrize("pin", golden.CELLS[c52.NAME].inputs)
-def test_grouped_states_find_the_slowest_of_the_full_sweep(pin, tmp_path):
-    """Every side state of the pin at the middle grid point, against the representatives alone."""
+def test_grouped_states_find_the_slowest_of_the_full_sweep(pin, characterised, tmp_path):
+    """Every side state of the pin at the middle grid point, against the representatives alone. The states
+    that the characterisation ran over the whole grid are read from its results."""
     cell = run.Cell.of(c52, ROOT / "build" / "extracted" / f"{c52.NAME}.spice")
     corner = spice.corners()[CORNER]
     point = run.Point(cell.slews[MIDDLE[0]], cell.loads[MIDDLE[1]])
@@ -97,9 +103,11 @@ def test_grouped_states_find_the_slowest_of_the_full_sweep(pin, tmp_path):
 
     def one(item):
         index, state = item
+        if (c52.NAME, (pin,), state, point) in characterised:
+            return state, characterised[c52.NAME, (pin,), state, point]
         return state, run.transients(cell, corner, (pin,), state, [point], tmp_path / str(index))[0]
 
-    with ThreadPoolExecutor(8) as pool:
+    with ThreadPoolExecutor(spice.cores()) as pool:
         swept = dict(pool.map(one, enumerate(states)))
     function = golden.CELLS[c52.NAME].function
     chosen = set(cones.representatives([found for found in cones.arcs(c52) if found.pin == pin]))

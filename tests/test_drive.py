@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -66,6 +68,24 @@ X1 XN X VDD VDD sg13_lv_pmos ad=0.2p pd=1.315u as=0.4p ps=2.55u w=0.8u l=0.13u p
 X8 X XN VSS VSS sg13_lv_nmos ad=0.2p pd=1.96u as=0.1p ps=1.02u w=0.64u l=0.13u pre_layout=0
 .ends jimco_xorxnor2_1
 """
+
+
+def test_stored_figures_read_back_and_a_missing_garbled_or_incomplete_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="run make first"):
+        drive.stored(tmp_path)
+    path = tmp_path / drive.FIGURES
+    cases = [["A", 0, 0.42, 3160.0], ["A", 1, 0.5, 2510.0], ["B", 0, 0.44, 3980.0], ["B", 1, None, 1000.0]]
+    written = {"lowest_high_v": None, "largest_ohm": 1000.0, "cases": cases}
+    for text, message in (("{", "garbled"), (json.dumps(written | {"cases": cases[:3] + [["B", "one", 1, 1]]}),
+                                              "garbled figures"),
+                          (json.dumps(written | {"cases": cases[:3]}), "does not hold the cases")):
+        path.write_text(text)
+        with pytest.raises(MeasureError, match=message):
+            drive.stored(tmp_path)
+    path.write_text(json.dumps(written))
+    found = drive.stored(tmp_path)
+    assert found["cases"]["B", 0] == (0.44, 3980.0) and found["cases"]["B", 1] == (None, 1000.0)
+    assert (found["lowest_high_v"], found["largest_ohm"]) == (None, 1000.0)
 
 
 def test_resize_changes_the_feedback_pair_alone():

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
 
 from jimco.cells import xorxnor2
 from jimco.characterise import measure, run, spice
@@ -66,12 +67,20 @@ def simulation(folder):
             for edge, start, stop in (("rise", 4e-9, 9e-9), ("fall", 14e-9, 20e-9))}
 
 
-def test_late_analysis_covers_the_load_that_the_flop_drives_through_the_cell(tmp_path):
-    analysis, simulated = timing_analysis(tmp_path), simulation(tmp_path)
+@pytest.fixture(scope="module")
+def analysis(tmp_path_factory):
+    return timing_analysis(tmp_path_factory.mktemp("sta"))
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return simulation(tmp_path_factory.mktemp("path"))
+
+
+def test_late_analysis_covers_the_load_that_the_flop_drives_through_the_cell(analysis, simulated):
     for edge in ("rise", "fall"):
         assert simulated[edge] <= analysis[edge, "max"] <= 1.25 * simulated[edge]
 
 
-def test_the_light_capacitance_alone_would_read_the_rise_short(tmp_path):
-    analysis, simulated = timing_analysis(tmp_path), simulation(tmp_path)
+def test_the_light_capacitance_alone_would_read_the_rise_short(analysis, simulated):
     assert analysis["rise", "min"] < 0.8 * simulated["rise"]

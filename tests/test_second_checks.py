@@ -6,7 +6,7 @@ import pytest
 from jimco import verilog
 from jimco.cells import CELLS, mux2, xorxnor2
 from jimco.slices import SLICES
-from jimco.characterise import liberty, run, spice
+from jimco.characterise import library, liberty, run, spice
 
 ROOT = Path(__file__).parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -42,11 +42,13 @@ def test_a_kit_figure_against_our_run_of_that_kit_cell(tmp_path):
     assert abs(stated["rise"] / stated["fall"] - 1) > 0.3
 
 
-def test_supply_energy_of_a_heavy_load_is_its_cv2(tmp_path):
-    """Rise plus fall at 300 fF: the supply gives the load's C V^2 and a little more."""
-    cell = run.Cell.of(mux2, extracted(mux2.NAME))
+def test_supply_energy_of_a_heavy_load_is_its_cv2():
+    """Rise plus fall at 300 fF, as the characterisation ran it: the supply gives the load's C V^2 and a little
+    more."""
+    characterised = library.stored(ROOT / "build" / "characterise" / CORNER.name / "results.json")
     point = run.Point(run.SLEWS[0], run.LOADS[-1])
-    result = run.transients(cell, CORNER, ("D0",), (("D1", 0), ("S", 0), ("SN", 1)), [point], tmp_path)[0]
+    result = next(result for (cell, moving, _, at), result in characterised.items()
+                  if (cell, moving, at) == (mux2.NAME, ("D0",), point))
     load = point.load * CORNER.vdd ** 2
     drawn = result.supply["rise"] + result.supply["fall"]
     assert load < drawn < 1.1 * load

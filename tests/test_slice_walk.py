@@ -1,4 +1,5 @@
 import itertools
+import json
 import re
 import subprocess
 import sys
@@ -285,6 +286,20 @@ def test_a_missing_netlist_fails(tmp_path, monkeypatch):
         slice_walk.netlists(C52, "ours")
 
 
+def test_stored_figures_read_back_and_a_missing_garbled_or_incomplete_file_fails(tmp_path):
+    with pytest.raises(slice_walk.WalkError, match="run make first"):
+        slice_walk.stored(tmp_path)
+    path = tmp_path / slice_walk.FIGURES
+    found = slice_walk.figures([vector() for _ in range(56)], slice_walk.walk(FA)[0])
+    for text, message in (('{"ours": ', "garbled"), (json.dumps({"ours": found}), "our slice and the kit's"),
+                          (json.dumps({"ours": found, "kit": found | {"extra": 1}}), "the kit figures are not")):
+        path.write_text(text)
+        with pytest.raises(slice_walk.WalkError, match=message):
+            slice_walk.stored(tmp_path)
+    path.write_text(json.dumps({"ours": found, "kit": found}))
+    assert slice_walk.stored(tmp_path) == {"ours": found, "kit": found}
+
+
 # Figures of a walk
 
 def test_worst_delay_and_largest_peak_pick_the_largest_in_either_order():
@@ -496,16 +511,16 @@ def test_the_arcs_shown_are_the_inputs_each_output_depends_on():
     assert datasheet.support(FA, "CO") == ["A", "B", "CI"]
 
 
-# Runs at the typical corner
+# Runs at the typical corner, as make ran them for the datasheets
 
 @pytest.fixture(scope="module")
-def typical_fa(tmp_path_factory):
-    return slice_walk.run(CORNER, FA, tmp_path_factory.mktemp("fa_walk"))
+def typical_fa():
+    return slice_walk.stored(slice_walk.FOLDER / FA / CORNER.name)
 
 
 @pytest.fixture(scope="module")
-def typical_c52(tmp_path_factory):
-    return slice_walk.run(CORNER, C52, tmp_path_factory.mktemp("c52_walk"))
+def typical_c52():
+    return slice_walk.stored(slice_walk.FOLDER / C52 / CORNER.name)
 
 
 def test_both_full_adders_settle_right_on_every_transition_of_the_walk(typical_fa):

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from jimco.cells import xorxnor2
-from jimco.characterise import run, spice
+from jimco.characterise import library, run, spice
 from jimco.slices import c52
 
 ROOT = Path(__file__).parents[1]
@@ -10,10 +10,15 @@ REFERENCE = 0.5e-12
 
 
 def delays(step, folder):
+    """A to X and XN with B low; at the characteriser's own step, as the characterisation ran it."""
     cell = run.Cell.of(xorxnor2, ROOT / "build" / "extracted" / "jimco_xorxnor2_1.spice")
     corner = spice.corners()["typ_1p20V_25C"]
     points = [run.Point(run.SLEWS[0], run.LOADS[0]), run.Point(run.SLEWS[3], run.LOADS[3])]
-    results = run.transients(cell, corner, ("A",), (("B", 0),), points, folder, step=step)
+    if step == run.MAX_STEP:
+        characterised = library.stored(ROOT / "build" / "characterise" / corner.name / "results.json")
+        results = [characterised[cell.name, ("A",), (("B", 0),), point] for point in points]
+    else:
+        results = run.transients(cell, corner, ("A",), (("B", 0),), points, folder, step=step)
     return [value for result in results for value in result.delays.values()]
 
 

@@ -36,30 +36,30 @@ def vector(delay, peak, rms=50e-6, energy=100e-15):
 
 
 def test_the_report_gives_the_slice_column_beside_the_cell_and_kit_columns():
-    ours = [vector(300e-12, 200e-6), vector(500e-12, 100e-6)]
+    cells = [vector(300e-12, 200e-6), vector(500e-12, 100e-6)]
     slices = [vector(600e-12, 250e-6, energy=150e-15), vector(400e-12, 90e-6)]
     kit = [vector(250e-12, 210e-6), vector(400e-12, 120e-6)]
-    results = {"ours": ours, "slices": slices, "kit": kit}
+    results = {"slices": slices, "cells": cells, "kit": kit}
     steps = [(0, 0, 0, 0, 0), (1, 2, 3, 4, 5), (5, 4, 3, 2, 1)]
     found = {"typ_1p20V_25C": {
-        "figures": column.figures(ours, kit, slices),
+        "figures": column.figures(slices, kit, cells),
         "loudest": [(k + 1, steps[k], steps[k + 1], {library: results[library][k] for library in results})
                     for k in (0, 1)],
-        "paths": {"ours": (2, [("x1_0", 10e-12), ("sum_0", 480e-12)]),
+        "paths": {"cells": (2, [("x1_0", 10e-12), ("sum_0", 480e-12)]),
                   "slices": (1, [("x3_1", 12e-12), ("xslice_1.b", 200e-12), ("carry_1", 590e-12)]),
                   "kit": (2, [("x2_0", 9e-12), ("sum_0", 390e-12)])}}}
     text = study.report(4, 2, 1, found, {"typ_1p20V_25C": "plot.svg"}, "abc1234")
     lines = text.splitlines()
 
     head = next(line for line in lines if line.startswith("| Figure |"))
-    assert head == "| Figure | cells, typ_1p20V_25C | slices, typ_1p20V_25C | kit, typ_1p20V_25C |"
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.startswith("| ")]
-    rows = {row[0]: row[1:] for row in cells}
-    assert rows["Worst delay (ps)"] == ["500", "600", "400"]
-    assert rows["Worst delay over the kit's"] == ["1.25", "1.5", ""]
-    assert rows["Energy per vector (fJ)"] == ["100", "125", "100"]
-    assert rows["Peak current not below the kit's (vectors)"] == ["0", "1", ""]
-    assert "| 1 | 0 0 0 0 0 | 1 2 3 4 5 | 200 | 250 | 210 | 50 | 50 | 50 |" in lines
+    assert head == "| Figure | slices, typ_1p20V_25C | cells, typ_1p20V_25C | kit, typ_1p20V_25C |"
+    table = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.startswith("| ")]
+    rows = {row[0]: row[1:] for row in table}
+    assert rows["Worst delay (ps)"] == ["600", "500", "400"]
+    assert rows["Worst delay over the kit's"] == ["1.5", "1.25", ""]
+    assert rows["Energy per vector (fJ)"] == ["125", "100", "100"]
+    assert rows["Peak current not below the kit's (vectors)"] == ["1", "0", ""]
+    assert "| 1 | 0 0 0 0 0 | 1 2 3 4 5 | 250 | 200 | 210 | 50 | 50 | 50 |" in lines
     assert "Slowest vector of the slice column, vector 1, stage by stage " \
            "(crossing after the earliest input crossing):" in lines
     assert "| xslice_1.b | 200 |" in lines and "![Supply current of vector 1](plot.svg)" in lines

@@ -1,5 +1,5 @@
-"""Our (5:2) column, of cells and of drawn slices, against the same column of kit cells on the same random vectors
-(bench c52_vs_kit)."""
+"""Our (5:2) column of drawn slices against the same column of kit cells on the same random vectors (bench
+c52_vs_kit), and the column of our lone cells for the study."""
 
 import argparse
 import os
@@ -19,15 +19,17 @@ from jimco.characterise.measure import MeasureError
 ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 
-# The cells of each column, as signoff extract wrote them; under signoff our XOR-XNOR comes from signoff itself.
-# The slice column takes the block's own extraction, so signoff's XOR-XNOR does not reach it.
-CELLS = {"ours": ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1"),
+# The cells of each column, as signoff extract wrote them; under signoff the slice comes from signoff itself.
+CELLS = {"slices": ("jimco_c52_slice", "sg13g2_buf_1"),
          "kit": ("sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_buf_1"),
-         "slices": ("jimco_c52_slice", "sg13g2_buf_1")}
+         "cells": ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")}
 
-# Figure names of each column; the cell column keeps the bare names that the locked specification rows read.
-PREFIXES = {"ours": "", "kit": "kit_", "slices": "slice_"}
-TITLES = {"ours": "cell", "kit": "kit", "slices": "slice"}
+# The bench runs the product and the kit column. The column of lone cells with ideal wires is a study aid.
+BENCH = ("slices", "kit")
+
+# Figure names of each column; the slice column has the bare names that the locked specification rows read.
+PREFIXES = {"slices": "", "kit": "kit_", "cells": "cell_"}
+TITLES = {"slices": "slice", "kit": "kit", "cells": "cell"}
 
 # Ports of jimco_c52_slice in netlist order; SUB is the NMOS body, joined to VSS in a block
 SLICE_PORTS = ("x1", "x2", "x3", "x4", "x5", "cin1", "cin2", "sum", "carry", "cout1", "cout2", "vdd", "vss", "sub")
@@ -77,7 +79,7 @@ def levels_of(operands, bits):
     return found
 
 
-def slice_nets(bit, library="ours"):
+def slice_nets(bit, library="slices"):
     """The column's net for each net of bit's slice; bit 0's carry inputs are tied low.
 
     In the slice column the tree's nets lie inside the block and go by their hierarchical names."""
@@ -97,7 +99,7 @@ def slice_lines(bit, library):
     if library == "slices":
         pins = net | {"vdd": "vdd", "vss": "vss", "sub": "vss"}
         return lines + [f"xslice_{bit} {' '.join(pins[port] for port in SLICE_PORTS)} jimco_c52_slice"]
-    if library == "ours":
+    if library == "cells":
         for name, (first, second) in golden.XOR_TREE.items():
             lines.append(f"x{name.lower()}_{bit} {net[first]} {net[second]} {net[name]} {net[name + 'N']} "
                          "vdd vss jimco_xorxnor2_1")
@@ -114,7 +116,7 @@ def slice_lines(bit, library):
     return lines
 
 
-def drivers(bits, library="ours"):
+def drivers(bits, library="slices"):
     """For each net that a cell of the column drives, the nets on that cell's inputs."""
     found = {}
     for bit in range(bits):
@@ -135,7 +137,7 @@ def pwl(values, period):
     return " ".join(f"{time:.4e} {'{vdd}' if level else 0}" for time, level in points)
 
 
-def deck(header, netlists, steps, bits, period, raw, library="ours", inner=False):
+def deck(header, netlists, steps, bits, period, raw, library="slices", inner=False):
     """One run through the given operand sets, the first of which it starts settled on.
 
     One supply, vdd, feeds the column and every buffer around it; the ideal sources drive the input buffers."""
@@ -218,9 +220,9 @@ def pieces(steps, count=PIECES):
 
 
 def netlists(library, own=None):
-    """The extracted cells of a column; own replaces the netlist of our XOR-XNOR."""
+    """The extracted cells of a column; own replaces the netlist of the slice."""
     paths = [EXTRACTED / f"{name}.spice" for name in CELLS[library]]
-    if own and library == "ours":
+    if own and library == "slices":
         paths[0] = Path(own)
     for path in paths:
         if not path.exists():
@@ -271,21 +273,19 @@ def column_figures(prefix, title, results):
             f"{prefix}energy_fj": float(np.mean([vector.energy for vector in results])) * 1e15}
 
 
-def figures(ours, kit, slices=None):
-    """The study's figures: each column's, and how ours and the slice column compare with the kit's vector by
-    vector."""
-    lengths = [len(results) for results in (ours, kit, slices) if results is not None]
+def figures(slices, kit, cells=None):
+    """Each column's figures, and how the slice column, and the cell column where it ran, compare with the kit's
+    vector by vector."""
+    lengths = [len(results) for results in (slices, kit, cells) if results is not None]
     if len(set(lengths)) > 1:
         raise ColumnError(f"the columns ran {' and '.join(map(str, lengths))} vectors")
-    found = {"vectors": len(ours)}
-    found.update(column_figures("", TITLES["ours"], ours))
+    found = {"vectors": len(slices)}
+    found.update(column_figures("", TITLES["slices"], slices))
     found.update(column_figures("kit_", TITLES["kit"], kit))
-    found.update(against_kit("", ours, kit, found))
-
-    # The slice column's figures come after all of the cell column's, so that the first names keep their order
-    if slices is not None:
-        found.update(column_figures("slice_", TITLES["slices"], slices))
-        found.update(against_kit("slice_", slices, kit, found))
+    found.update(against_kit("", slices, kit, found))
+    if cells is not None:
+        found.update(column_figures("cell_", TITLES["cells"], cells))
+        found.update(against_kit("cell_", cells, kit, found))
     return found
 
 
@@ -316,7 +316,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=4)
     parser.add_argument("--vectors", type=int, default=32)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--workers", type=int, default=min(len(CELLS) * PIECES, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(len(BENCH) * PIECES, spice.cores()))
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -329,11 +329,10 @@ def main(argv=None):
         return 2
     steps = vectors(args.vectors, args.bits, args.seed)
     try:
-        cells = {library: netlists(library, netlist) for library in CELLS}
+        cells = {library: netlists(library, netlist) for library in BENCH}
         results = simulate(header, cells, steps, args.bits, PERIODS[corner], folder, args.workers)
-        found = figures(results["ours"], results["kit"], results["slices"])
-        write_misses(Path(folder) / "misses.csv", steps, results["ours"], results["kit"])
-        write_misses(Path(folder) / "slice_misses.csv", steps, results["slices"], results["kit"], "slice_")
+        found = figures(results["slices"], results["kit"])
+        write_misses(Path(folder) / "misses.csv", steps, results["slices"], results["kit"])
     except (ColumnError, MeasureError, spice.SpiceError, KeyError) as error:
         print(f"column: {error}", file=sys.stderr)
         return 1

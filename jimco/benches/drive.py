@@ -1,6 +1,6 @@
 """The drive that the XOR-XNOR's pass inputs need: the lowest high and the largest source resistance that flip it."""
 
-import os
+import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +12,8 @@ CELL = "jimco_xorxnor2_1"
 # Highs as shares of the supply, and source resistances from the supply, one lone cell each
 SHARES = tuple(round(0.30 + 0.02 * step, 2) for step in range(36))
 RESISTANCES = tuple(round(1e3 * 10 ** (step / 10), -1) for step in range(31))
+
+FIGURES = "figures.json"
 
 STEP_AT = 1e-9
 STOP = 20e-9
@@ -88,13 +90,35 @@ def run(corner, netlists, folder, seed=None, workers=None):
         lines = spice.header(corner, netlists, lines[0].lstrip("* "), seed) + lines[1:]
         return flips(spice.figures(spice.simulate(lines, Path(folder) / f"{pin}{other}_{kind}", "drive")), other, kind)
 
-    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(workers or spice.cores()) as pool:
         works = dict(zip(jobs, pool.map(one, jobs)))
     cases = {(pin, other): (lowest(SHARES, works[pin, other, "level"]), largest(RESISTANCES, works[pin, other, "resistance"]))
              for pin, other in CASES}
     levels, resistances = zip(*cases.values())
-    return {"lowest_high_v": None if None in levels else max(levels) * corner.vdd,
-            "largest_ohm": None if None in resistances else min(resistances), "cases": cases}
+    found = {"lowest_high_v": None if None in levels else max(levels) * corner.vdd,
+             "largest_ohm": None if None in resistances else min(resistances), "cases": cases}
+    written = dict(found, cases=[[pin, other, *values] for (pin, other), values in cases.items()])
+    (Path(folder) / FIGURES).write_text(json.dumps(written, indent=1) + "\n")
+    return found
+
+
+def stored(folder):
+    """The figures that run wrote in folder, for a test that needs them after make has run the sweep."""
+    path = Path(folder) / FIGURES
+    try:
+        written = json.loads(path.read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}; run make first") from None
+    except json.JSONDecodeError:
+        raise MeasureError(f"{path} is garbled") from None
+    try:
+        cases = {(pin, int(other)): (lowest, largest) for pin, other, lowest, largest in written["cases"]}
+        found = {"lowest_high_v": written["lowest_high_v"], "largest_ohm": written["largest_ohm"], "cases": cases}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"{path} holds garbled figures") from None
+    if set(cases) != set(CASES):
+        raise MeasureError(f"{path} does not hold the cases {CASES}")
+    return found
 
 
 def restore_deck(load):

@@ -2,7 +2,6 @@
 
 import argparse
 import itertools
-import os
 import re
 import subprocess
 import sys
@@ -131,7 +130,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jimco.benches.sizing")
     parser.add_argument("--work", default="build/sizing", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "results" / "xorxnor_sizing.md", type=Path)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=spice.cores())
     args = parser.parse_args(argv)
     corners = list(spice.corners().values())
     grid = [{"nmos": nmos, "pmos": pmos} for nmos, pmos in itertools.product(NMOS_SIZES, PMOS_SIZES)]

@@ -1,7 +1,7 @@
 """Our slices against the same functions built from kit cells, stepped through a fixed walk of input vectors."""
 
 import argparse
-import os
+import json
 import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +21,9 @@ ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 MAX_STEP = 10e-12
 RAW = "walk.raw"
-WORKERS = os.cpu_count() or 1
+FIGURES = "figures.json"
+FOLDER = ROOT / "build" / "slice_walk"
+WORKERS = spice.cores()
 
 
 class WalkError(Exception):
@@ -244,6 +246,10 @@ def measure_walk(name, waves, steps, period):
     return found
 
 
+FIELDS = ("transitions", "sampled", "timed", "wrong", "late", "worst_ps", "worst_at", "worst_index", "worst_peak_ua",
+          "median_ps", "energy_fj", "peak_ua", "peak_at", "peak_index")
+
+
 def figures(transitions, steps, sampled=None):
     """Worst and median delay, mean energy and largest peak current of one walk, and where the extremes lie.
 
@@ -305,7 +311,26 @@ def run(corner, name, folder, workers=WORKERS):
                                   Path(folder) / job[0] / f"piece{job[1]}") for job in jobs}
         transitions = {library: [vector for index in range(len(runs)) for vector in found[library, index].result()]
                        for library in ("ours", "kit")}
-    return {library: figures(measured, steps, sampled) for library, measured in transitions.items()}
+    found = {library: figures(measured, steps, sampled) for library, measured in transitions.items()}
+    (Path(folder) / FIGURES).write_text(json.dumps(found, indent=1) + "\n")
+    return found
+
+
+def stored(folder):
+    """The figures that run wrote in folder, for a test that needs them after make has run the walk."""
+    path = Path(folder) / FIGURES
+    try:
+        found = json.loads(path.read_text())
+    except OSError as error:
+        raise WalkError(f"cannot read {path}: {error.strerror}; run make first") from None
+    except json.JSONDecodeError:
+        raise WalkError(f"{path} is garbled") from None
+    if not isinstance(found, dict) or set(found) != {"ours", "kit"}:
+        raise WalkError(f"{path} does not hold the figures of our slice and the kit's")
+    for library, values in found.items():
+        if not isinstance(values, dict) or set(values) != set(FIELDS):
+            raise WalkError(f"{path}: the {library} figures are not {', '.join(FIELDS)}")
+    return found
 
 
 def report(found, period):
@@ -332,7 +357,7 @@ def main(argv=None):
     if corner.name not in BENCHES[args.slice].periods:
         print(f"slice_walk: no vector period for {args.slice} at corner {corner.name}", file=sys.stderr)
         return 2
-    folder = args.folder or ROOT / "build" / "slice_walk" / args.slice / corner.name
+    folder = args.folder or FOLDER / args.slice / corner.name
     try:
         found = run(corner, args.slice, folder, args.workers)
     except (WalkError, MeasureError, spice.SpiceError) as error:

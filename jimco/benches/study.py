@@ -1,8 +1,7 @@
-"""Our cell and slice columns against the kit column over many vectors:
+"""Our slice and cell columns against the kit column over many vectors:
 python -m jimco.benches.study --bits 4 --vectors 1024"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -17,8 +16,8 @@ ROOT = Path(__file__).parents[2]
 SHOWN = 10
 
 # Columns in the order the report gives them
-LABELS = {"ours": "cells", "slices": "slices", "kit": "kit"}
-COLOURS = {"ours": "#c03020", "slices": "#208040", "kit": "#2050c0"}
+LABELS = {"slices": "slices", "cells": "cells", "kit": "kit"}
+COLOURS = {"slices": "#208040", "cells": "#c03020", "kit": "#2050c0"}
 
 # Rows of the results table; the kit column has no ratio or misses of its own
 ROWS = [("Worst delay (ps)", "worst_ps"), ("Median delay (ps)", "median_ps"), ("Peak current (uA)", "peak_ua"),
@@ -44,7 +43,7 @@ def path(waves, vdd, start, stop, output, graph):
     return chain[::-1]
 
 
-def worst_path(folder, steps, bits, period, results, pieces, library="ours"):
+def worst_path(folder, steps, bits, period, results, pieces, library="slices"):
     """The path of the slowest timed vector of one column, with the piece that holds it."""
     index = max((k for k, vector in enumerate(results) if vector.delay is not None), key=lambda k: results[k].delay)
     size = len(pieces[0]) - 1
@@ -104,10 +103,10 @@ def report(bits, count, seed, found, svg, revision):
     lines = [f"<!-- Written by python -m jimco.benches.study --bits {bits} --vectors {count} at commit {revision}; "
              "do not edit. -->", f"# Our {bits}-bit columns against the kit column", "",
              f"Three columns run the same {count} random vectors (seed {seed}) with sg13g2_buf_1 on every pin, each "
-             "from one supply that feeds the column and all its buffers. The cell column joins our extracted cells "
-             "(jimco_xorxnor2_1, jimco_mux2_1 and jimco_xor2_1) with ideal wires. The slice column is built of the "
-             "drawn jimco_c52_slice, so it carries the block's own extracted routing. The kit column is built of "
-             "sg13g2_xor2_1 and sg13g2_mux2_1. Delay runs from the earliest input crossing to the latest output "
+             "from one supply that feeds the column and all its buffers. The slice column is the product, built of "
+             "the drawn jimco_c52_slice, so it carries the block's own extracted routing. The cell column joins our "
+             "extracted cells (jimco_xorxnor2_1, jimco_mux2_1 and jimco_xor2_1) with ideal wires. The kit column is "
+             "built of sg13g2_xor2_1 and sg13g2_mux2_1. Delay runs from the earliest input crossing to the latest output "
              "crossing, glitches included, over the vectors that change an output and settle right. Peak and RMS "
              "current are taken over each vector's period. Ratios and misses compare each of our columns with the "
              "kit column, and a miss is a vector whose current is not below the kit column's.", "",
@@ -117,7 +116,7 @@ def report(bits, count, seed, found, svg, revision):
         lines.append(f"| {title} | " + " | ".join(cell(result["figures"], library, name)
                                                  for result in found.values() for library in LABELS) + " |")
     for corner, result in found.items():
-        lines += ["", f"## {corner}", "", f"The {SHOWN} vectors with the largest peak current of the cell column:", "",
+        lines += ["", f"## {corner}", "", f"The {SHOWN} vectors with the largest peak current of the slice column:", "",
                   "| Vector | Operands before | Operands after | " +
                   " | ".join(f"Peak, {LABELS[library]} (uA)" for library in LABELS) + " | " +
                   " | ".join(f"RMS, {LABELS[library]} (uA)" for library in LABELS) + " |",
@@ -145,16 +144,16 @@ def corner_study(name, steps, bits, cells, work, out, workers, count):
     period = column.PERIODS[name]
     results = column.simulate(header, cells, steps, bits, period, folder, workers, count, inner=True)
     pieces = column.pieces(steps, count)
-    ours, kit, slices = results["ours"], results["kit"], results["slices"]
-    loudest = sorted(range(len(ours)), key=lambda k: ours[k].peak, reverse=True)[:SHOWN]
+    slices, kit, cells = results["slices"], results["kit"], results["cells"]
+    loudest = sorted(range(len(slices)), key=lambda k: slices[k].peak, reverse=True)[:SHOWN]
     found = {
-        "figures": column.figures(ours, kit, slices),
+        "figures": column.figures(slices, kit, cells),
         "loudest": [(k + 1, steps[k], steps[k + 1], {library: results[library][k] for library in LABELS})
                     for k in loudest],
         "paths": {library: worst_path(folder / library, steps, bits, period, results[library], pieces, library)
                   for library in LABELS}}
-    column.write_misses(folder / "misses.csv", steps, ours, kit)
-    column.write_misses(folder / "slice_misses.csv", steps, slices, kit, "slice_")
+    column.write_misses(folder / "misses.csv", steps, slices, kit)
+    column.write_misses(folder / "cell_misses.csv", steps, cells, kit, "cell_")
     svg = f"study_{bits}bit_{name}.svg"
     out.mkdir(parents=True, exist_ok=True)
     current_plot(folder, loudest[0] + 1, pieces, period, out / svg)
@@ -168,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "study")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=spice.cores())
     args = parser.parse_args(argv)
 
     # The commit is read before any plot is written, so that the run's own outputs do not count as changes.

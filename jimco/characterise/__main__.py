@@ -1,12 +1,19 @@
 """Characterise the row cells and slices: python -m jimco.characterise [--corner NAME ...]"""
 
 import argparse
+import resource
 import sys
 import time
 
 from jimco.cells import CELLS
 from jimco.slices import SLICES
 from jimco.characterise import library, spice
+
+
+def cpu_seconds():
+    """CPU time of the ngspice runs that have ended."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main(argv=None):
@@ -21,13 +28,16 @@ def main(argv=None):
 
     for name in args.corner or sorted(corners):
         start = time.monotonic()
+        before = cpu_seconds()
         work = library.Characterisation(list(CELLS.values()) + list(SLICES.values()), corners[name], args.extracted, args.work, args.workers)
         work.plan()
         library.write(work, f"{args.out}/jimco_{name}.lib")
         library.dump(work, f"{args.out}/jimco_{name}.json")
+        library.save(work, work.folder / "results.json")
         for cell, count in work.counts.items():
             print(f"{name} {cell}: {count} transients")
-        print(f"{name}: {sum(work.counts.values())} transients in {time.monotonic() - start:.0f} s")
+        print(f"{name}: {sum(work.counts.values())} transients in {time.monotonic() - start:.0f} s, "
+              f"{(cpu_seconds() - before) / 60:.1f} CPU-minutes")
     return 0
 
 

@@ -1,14 +1,13 @@
 """Characterises the row cells at one corner and writes their Liberty file."""
 
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jimco.characterise import arcs, cones, liberty, run
+from jimco.characterise import arcs, cones, liberty, run, spice
 from jimco.characterise.measure import MeasureError, slowest
 
 COMMAND = "python -m jimco.characterise"
@@ -47,13 +46,20 @@ class Characterisation:
         self.cells = {name: run.Cell.of(module, Path(extracted) / f"{name}.spice") for name, module in self.modules.items()}
         self.corner = corner
         self.folder = Path(folder) / corner.name
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or spice.cores()
         self.results = {}
         self.timing_groups = {}
         self.counts = {name: 0 for name in self.modules}
 
     def simulate(self, jobs):
-        jobs = [job for job in dict.fromkeys(jobs) if (job.cell, job.moving, job.state, job.points) not in self.results]
+        """Runs each state's points that no earlier run holds, so that a point swept at the grid's ends is not
+        simulated again with the rest of the grid."""
+        wanted = {}
+        for job in jobs:
+            points = wanted.setdefault((job.cell, job.moving, job.state), [])
+            points += [point for point in job.points
+                       if point not in points and (job.cell, job.moving, job.state, point) not in self.results]
+        jobs = [Job(*key, tuple(points)) for key, points in wanted.items() if points]
 
         def one(job):
             cell = self.cells[job.cell]
@@ -62,11 +68,13 @@ class Characterisation:
 
         with ThreadPoolExecutor(self.workers) as pool:
             for job, found in pool.map(one, jobs):
-                self.results[job.cell, job.moving, job.state, job.points] = found
+                for point, result in zip(job.points, found):
+                    self.results[job.cell, job.moving, job.state, point] = result
                 self.counts[job.cell] += len(job.points)
 
     def runs(self, cell, moving, state, points):
-        return self.results[(cell, *canonical(moving, state), tuple(points))]
+        moving, state = canonical(moving, state)
+        return [self.results[cell, moving, state, point] for point in points]
 
     def grouped(self, name):
         return getattr(self.modules[name], "GROUPED_ARCS", False)
@@ -206,13 +214,10 @@ class Characterisation:
         """Charge over swing of the pin's own source at the fastest slew and the given load, by edge."""
         found = {"rise": [], "fall": []}
         point = run.Point(self.cells[name].slews[0], load)
-        for key, results in self.results.items():
-            if key[0] != name or pin not in key[1]:
-                continue
-            for result in results:
-                if result.point == point:
-                    found["rise"].append(abs(result.charges[pin, "rise"]) / self.corner.vdd)
-                    found["fall"].append(abs(result.charges[pin, "fall"]) / self.corner.vdd)
+        for (cell, moving, _, at), result in self.results.items():
+            if cell == name and pin in moving and at == point:
+                found["rise"].append(abs(result.charges[pin, "rise"]) / self.corner.vdd)
+                found["fall"].append(abs(result.charges[pin, "fall"]) / self.corner.vdd)
         if not found["rise"]:
             raise MeasureError(f"{name}: no run moves {pin} at {point}")
         return found
@@ -384,3 +389,45 @@ def summary(work):
 
 def dump(work, path):
     Path(path).write_text(json.dumps(summary(work), indent=1) + "\n")
+
+
+# Measurements of a Result, each keyed by an edge or by a pin or output and an edge
+MEASURED = ("delays", "slews", "supply", "sources", "charges")
+
+
+def save(work, path):
+    """Every point simulated, so that a test that needs one of them reads it instead of running it again."""
+    records = []
+    for (cell, moving, state, point), result in work.results.items():
+        record = {"cell": cell, "moving": list(moving), "state": [list(item) for item in state],
+                  "point": [point.slew, point.load]}
+        for name in MEASURED:
+            record[name] = [[*key, value] if isinstance(key, tuple) else [key, value]
+                            for key, value in getattr(result, name).items()]
+        records.append(record)
+    Path(path).write_text(json.dumps(records) + "\n")
+
+
+def stored(path):
+    """The points that save wrote, keyed as Characterisation.results."""
+    try:
+        records = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}; run make first") from None
+    except json.JSONDecodeError:
+        raise MeasureError(f"{path} is garbled") from None
+    found = {}
+    try:
+        for record in records:
+            point = run.Point(float(record["point"][0]), float(record["point"][1]))
+            result = run.Result(point)
+            for name in MEASURED:
+                getattr(result, name).update({tuple(key) if len(key) > 1 else key[0]: float(value)
+                                              for *key, value in record[name]})
+            state = tuple((pin, int(level)) for pin, level in record["state"])
+            found[record["cell"], tuple(record["moving"]), state, point] = result
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise MeasureError(f"{path} holds a garbled record") from None
+    if not found:
+        raise MeasureError(f"{path} holds no point")
+    return found

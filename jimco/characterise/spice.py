@@ -60,6 +60,11 @@ def header(corner, netlists, title, seed=None):
     return lines
 
 
+def cores():
+    """The cores this process may run on; taskset can make them fewer than the machine has."""
+    return len(os.sched_getaffinity(0))
+
+
 def simulate(deck, folder, name="deck"):
     """Runs a deck in its own folder and returns what ngspice printed."""
     if shutil.which("ngspice") is None:

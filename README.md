@@ -72,11 +72,14 @@ shape as an obstruction. Its Liberty uses a 5 by 5 subset of the kit's grid (tra
 ## Characterisation
 
 `python -m jimco.characterise` simulates the netlists that `signoff extract` writes with the kit's
-PSP models, one ngspice thread a run and as many runs as cores. Tables use the kit's 7 by 7 grid of
-input transition and load, 50% delay thresholds and 20% to 80% slews from a straight ramp. Where
-an arc allows several side states, all of them are simulated at the grid's two corners and the
-slowest are then run over the whole grid. The characteriser prints its count of transients for
-each cell and corner.
+PSP models, one ngspice thread a run and as many runs as the cores it may use. Tables use the kit's
+7 by 7 grid of input transition and load, 50% delay thresholds and 20% to 80% slews from a straight
+ramp. Where an arc allows several side states, all of them are simulated at the grid's two corners
+and the slowest are then run over the rest of the grid. The characteriser prints its count of
+transients for each cell and corner and its CPU time, and keeps every point it simulated in
+build/characterise/CORNER/results.json. A test that needs one of those points reads it there, as
+the tests of the slice walks and the drive sweep read the figures that `make datasheet` wrote, so
+that no simulation runs twice in one CI run.
 
 Slices use a 5 by 5 subset of that grid, a 20 ps maximum step and a settling time of 3 ns plus the
 ramp plus 60 ns/pF. Each input of the (5:2) slice has up to 64 side states, so its arcs group them
@@ -94,14 +97,16 @@ signoff runs them on the extracted netlists at both corners.
 | benches/select_overlap.sp | the multiplexer's Y while an XOR-XNOR swaps its selects | written by hand |
 | benches/xorxnor_input_load.sp | the load that an input drives through the pass devices | written by hand |
 | benches/xorxnor_cascade.sp | the slice's XOR tree with cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
-| c52_vs_kit | a 4-bit column of our cells, a 4-bit column of the extracted jimco_c52_slice with carries joined by name, and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of each, and the vectors in which ours is not quieter than the kit's | `python -m jimco.benches.column`, run by signoff |
+| c52_vs_kit | a 4-bit column of the extracted jimco_c52_slice with carries joined by name, and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of each, and the vectors in which ours is not quieter than the kit's | `python -m jimco.benches.column`, run by signoff |
 | slice walk | each slice and the same function of kit cells on a fixed walk of input transitions, for the slice datasheets | `python -m jimco.benches.slice_walk`, run by `python -m jimco datasheet` |
 
-`make sizing` runs the cascade and drive benches over feedback-pair sizes and writes
-doc/results/xorxnor_sizing.md. `make study N=4 VECTORS=1024` runs the three columns on 1024 vectors
-at both corners and writes doc/results/study_4bit.md. pytest runs the cascade bench at the skewed model sections, which
-signoff does not: 30 mismatch samples each at ss and sf and the nominal bench at fs, all at 1.08 V
-and 125 C.
+The slice column is the product, so its figures are the unprefixed ones that the locked
+specification rows read. `make study N=4 VECTORS=1024` runs it on 1024 vectors at both corners beside
+the kit column and a third column of our lone extracted cells with ideal wires, whose figures carry
+the prefix cell_, and writes doc/results/study_4bit.md. `make sizing` runs the cascade and drive
+benches over feedback-pair sizes and writes doc/results/xorxnor_sizing.md. pytest runs the cascade
+bench at the skewed model sections, which signoff does not: 30 mismatch samples each at ss and sf
+and the nominal bench at fs, all at 1.08 V and 125 C.
 
 ## Use
 
