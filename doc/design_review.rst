@@ -537,3 +537,68 @@ c52_vs_kit at both corners and select_overlap. c52_vs_kit runs its vectors in
 four pieces of eight side by side, which took about 60 s a piece at the
 typical corner and 80 s at the slow one. The skewed-section test took
 18 min.
+
+Findings after the third landing
+--------------------------------
+
+A CI run on a clean clone at commit 44a7bed, a netlist trial of restoring
+stages and a reading of the slice and the plan found the cases below. The
+review of the plan changed then added P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The locked rows noise_peak, noise_rms, delay_vs_kit and
+       energy_vs_kit read c52_vs_kit's unprefixed figures, which came from
+       the column of lone cells with ideal wires, while the product is the
+       column of drawn slices. The pending list quoted 11 and 3 misses and
+       ratios of 1.38 and 0.94 where the slice column gave 13 to 16 misses
+       and 1.85 and 1.15.
+     - high
+     - c52_vs_kit runs the column of drawn jimco_c52_slice, from signoff's
+       own extraction, beside the kit column, and its unprefixed figures are
+       the slice column's. The cell column runs only in ``make study``,
+       under the prefix cell\_.
+     - tests/test_column.py holds the bench's figure names to the slice
+       column and the cell figures to the study. In signoff at 38a3083 the
+       slice column was not quieter than the kit column in 13 and 13 of 32
+       vectors (peak) and 16 and 15 (RMS) at typical and slow, with ratios
+       of 1.85 and 1.86 (delay) and 1.15 (energy), which signoff/pending
+       quotes.
+   * - N4
+     - The CI run took 249 CPU-minutes, 47 minutes on 8 cores. On two cores
+       that is past the hard limit of 120 minutes, and arrays and support
+       slices are still to join.
+     - high
+     - .ci/run prints the wall and CPU time of each step of ``make check``
+       and of the whole run, and pytest its 15 slowest tests. No
+       simulation runs twice: the characteriser runs each point of a side
+       state once and keeps every point it ran, and the tests read those
+       points and the slice walks and drive sweeps of the datasheets
+       instead of running them again. Every pool of ngspice runs takes the
+       cores that the process may use, so a run under taskset does not
+       start more runs than it has cores.
+     - The times in the README's Budget section, from .ci/run on a clean
+       clone at 38a3083: 81 minutes and 470 CPU-minutes on 8 cores, where
+       the same work of 44a7bed took 513 CPU-minutes on the same machine.
+       The targets of 200 CPU-minutes and 110 minutes on two cores are
+       missed (``plan:budget:ci``). tests/test_characterise.py checks that
+       a point already run is not run again, and the readers of the kept
+       results fail on a missing, garbled or incomplete file.
+   * - P4
+     - The slice's transients already follow the plan, so only
+       de-duplication is left to cut with, and jimco_c52_col2 would add
+       over 100 CPU-minutes by itself.
+     - high
+     - First cut as N4. Arrays are to be timed by one arc first and
+       simulated by cone, with a proof against the whole array at one grid
+       point.
+     - The cut is measured as for N4. The array part is not built yet
+       (``plan:array:jimco_c52_col2``).

@@ -11,9 +11,9 @@ cout1 and cout2 leave on the right edge on the tracks on which cin1 and cin2 ent
 
 | Pin | Direction | Edge | Capacitance, typical (fF) | Description |
 |---|---|---|---|---|
-| x1 | input | top | 19.38 | operand bit |
+| x1 | input | top | 18.85 | operand bit |
 | x2 | input | top | 16.06 | operand bit |
-| x3 | input | top | 14.79 | operand bit |
+| x3 | input | top | 14.64 | operand bit |
 | x4 | input | top | 16.13 | operand bit |
 | x5 | input | top | 16.73 | operand bit |
 | cin1 | input | left | 16.22 | carry in, from cout1 of the next lower bit |
