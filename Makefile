@@ -8,7 +8,7 @@ KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
 # Wall and CPU time of a step, added to build/steps.txt, which .ci/run prints
 timed = mkdir -p build && /usr/bin/time -a -o build/steps.txt -f "$(1) %e %U %S"
 
-.PHONY: all gds views extract lib datasheet update-views sizing study block block-kit block-report test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing slice-sizing study block block-kit block-report test check clean
 
 all: gds views extract lib datasheet
 
@@ -45,6 +45,10 @@ update-views: lib
 # Feedback-pair sizes of the XOR-XNOR on the cascade and drive benches
 sizing: extract
 	$(PYTHON) -m jimco.benches.sizing
+
+# Design points of the (5:2) slice against the kit column
+slice-sizing: extract
+	$(PYTHON) -m jimco.benches.slice_sizing
 
 # Our columns against the kit column: make study N=4 VECTORS=1024
 N ?= 4

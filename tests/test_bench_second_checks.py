@@ -112,7 +112,7 @@ def test_a_column_vector_against_a_1ps_step(tmp_path):
     assert coarse.verdict == fine.verdict == "right"
     assert coarse.delay == pytest.approx(fine.delay, rel=0.02, abs=3e-12)
     assert coarse.peak == pytest.approx(fine.peak, rel=0.1)
-    assert coarse.energy == pytest.approx(fine.energy, rel=0.02)
+    assert coarse.energy * 1e15 == pytest.approx(fine.energy * 1e15, rel=0.02)
 
 
 def test_the_restore_times_against_ngspice_measures(tmp_path):
@@ -215,4 +215,4 @@ def test_one_transitions_charge_against_a_hand_sum_of_c_v(tmp_path):
     assert len(rises) == len(capacitance), sorted(set(capacitance) - {n for n in rises})
     by_hand = sum(capacitance[node] * rise for node, rise in rises.items() if rise > 0)
     assert by_hand > 5e-15
-    assert measured == pytest.approx(by_hand, rel=0.3)
+    assert measured * 1e15 == pytest.approx(by_hand * 1e15, rel=0.3)

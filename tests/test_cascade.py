@@ -128,8 +128,8 @@ def test_wiring_sums_coupling_on_both_nets(tmp_path):
     path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n"
                     "Cw0 A Y 1e-15\nCw1 A VSS 2.5e-15\nCw2 Y VDD 0.5e-15\n.ends\n")
     found = cascade.wiring(path)
-    assert found["A"] == pytest.approx(3.5e-15)
-    assert found["Y"] == pytest.approx(1.5e-15)
+    assert found["A"] * 1e15 == pytest.approx(3.5)
+    assert found["Y"] * 1e15 == pytest.approx(1.5)
 
 
 def test_wiring_fails_on_a_garbled_capacitor_or_a_missing_file(tmp_path):

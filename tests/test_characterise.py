@@ -138,3 +138,18 @@ def test_saved_points_read_back_and_a_missing_garbled_or_empty_file_fails(tmp_pa
         (tmp_path / "bad.json").write_text(text)
         with pytest.raises(MeasureError, match=message):
             library.stored(tmp_path / "bad.json")
+
+
+def test_a_slice_input_takes_the_geometric_middle_of_a_skewed_set_in_either_order():
+    """16 states at 12 fF and 48 at 21 fF: the median, 21 fF, is 1.75 times the least, and the middle lies
+    within the same factor, 1.32, of both ends."""
+    skewed = [12e-15] * 16 + [21e-15] * 48
+    for values in (skewed, skewed[::-1]):
+        found = library.middle(values)
+        assert found * 1e15 == pytest.approx((12 * 21) ** 0.5)
+        assert found / 12e-15 == pytest.approx(21e-15 / found)
+        assert found / 12e-15 < 1.35 < np.median(values) / 12e-15
+    with pytest.raises(MeasureError, match="positive charge"):
+        library.middle([])
+    with pytest.raises(MeasureError, match="positive charge"):
+        library.middle([0.0, 12e-15])

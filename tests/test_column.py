@@ -152,7 +152,7 @@ def test_supply_figures_of_a_pulse_against_a_hand_calculation():
     peak, rms, energy = column.supply(time, current, VDD, 0, 2e-9)
     assert peak == pytest.approx(200e-6)
     assert rms == pytest.approx(100e-6, rel=1e-3)
-    assert energy == pytest.approx(VDD * 100e-15, rel=1e-3)
+    assert energy * 1e15 == pytest.approx(VDD * 100, rel=1e-3)
 
 
 def test_the_peak_is_the_larger_pulse_in_either_order_and_either_sense():
@@ -344,4 +344,4 @@ def test_a_slice_column_vector_against_ngspice_measures_at_a_1ps_step(tmp_path):
     assert bench.delay == pytest.approx(delay, rel=0.02, abs=3e-12)
     assert bench.peak == pytest.approx(max(-found["low"], found["high"]), rel=0.1)
     assert bench.rms == pytest.approx(found["rms"], rel=0.05)
-    assert bench.energy == pytest.approx(-corner.vdd * found["charge"], rel=0.02)
+    assert bench.energy * 1e15 == pytest.approx(-corner.vdd * found["charge"] * 1e15, rel=0.02)

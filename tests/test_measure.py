@@ -61,7 +61,7 @@ def test_garbled_waveforms_fail():
 def test_integral_of_a_constant_and_a_ramp():
     time = np.linspace(0, 10e-9, 101)
     assert measure.integral(time, np.full_like(time, 2.0), 1e-9, 4e-9) == pytest.approx(6e-9)
-    assert measure.integral(time, time, 0, 10e-9) == pytest.approx(50e-18)
+    assert measure.integral(time, time, 0, 10e-9) * 1e18 == pytest.approx(50)
     with pytest.raises(MeasureError, match="outside the run"):
         measure.integral(time, time, 0, 11e-9)
 

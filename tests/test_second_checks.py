@@ -68,7 +68,7 @@ def test_pass_input_capacitance_range_holds_the_maximum_load():
     pin = ours(xorxnor2.NAME).first("pin", "A")
     light = float(pin.attributes["rise_capacitance"]) * liberty.CAP
     heavy = float(pin.attributes["rise_capacitance_range"][1]) * liberty.CAP
-    assert heavy - light == pytest.approx(xorxnor2.MAX_CAPACITANCE["X"], rel=0.25)
+    assert (heavy - light) * 1e15 == pytest.approx(xorxnor2.MAX_CAPACITANCE["X"] * 1e15, rel=0.25)
 
 
 # The point that jimco/verilog.py states for its path delays, in the Liberty's units (ns, pF)

@@ -235,7 +235,7 @@ def test_energy_and_peak_land_in_the_transition_that_draws_them():
     pulse = lambda time: -np.where((time >= 2 * PERIOD + 0.2e-9) & (time < 2 * PERIOD + 0.7e-9), 200e-6, 0.0)
     found = slice_walk.measure_walk(FA, ideal(steps, current=pulse), steps, PERIOD)
     assert (found[0].energy, found[0].peak) == (0.0, 0.0)
-    assert found[1].energy == pytest.approx(VDD * 100e-15, rel=2e-3)
+    assert found[1].energy * 1e15 == pytest.approx(VDD * 100, rel=2e-3)
     assert found[1].peak == pytest.approx(200e-6)
 
 
@@ -589,11 +589,11 @@ def second_check(name, library, figures, folder):
     delay = max(meas(output, f"out_{pin.lower()}") for pin in changed) - \
         min(meas(output, f"in_{pin.lower()}") for pin in moved)
     assert fine.delay == pytest.approx(delay, abs=0.5e-12)
-    assert fine.energy == pytest.approx(-CORNER.vdd * meas(output, "charge"), rel=2e-3)
+    assert fine.energy * 1e15 == pytest.approx(-CORNER.vdd * meas(output, "charge") * 1e15, rel=2e-3)
     assert fine.peak == pytest.approx(max(-meas(output, "lowest"), meas(output, "highest")), rel=2e-3)
 
     assert coarse.delay == pytest.approx(fine.delay, rel=0.02, abs=2e-12)
-    assert coarse.energy == pytest.approx(fine.energy, rel=0.02)
+    assert coarse.energy * 1e15 == pytest.approx(fine.energy * 1e15, rel=0.02)
     assert coarse.peak == pytest.approx(fine.peak, rel=0.1)
 
 

@@ -244,6 +244,12 @@ def check_slice_ports(path):
     raise ColumnError(f"{path} holds no jimco_c52_slice subcircuit")
 
 
+def piece(header, netlists, steps, bits, period, folder, library, inner=False):
+    """One run of a column through steps, measured vector by vector."""
+    spice.simulate(deck(header, netlists, steps, bits, period, "column.raw", library, inner), folder, "column")
+    return measure_vectors(spice.read_raw(Path(folder) / "column.raw"), steps, bits, period)
+
+
 def simulate(header, cells, steps, bits, period, folder, workers, count=PIECES, inner=False):
     """Every column in pieces side by side; each column's vectors in order, and the run folders by piece."""
     runs = pieces(steps, count)
@@ -251,10 +257,8 @@ def simulate(header, cells, steps, bits, period, folder, workers, count=PIECES, 
 
     def one(job):
         library, index = job
-        place = Path(folder) / library / f"piece{index}"
-        spice.simulate(deck(header, cells[library], runs[index], bits, period, "column.raw", library, inner),
-                       place, "column")
-        return measure_vectors(spice.read_raw(place / "column.raw"), runs[index], bits, period)
+        return piece(header, cells[library], runs[index], bits, period, Path(folder) / library / f"piece{index}",
+                     library, inner)
 
     with ThreadPoolExecutor(workers) as pool:
         found = dict(zip(jobs, pool.map(one, jobs)))

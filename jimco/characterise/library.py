@@ -239,6 +239,15 @@ class Characterisation:
         return np.array(values)
 
 
+def middle(values):
+    """The geometric mean of the least and the most value, the one value that lies within the same factor of
+    both. A median can sit at one end of a skewed set."""
+    values = list(values)
+    if not values or min(values) <= 0:
+        raise MeasureError("a capacitance needs at least one run with a positive charge")
+    return (min(values) * max(values)) ** 0.5
+
+
 def cell_lines(work, name):
     module, cell = work.modules[name], work.cells[name]
     groups = work.groups(name)
@@ -263,9 +272,9 @@ def cell_lines(work, name):
     for pin in cell.inputs:
         light = work.capacitances(name, pin, cell.loads[0])
 
-        # A slice's inputs feed chains of pass devices, whose charge depends on the side state and is several
-        # times the median where a feedback pair fights the passed level, so they carry the median and a range.
-        typical = np.median if "SUB" in cell.ports else max
+        # A slice's inputs feed chains of pass devices, whose charge depends on the side state, so they carry
+        # the middle of their runs and a range.
+        typical = middle if "SUB" in cell.ports else max
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {liberty.number(typical(light['rise'] + light['fall']) / liberty.CAP)};",

@@ -49,11 +49,13 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner, netlists, title, seed=None):
-    """Models, conditions and netlists; with a seed, the section's mismatch models and that sample."""
+def header(corner, netlists, title, seed=None, options=OPTIONS):
+    """Models, conditions and netlists; with a seed, the section's mismatch models and that sample. Without
+    options, ngspice keeps its own tolerances, as in the benches that signoff runs."""
     section = corner.section if seed is None else f"{corner.section}_mismatch"
-    lines = [f"* {title}", f".lib cornerMOSlv.lib {section}", f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}", f".option {OPTIONS}"]
+    lines = [f"* {title}", f".lib cornerMOSlv.lib {section}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    if options:
+        lines.append(f".option {options}")
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]

@@ -1,0 +1,179 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from jimco.benches import column, slice_netlist, slice_sizing
+from jimco.benches.slice_netlist import NetlistError, Point
+from jimco.cells import xorxnor2
+from jimco.characterise import liberty, run, spice
+
+ROOT = Path(__file__).parents[1]
+CORNER = spice.corners()["typ_1p20V_25C"]
+
+
+# Netlists
+
+def devices(text):
+    return {words[0]: words for words in (line.split() for line in text.splitlines()) if words and words[0][0] == "X"}
+
+
+def parameters(text):
+    return dict(re.findall(r"^\.param (\w+)=(\S+)$", text, re.M))
+
+
+def test_the_drawn_point_takes_every_size_from_the_cells_cdl():
+    text = slice_netlist.write(Point("drawn"))
+    sizes = parameters(text)
+    assert sizes["a_pass_n_w"] == "0.64u" and sizes["a_pass_p_w"] == "0.82u"
+    assert (sizes["g_feedback_p_w"], sizes["g_feedback_p_l"]) == ("0.3u", "0.26u")
+    assert sizes["carry_out_n_w"] == "0.64u" and sizes["sum_aoi_p_w"] == "0.82u"
+    assert len(devices(text)) == 90
+    assert text.count("\ncw") == len(slice_netlist.layout("jimco_c52_slice").capacitors)
+
+
+def test_a_restoring_pair_drives_the_stage_nets_from_the_inner_outputs():
+    text = slice_netlist.write(Point("a", {("A", "pass_n"): (0.3, 0.13)}, frozenset({"A"})))
+    found = devices(text)
+    assert found["Xa_mn6"][1:4] == ["a", "xa_XNi", "VSS"] and found["Xa_mp7"][1:4] == ["an", "xa_Xi", "VDD"]
+    assert found["Xa_mn1"][1] == "xa_XNi" and found["Xa_mp5"][1:3] == ["xa_XNi", "xa_Xi"]
+    assert found["Xc_mp1"][2:4] == ["a", "b"]
+    assert parameters(text)["a_pass_n_w"] == "0.3u" and parameters(text)["b_pass_n_w"] == "0.64u"
+    assert len(found) == 94
+
+
+def test_a_restoring_pair_behind_anything_but_an_xorxnor_fails():
+    with pytest.raises(NetlistError, match="not sum"):
+        slice_netlist.write(Point("bad", restored=frozenset({"sum"})))
+
+
+def test_a_missing_or_garbled_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(slice_netlist, "EXTRACTED", tmp_path)
+    with pytest.raises(NetlistError, match="run make first"):
+        slice_netlist.write(Point("drawn"))
+    (tmp_path / "jimco_c52_slice.spice").write_text(".subckt jimco_c52_slice a\nCw0 a b one\n.ends\n")
+    with pytest.raises(NetlistError, match="cannot read the capacitor"):
+        slice_netlist.layout("jimco_c52_slice")
+    (tmp_path / "jimco_c52_slice.spice").write_text(".subckt jimco_c52_slice a\nCw0 a b 1e-15\n.ends\n")
+    with pytest.raises(NetlistError, match="no transistor"):
+        slice_netlist.layout("jimco_c52_slice")
+
+
+def test_a_device_that_extraction_does_not_hold_fails():
+    drawn = slice_netlist.layout("jimco_c52_slice")
+    drawn.devices = [device for device in drawn.devices if device[0][1] != "x5"]
+    with pytest.raises(NetlistError, match="0 extracted devices"):
+        slice_netlist.junctions(slice_netlist.slice_placements(), drawn)
+
+
+def test_the_sizing_netlist_at_the_drawn_sizes_runs_as_the_extracted_slice(tmp_path):
+    """The CI's 32 vectors at the typical corner on the extracted slice and on the sizing netlist at the drawn
+    sizes: worst delay, peak current and energy within 5%."""
+    netlist = tmp_path / "sized.spice"
+    netlist.write_text(slice_netlist.write(Point("drawn")))
+    header = slice_sizing.header(CORNER, tmp_path)
+    steps = column.vectors(slice_sizing.VECTORS, slice_sizing.BITS, slice_sizing.SEED)
+    buffer = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
+    jobs = [(name, index, piece) for name, netlists in (("extracted", column.netlists("slices")),
+                                                        ("sized", [netlist, buffer]))
+            for index, piece in enumerate(column.pieces(steps))]
+    netlists = {"extracted": column.netlists("slices"), "sized": [netlist, buffer]}
+
+    def one(job):
+        name, index, piece = job
+        return column.piece(header, netlists[name], piece, slice_sizing.BITS, column.PERIODS[CORNER.name],
+                            tmp_path / name / str(index), "slices")
+
+    with ThreadPoolExecutor(spice.cores()) as pool:
+        found = list(pool.map(one, jobs))
+    half = len(jobs) // 2
+    extracted = column.column_figures("", "extracted", [vector for piece in found[:half] for vector in piece])
+    sized = column.column_figures("", "sized", [vector for piece in found[half:] for vector in piece])
+    assert sized["wrong_vectors"] == extracted["wrong_vectors"] == 0
+    for figure in ("worst_ps", "peak_ua", "energy_fj"):
+        assert sized[figure] == pytest.approx(extracted[figure], rel=0.05), figure
+
+
+def test_a_drawn_xorxnor_pins_upper_capacitance_is_the_liberty_range(tmp_path):
+    """The lone-cell runs of the study against the characterised range of jimco_xorxnor2_1's A."""
+    point = Point("drawn")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(slice_netlist.write_cells(point))
+    jobs = [job for job in slice_sizing.pin_jobs(point, cells, tmp_path) if job[0] == "C" and job[2] == ("A",)]
+    assert len(jobs) == 2
+    results = [(stage, moving, run.transients(cell, CORNER, moving, state, points, where))
+               for stage, cell, moving, state, points, where in jobs]
+    upper = slice_sizing.pin_ranges(results, CORNER)["C", "A"]
+    library = liberty.parse((ROOT / "lib" / "jimco_typ_1p20V_25C.lib").read_text())
+    pin = next(cell for cell in library.all("cell") if cell.name == xorxnor2.NAME).first("pin", "A")
+    stated = max(float(pin.attributes[f"{edge}_capacitance_range"][1]) for edge in ("rise", "fall")) * liberty.CAP
+    assert upper * 1e15 == pytest.approx(stated * 1e15, rel=0.03)
+
+
+# Figures and choice
+
+def figures(wrong=0, late=0, spread=1.3, load=20e-15, limit=23.4e-15, peak=5, rms=3, delay=1.2, energy=1.0):
+    corner = {"column": {"wrong_vectors": wrong, "late_vectors": late, "peak_misses": peak, "rms_misses": rms,
+                         "worst_ratio": delay, "energy_ratio": energy},
+              "charge": {"x1": {"least": 10e-15, "most": 10e-15 * spread, "ratio": spread}},
+              "loads": {"A": {"driver": "A", "load": load, "limit": limit}}}
+    return {"typ_1p20V_25C": corner, "slow_1p08V_125C": corner}
+
+
+def test_a_point_just_past_each_limit_does_not_fit():
+    assert slice_sizing.verdict(figures())["fit"]
+    assert slice_sizing.verdict(figures(spread=1.6))["fit"]
+    assert not slice_sizing.verdict(figures(spread=1.601))["fit"]
+    assert slice_sizing.verdict(figures(load=23.4e-15))["fit"]
+    assert not slice_sizing.verdict(figures(load=23.41e-15))["fit"]
+    assert not slice_sizing.verdict(figures(wrong=1))["fit"]
+    assert not slice_sizing.verdict(figures(late=1))["fit"]
+    failed = figures() | {"slow_1p08V_125C": {"error": "did not settle"}}
+    assert slice_sizing.verdict(failed) == {"right": False, "fit": False}
+
+
+def test_points_rank_by_noise_then_delay_in_either_order():
+    found = {"quiet_slow": figures(peak=1, rms=0, delay=1.4), "quiet_fast": figures(peak=0, rms=1, delay=1.1),
+             "loud": figures(peak=4, delay=0.9), "broken": figures(wrong=1, peak=0, rms=0)}
+    for order in (list(found), list(found)[::-1]):
+        assert slice_sizing.ranked({name: found[name] for name in order}) == ["quiet_fast", "quiet_slow", "loud"]
+
+
+def test_the_upper_capacitance_is_the_largest_in_either_order():
+    small = run.Result(None, charges={("A", "rise"): 12e-15 * CORNER.vdd, ("A", "fall"): -14e-15 * CORNER.vdd})
+    large = run.Result(None, charges={("A", "rise"): -40e-15 * CORNER.vdd, ("A", "fall"): 30e-15 * CORNER.vdd})
+    for results in ([small, large], [large, small]):
+        assert slice_sizing.pin_ranges([("C", ("A",), results)], CORNER)["C", "A"] * 1e15 == pytest.approx(40)
+
+
+def test_a_load_is_its_driven_pins_and_its_wire_against_the_drivers_limit():
+    """C drives G's A and cout2's S: 30 + 3 fF of pins and 4 fF of wire, against 23.4 fF unrestored and the
+    grid's largest load behind a restoring pair."""
+    ranges = {key: 1e-15 for net, _ in slice_sizing.tree_outputs() for key in slice_sizing.driven(net)}
+    ranges |= {("G", "A"): 30e-15, ("cout2", "S"): 3e-15}
+    wiring = {net: 4e-15 for net, _ in slice_sizing.tree_outputs()}
+    found = slice_sizing.loads(Point("drawn"), ranges, wiring)["C"]
+    assert (found["driver"], found["load"] * 1e15, found["limit"]) == ("C", pytest.approx(37), 23.4e-15)
+    assert slice_sizing.loads(Point("c", restored=frozenset({"C"})), ranges, wiring)["C"]["limit"] == run.LOADS[-1]
+    with pytest.raises(slice_sizing.MeasureError, match="no capacitance"):
+        slice_sizing.loads(Point("drawn"), {}, wiring)
+
+
+def test_the_choice_takes_the_best_fit_whose_samples_are_all_clean():
+    found = {"first": figures(peak=0, rms=0), "second": figures(peak=1), "third": figures(peak=2)}
+    clean = {(process, seed): (0, 0) for process in slice_sizing.SKEWED for seed in (1, 2)}
+    late = clean | {("ss", 2): (0, 1)}
+    assert slice_sizing.choose(found, {"first": late, "second": clean, "third": clean})[0] == "second"
+    assert slice_sizing.choose(found, {"first": clean, "second": clean, "third": clean})[0] == "first"
+    name, text = slice_sizing.choose(found, {"first": late, "second": late, "third": late})
+    assert name is None and "none is chosen" in text
+    name, text = slice_sizing.choose({"broken": figures(wrong=1)}, {})
+    assert name is None and "No design point" in text
+
+
+def test_the_design_points_are_at_most_40_with_the_drawn_slice_first():
+    found = slice_sizing.points()
+    assert found[0] == Point("drawn") and len(found) <= 40
+    assert len({point.name for point in found}) == len(found)
+    assert all(point.restored <= set(slice_sizing.TREE) for point in found)
