@@ -49,11 +49,10 @@ class Device:
 @dataclass(frozen=True)
 class Point:
     """A design point: sizes as (width, length) in um by stage and group, and the XOR-XNOR stages with a
-    restoring pair. max_capacitance gives an unrestored stage's output limit where it is not the cell's own."""
+    restoring pair."""
     name: str
     sizes: dict = field(default_factory=dict)
     restored: frozenset = frozenset()
-    max_capacitance: dict = field(default_factory=dict)
 
     def size(self, stage, group, drawn):
         return self.sizes.get((stage, group), RESTORE_SIZE.get(group, drawn))

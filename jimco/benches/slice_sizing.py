@@ -22,7 +22,7 @@ VECTORS = 32
 SEED = 1
 SAMPLES = 30
 
-# The plan's first rule: each input's charge over all side states within this factor from least to most
+# Each input's charge over all its side states must stay within this factor from least to most
 CHARGE_SPREAD = 1.6
 
 # An unrestored XOR-XNOR keeps its cell's limit; a restoring pair's outputs take the grid's largest load, as
@@ -38,7 +38,7 @@ TREE = ("A", "B", "C", "F", "G")
 
 def scaled(stages, factor, groups=("pass_n", "pass_p", "stack_n", "stack_p")):
     """Drawn sizes of the stages' groups times factor, at the drawn lengths."""
-    drawn = {"pass_n": 0.64, "pass_p": 0.82, "stack_n": 0.64, "stack_p": 0.82, "feedback_n": 0.64}
+    drawn = {"pass_n": 0.64, "pass_p": 0.82, "stack_n": 0.64, "stack_p": 0.82}
     return {(stage, group): (round(drawn[group] * factor, 2), 0.13) for stage in sorted(stages) for group in groups}
 
 
@@ -60,52 +60,37 @@ def feedback(stages, nmos, pmos):
 def points():
     """The fixed list of design points, the drawn slice first."""
     four, five = frozenset(FIRST + SECOND), frozenset(TREE)
-    small, tiny, drawn, large = (0.3, 0.45), (0.15, 0.22), (0.64, 0.82), (1.0, 1.3)
-    weak_n = lambda stages: feedback(stages, (0.3, 0.26), (0.3, 0.26))
+    small, tiny = (0.3, 0.45), (0.15, 0.22)
     weak = lambda stages: feedback(stages, (0.3, 0.26), (0.15, 0.26))
 
-    # The trial's restorations, at the drawn sizes, and a ladder of limits without any
+    # The trial's restorations at the drawn sizes, and a small pair behind A, B, C and F
     found = [Point("drawn"),
              Point("restore_c", restored=frozenset(SECOND)),
              Point("restore_ab", restored=frozenset(("A", "B"))),
              Point("restore_abcf", restored=four),
-             Point("restore_all", restored=five),
-             Point("ladder", max_capacitance={"A": 90e-15, "B": 90e-15, "C": 60e-15, "F": 60e-15}),
-             Point("abcf_small", restore(four, *small), four),
-             Point("abcf_large", restore(four, *large), four)]
+             Point("abcf_small", restore(four, *small), four)]
 
     # Narrow pass devices behind a small pair, with the feedback pair as drawn and weakened
-    for factor in (0.66, 0.47):
-        tag = f"pass{round(factor * 100)}"
-        base = scaled(four, factor) | restore(four, *small)
-        found += [Point(f"abcf_{tag}_small", base, four),
-                  Point(f"abcf_{tag}_small_weak_n", base | weak_n(four), four),
-                  Point(f"abcf_{tag}_small_weak", base | weak(four), four)]
+    found += [Point("abcf_pass66_small_weak", scaled(four, 0.66) | restore(four, *small) | weak(four), four),
+              Point("abcf_pass47_small", scaled(four, 0.47) | restore(four, *small), four),
+              Point("abcf_pass47_small_weak", scaled(four, 0.47) | restore(four, *small) | weak(four), four),
+              Point("abcf_pass47_tiny_weak", scaled(four, 0.47) | restore(four, *tiny) | weak(four), four)]
 
-    # The pair's size where the pass devices are narrowest and the feedback weak
-    base = scaled(four, 0.47) | weak(four)
-    found += [Point(f"abcf_pass47_{name}_weak", base | restore(four, *size), four)
-              for name, size in (("tiny", tiny), ("drawn", drawn), ("large", large))]
+    # The narrowest pass devices, with a small and a tiny pair
     narrowest = scaled(four, 0.3) | weak(four)
     found += [Point(f"abcf_pass30_{name}_weak", narrowest | restore(four, *size), four)
               for name, size in (("small", small), ("tiny", tiny))]
 
     # Restored G as well, and a narrow first level alone, where the inputs' charge is drawn
-    found += [Point(f"all_pass{round(factor * 100)}_small_weak",
-                    scaled(five, factor) | restore(five, *small) | weak(five), five) for factor in (0.66, 0.47)]
-    found.append(Point("abcf_first47_small_weak", scaled(FIRST, 0.47) | restore(four, *small) | weak(four), four))
+    found += [Point("all_pass47_small_weak", scaled(five, 0.47) | restore(five, *small) | weak(five), five),
+              Point("abcf_first47_small_weak", scaled(FIRST, 0.47) | restore(four, *small) | weak(four), four)]
 
     # Output drive on the narrow weak point
     base = next(point for point in found if point.name == "abcf_pass47_small_weak")
     muxes = ("cout1", "cout2", "carry")
     found += [Point("abcf_pass47_small_weak_mux15", base.sizes | drive(muxes, ("out_n", "out_p"), 1.5), four),
-              Point("abcf_pass47_small_weak_mux07", base.sizes | drive(muxes, ("out_n", "out_p"), 0.7), four),
-              Point("abcf_pass47_small_weak_xor15", base.sizes | drive(("sum",), ("aoi_n", "aoi_p"), 1.5), four),
               Point("abcf_pass47_small_weak_drive15", base.sizes | drive(muxes, ("out_n", "out_p"), 1.5)
                     | drive(("sum",), ("aoi_n", "aoi_p"), 1.5), four)]
-
-    # The restored second level alone, with a narrow first level driving it
-    found.append(Point("restore_c_pass66", scaled(FIRST, 0.66), frozenset(SECOND)))
     if len(found) > 40 or len({point.name for point in found}) != len(found):
         raise ValueError("the design points must be at most 40, each with its own name")
     return found
@@ -140,7 +125,7 @@ def routing():
 def limit(point, stage):
     if stage in point.restored:
         return RESTORED_LIMIT
-    return point.max_capacitance.get(stage, xorxnor2.MAX_CAPACITANCE["X"])
+    return xorxnor2.MAX_CAPACITANCE["X"]
 
 
 def pin_jobs(point, cells, folder):
@@ -318,8 +303,7 @@ def mismatch(point, work, workers):
 def described(point):
     """A point's sizes that differ from the drawn ones, as text."""
     sizes = "; ".join(f"{stage} {group} {width:g}/{length:g}" for (stage, group), (width, length) in sorted(point.sizes.items()))
-    limits = "; ".join(f"{stage} {value * 1e15:g} fF" for stage, value in sorted(point.max_capacitance.items()))
-    return sizes or ("max_capacitance " + limits if limits else "drawn")
+    return sizes or "drawn"
 
 
 def plot(found, path):
@@ -360,7 +344,7 @@ def report(chosen_points, found, samples, choice, revision, svg):
              "point's cells as the characteriser would write them, plus the drawn slice's routing on that net. "
              f"A point fits when it is right at both corners, its inputs' charge stays within a factor of "
              f"{CHARGE_SPREAD} from least to most, and no load passes its driver's max_capacitance (23.4 fF for an "
-             f"unrestored XOR-XNOR unless the point sets a ladder, {RESTORED_LIMIT * 1e15:g} fF behind a restoring "
+             f"unrestored XOR-XNOR, {RESTORED_LIMIT * 1e15:g} fF behind a restoring "
              "pair). Fitting points are ranked by fewest peak and RMS misses at both corners, then by the lowest "
              f"worst delay ratio, and the best three run the cascade bench at ss and sf with {SAMPLES} mismatch "
              "samples each.", "",

@@ -86,6 +86,9 @@ ramp plus 60 ns/pF. Each input of the (5:2) slice has up to 64 side states, so i
 by the levels of the nets that feed the arc's paths from outside, and of the other input of every
 XOR-XNOR that a net of the path drives, and run one state of each group. Its Liberty has one arc
 from each input to each output without a when, which holds the slowest state at each grid point.
+An input's charge depends on its side state, so its capacitance is the geometric mean of the least
+and the most charge over its runs at the lightest point, the one value within the same factor of
+both, and its capacitance range gives the two ends.
 
 ## Benches
 
