@@ -11,13 +11,13 @@ cout1 and cout2 leave on the right edge on the tracks on which cin1 and cin2 ent
 
 | Pin | Direction | Edge | Capacitance, typical (fF) | Description |
 |---|---|---|---|---|
-| x1 | input | top | 18.85 | operand bit |
-| x2 | input | top | 16.06 | operand bit |
-| x3 | input | top | 14.64 | operand bit |
-| x4 | input | top | 16.13 | operand bit |
-| x5 | input | top | 16.73 | operand bit |
-| cin1 | input | left | 16.22 | carry in, from cout1 of the next lower bit |
-| cin2 | input | left | 9.88 | carry in, from cout2 of the next lower bit |
+| x1 | input | top | 29.15 | operand bit |
+| x2 | input | top | 27.00 | operand bit |
+| x3 | input | top | 26.34 | operand bit |
+| x4 | input | top | 29.07 | operand bit |
+| x5 | input | top | 21.75 | operand bit |
+| cin1 | input | left | 24.42 | carry in, from cout1 of the next lower bit |
+| cin2 | input | left | 9.09 | carry in, from cout2 of the next lower bit |
 | sum | output | bottom |  | sum |
 | carry | output | bottom |  | carry to the next higher bit |
 | cout1 | output | right |  | carry out to cin1 of the next higher bit |

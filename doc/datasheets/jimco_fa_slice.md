@@ -9,9 +9,9 @@ The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco
 
 | Pin | Direction | Edge | Capacitance, typical (fF) | Description |
 |---|---|---|---|---|
-| A | input | top | 17.70 | addend |
-| B | input | top | 14.06 | addend |
-| CI | input | left | 7.96 | carry in |
+| A | input | top | 20.85 | addend |
+| B | input | top | 15.44 | addend |
+| CI | input | left | 7.92 | carry in |
 | S | output | bottom |  | sum |
 | CO | output | right |  | carry out |
 | VDD | supply | | | power |
