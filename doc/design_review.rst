@@ -602,3 +602,58 @@ review of the plan changed then added P4.
        point.
      - The cut is measured as for N4. The array part is not built yet
        (``plan:array:jimco_c52_col2``).
+   * - N2
+     - The slice's inputs drive three levels of pass devices with no
+       restoring stage, so it loses to the kit column on delay, energy and
+       noise, and restoring pairs trade one for the other.
+     - high
+     - The slice is sized as a whole on the column bench, over a fixed list
+       of design points, by the plan's order of weight and its three rules.
+     - ``make slice-sizing`` at fd453dc (doc/results/slice_sizing.md): 15
+       points, each right at both corners on the CI's 32 vectors. Restoring
+       A, B, C and F cut the worst delay to 1.23 of the kit's but raised the
+       noise misses from 57 to 112 over both corners; narrow, weak points
+       reached 28 misses at 2.60 times the delay. No point meets the charge
+       rule, so none is chosen (``plan:miss:slice_sizing``) and c52_vs_kit
+       still runs the drawn slice. tests/test_slice_sizing.py holds the
+       sizing netlist at the drawn sizes to the extracted slice within 5%
+       in worst delay, peak current and energy.
+   * - N3
+     - x1's charge runs from 11.6 to 73.4 fF over its 64 side states, and
+       in the routed block eight XOR-XNOR outputs carry 37 to 42 fF against
+       23.4 fF.
+     - high
+     - Each slice input's charge stays within a factor of 1.6 over its side
+       states (the plan's figure, tighter than the review's 1.8), and every
+       net within its driver's max_capacitance.
+     - The study walks every input through its 64 side states at both
+       corners for every point (jimco/benches/charge.py;
+       tests/test_charge.py compares x1's walk with the characteriser's
+       charges at typ). The drawn slice spreads 6.56 and no point reaches
+       1.6. The test on the extracted slice and the block's list wait for
+       the drawn, sized slice (``plan:miss:block_max_capacitance``).
+   * - P1
+     - An unrestored XOR-XNOR that feeds another carries at least that
+       cell's max_capacitance plus its own charge, which a physical-charge
+       figure misses.
+     - high
+     - The study judges each XOR-XNOR output's load as OpenSTA does: the
+       upper ends of its driven pins' capacitance ranges from lone-cell runs
+       of the point's cells, plus the drawn slice's wire on that net.
+     - tests/test_slice_sizing.py holds a drawn XOR-XNOR pin's upper end to
+       the Liberty range within 3% and checks a load's sum by hand. In the
+       study the drawn slice loads A with 46.7 fF against 23.4 fF, and every
+       point that restores A, B, C and F stays within 0.54 of its limits.
+       The test that reads the written Liberty for each link of the block
+       waits for the sized cells.
+   * - P2
+     - One value lies within 1.35 of both ends of a spread only near their
+       geometric mean, and the median can sit at one end.
+     - high
+     - Slice inputs carry the geometric mean of their least and most charge;
+       the spread is held to 1.6.
+     - tests/test_characterise.py checks the choice on a skewed set in both
+       orders. With the drawn slice's spread of 6.4, x1's typical
+       capacitance of 29.15 fF is above the 11.97 to 20.86 fF of signoff's
+       states, so the arcs item is on the pending list until the slice is
+       sized.

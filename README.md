@@ -111,6 +111,31 @@ benches over feedback-pair sizes and writes doc/results/xorxnor_sizing.md. pytes
 bench at the skewed model sections, which signoff does not: 30 mismatch samples each at ss and sf
 and the nominal bench at fs, all at 1.08 V and 125 C.
 
+## Sizing the slice
+
+`make slice-sizing` runs the fixed list of design points in jimco/benches/slice_sizing.py and writes
+doc/results/slice_sizing.md with a plot of worst delay against peak misses. Each point is a schematic
+netlist of jimco_c52_slice, written from the slice's cell table by jimco/benches/slice_netlist.py with
+every size a parameter and each net's wiring capacitance from the extracted slice. A restoring
+inverter pair sits inside its stage, with 0.5 fF on each inner net. The points vary which XOR-XNOR
+stages are restored and the pair's size, the pass and stack widths of the restored stages, the
+feedback pair, and the output drive of the muxes and of the output XOR.
+
+Each point runs at both corners as a 4-bit column against the kit column on the CI's 32 vectors. Each
+of its seven inputs walks its 64 side states in one transient at the lightest slice grid point, and
+lone-cell runs of the point's cells give the upper ends of the driven pins' capacitance ranges, which
+with the extracted wire are each XOR-XNOR output's load as OpenSTA reads it. A point fits when it is
+right at both corners, no input's charge spreads past 1.6 from least to most, and no load passes its
+driver's max_capacitance. The best three fitting points also run the cascade bench at ss and sf with
+30 mismatch samples each. The run is not part of CI; tests/test_slice_sizing.py is, and it holds the
+sizing netlist at the drawn sizes to the extracted slice within 5% on the 32 vectors at typ.
+
+The run at fd453dc took 15 points. Every point is right at both corners, and every point that restores
+A, B, C and F keeps each load within its limit (at most 0.54 of it), but no point meets the charge
+rule: the least spread is 1.97 (abcf_small at the slow corner), and x5, which reaches F's outputs
+through its pass devices, has the widest spread at every such point. So no point is chosen, and the
+drawn slice stays as it is.
+
 ## Use
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. Set up once, then build and run the tests:
