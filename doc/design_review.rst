@@ -641,11 +641,12 @@ review of the plan changed then added P4.
        upper ends of its driven pins' capacitance ranges from lone-cell runs
        of the point's cells, plus the drawn slice's wire on that net.
      - tests/test_slice_sizing.py holds a drawn XOR-XNOR pin's upper end to
-       the Liberty range within 3% and checks a load's sum by hand. In the
-       study the drawn slice loads A with 46.7 fF against 23.4 fF, and every
-       point that restores A, B, C and F stays within 0.54 of its limits.
-       The test that reads the written Liberty for each link of the block
-       waits for the sized cells.
+       the Liberty range within 3% and a load to the sum of its pins' upper
+       ends and its wire on a small case. In the study the drawn slice loads
+       A with 46.7 fF against 23.4 fF, and every point that restores A, B, C
+       and F stays within 0.54 of its limits. The test that reads the
+       written Liberty for each link of the block waits for the sized cells
+       (``plan:test:link_loads``).
    * - P2
      - One value lies within 1.35 of both ends of a spread only near their
        geometric mean, and the median can sit at one end.
@@ -656,4 +657,5 @@ review of the plan changed then added P4.
        orders. With the drawn slice's spread of 6.4, x1's typical
        capacitance of 29.15 fF is above the 11.97 to 20.86 fF of signoff's
        states, so the arcs item is on the pending list until the slice is
-       sized.
+       sized. The test of every state against the written value waits for
+       the sized slice (``plan:test:input_charge``).
