@@ -2,8 +2,9 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/jimco.toml
 
-# Kit cells extracted for the second checks of our measurements and the benches around our cells
-KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1
+# Kit cells extracted for the second checks of our measurements, the benches around our cells and the
+# decap datasheet
+KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1 sg13g2_decap_4 sg13g2_decap_8
 
 # Wall and CPU time of a step, added to build/steps.txt, which .ci/run prints
 timed = mkdir -p build && /usr/bin/time -a -o build/steps.txt -f "$(1) %e %U %S"

@@ -659,3 +659,25 @@ review of the plan changed then added P4.
        states, so the arcs item is on the pending list until the slice is
        sized. The test of every state against the written value waits for
        the sized slice (``plan:test:input_charge``).
+   * - N6
+     - cin1 of bit 0 enters F's pass devices, so a column whose bit 0 takes
+       its carries from outside needs a strong driver there, or F latches as
+       C and G did in L1.
+     - medium
+     - jimco_c52_drv drives cin1 and cin2 through buffers sized for the
+       slice's carry inputs.
+     - Not covered yet. The driver slice and its bench in front of one
+       (5:2) slice are not built (``plan:slice:jimco_c52_drv``).
+   * - P5
+     - c52_vs_kit draws its current from an ideal source, and a capacitor
+       across an ideal source carries none, so a decap study on that bench
+       would show no effect for any decap.
+     - medium
+     - The decap study feeds both columns through the same stated supply
+       impedance, the rails and straps of the block and a package
+       inductance.
+     - Not covered yet. jimco_decap_slice is drawn and signed off in drc,
+       lvs, pex, lef and original, and its datasheet gives its capacitance
+       per um from an AC run, which tests/test_decap.py holds to an ideal
+       10 fF capacitor and to the kit's decap_4 and decap_8. The study
+       with the supply impedance is not run (``plan:study:decap``).

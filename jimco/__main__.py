@@ -7,7 +7,7 @@ from pathlib import Path
 from jimco import datasheet
 from jimco.cells import CELLS
 from jimco.lef import block, macro, site
-from jimco.slices import SLICES
+from jimco.slices import SLICES, SUPPORT
 from jimco.verilog import model
 
 
@@ -18,7 +18,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="folder that receives gds, lef and verilog")
     args = parser.parse_args(argv)
 
-    every = CELLS | SLICES
+    every = CELLS | SLICES | SUPPORT
     unknown = [name for name in args.cells if name not in every]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(every)}")
@@ -38,12 +38,14 @@ def main(argv=None):
         if args.view in ("lef", "all"):
             path = out / "lef" / f"{name}.lef"
             path.parent.mkdir(parents=True, exist_ok=True)
-            writer = block if name in SLICES else macro
-            path.write_text(writer(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
+            if name in CELLS:
+                path.write_text(macro(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
+            else:
+                path.write_text(block(cell, ports, module.FUNCTIONS, "python -m jimco lef", getattr(module, "FEEDS", {})))
         if args.view in ("verilog", "all"):
             path = out / "verilog" / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(model(name, ports, module.FUNCTIONS, "python -m jimco verilog"))
+            path.write_text(model(name, ports, module.FUNCTIONS, "python -m jimco verilog", feeds=getattr(module, "FEEDS", {})))
     return 0
 
 

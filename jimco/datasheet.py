@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from jimco import golden
-from jimco.benches import drive, levels, slice_walk
+from jimco.benches import decap, drive, levels, slice_walk
 from jimco.characterise import liberty, spice
 from jimco.characterise.run import LOADS, SLEWS, SLICE_LOADS, SLICE_SLEWS
 from jimco.frame import SITE_HEIGHT, SITE_WIDTH
-from jimco.slices import SLICES
+from jimco.slices import SLICES, SUPPORT
 
 ROOT = Path(__file__).parents[1]
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -350,10 +350,92 @@ def slice_sheet(module, loaded, bench):
     return "\n".join(lines)
 
 
+# Support slices beside the kit's cells of the same job
+SUPPORT_KIT = {"jimco_fill_slice_1": ["sg13g2_fill_1"], "jimco_fill_slice_2": ["sg13g2_fill_2"],
+               "jimco_fill_slice_4": ["sg13g2_fill_4"], "jimco_tap_slice": [],
+               "jimco_decap_slice": ["sg13g2_decap_4", "sg13g2_decap_8"]}
+FEED_PINS = {"feed1": "carry feed-through on track 2, from cout1 on the left to cin1 on the right",
+             "feed2": "carry feed-through on track 3, from cout2 on the left to cin2 on the right"}
+SUPPORT_TEXT = {
+    "jimco_fill_slice": "The slice is a spacer of {columns} with the frame of every slice (rails, NWell, ntap1 under "
+                        "VDD and the quiet tap line) and no device. It has no supply straps.",
+    "jimco_tap_slice": "The slice adds a ptap1 strip on SUB above the VSS rail, joined to the tap line on Metal2, and "
+                       "an ntap1 block on VDD under the rail's ntap1, for a column that needs more substrate and well "
+                       "contacts than its slices hold. It carries one VSS and one VDD strap on Metal4.",
+    "jimco_decap_slice": "The slice holds two NMOS with their gates on VDD and two PMOS with their gates on VSS, "
+                         "each 1 um long, as the kit's decap cells are drawn. It carries one VSS and one VDD strap "
+                         "on Metal4.",
+}
+
+
+def decap_figures(names, widths, folder):
+    """Capacitance and leakage between VDD and VSS of each cell at each corner, from its extracted netlist."""
+    found = {}
+    for name in names:
+        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not netlist.exists():
+            raise FileNotFoundError(f"{netlist} is missing: run make first")
+        for corner in CORNERS:
+            found[name, corner] = decap.measure(netlist, name, widths[name], spice.corners()[corner],
+                                                Path(folder) / name / corner)
+    return found
+
+
+def support_sheet(module, loaded, folder):
+    name = module.NAME
+    drawing = module.draw()
+    width, height = drawing.width / 1000, drawing.height / 1000
+    typical_kit = loaded[CORNERS[0]][1]
+    family = "jimco_fill_slice" if name.startswith("jimco_fill_slice") else name
+    columns = f"{module.sites} column{'s' if module.sites > 1 else ''} (0.48 um each)"
+    lines = ["<!-- Written by python -m jimco datasheet from the drawn slice, the kit's Liberty and the extracted "
+             "netlists; do not edit. -->", f"# {name}", "", SUPPORT_TEXT[family].format(columns=columns), "",
+             "The carry tracks run through on Metal3, so the slice can stand between two (5:2) slices or between a "
+             "slice and an end slice of a column.", ""]
+
+    lines += ["## Ports", "", "| Pin | Direction | Edge | Description |", "|---|---|---|---|"]
+    for pin in module.PORTS.split():
+        if pin in SUPPLY_PINS:
+            lines.append(f"| {pin} | supply | | {SUPPLY_PINS[pin]} |")
+        else:
+            lines.append(f"| {pin} | inout | left and right | {FEED_PINS[pin]} |")
+    lines += ["", "SUB must be tied to 0 V.", ""]
+
+    kits = SUPPORT_KIT[name]
+    widths = {kit: float(cell_group(typical_kit, kit).attributes["area"]) / (SITE_HEIGHT / 1000) for kit in kits}
+    lines += ["## Size", "", "| | Width (um) | Height (um) | Area (um2) |", "|---|---|---|---|",
+              f"| {name} | {width:.2f} | {height:.2f} | {width * height:.3f} |"]
+    lines += [f"| {kit} | {widths[kit]:.2f} | {SITE_HEIGHT / 1000:.2f} | {widths[kit] * SITE_HEIGHT / 1000:.3f} |"
+              for kit in kits]
+    lines.append("")
+    if kits:
+        lines += ["The kit's width is its Liberty area over its row height.", ""]
+
+    if name == "jimco_decap_slice":
+        widths[name] = width
+        found = decap_figures([name] + kits, widths, folder)
+        lines += ["## Decoupling", "",
+                  "Capacitance is taken between VDD and VSS at the corner's supply from a small-signal AC run at "
+                  "1 MHz, with SUB and the feed-throughs at 0 V. Leakage is the DC current from VDD.", "",
+                  "| Cell | Corner | Capacitance (fF) | Capacitance per um (fF/um) | Leakage per um (pA/um) |",
+                  "|---|---|---|---|---|"]
+        for cell in [name] + kits:
+            for corner in CORNERS:
+                figures = found[cell, corner]
+                lines.append(f"| {cell} | {corner} | {figures['capacitance'] * 1e15:.2f} | "
+                             f"{figures['capacitance_per_um'] * 1e15:.2f} | {figures['leakage_per_um'] * 1e12:.1f} |")
+        lines += ["", "The figures come from jimco/benches/decap.py, run by `python -m jimco datasheet` on the netlists "
+                  "of `signoff extract`.", ""]
+    return "\n".join(lines)
+
+
 def write(modules, folder):
     loaded = {corner: libraries(corner) for corner in CORNERS}
     Path(folder).mkdir(parents=True, exist_ok=True)
     for module in modules:
+        if module.NAME in SUPPORT:
+            (Path(folder) / f"{module.NAME}.md").write_text(support_sheet(module, loaded, Path(folder).parent / "decap"))
+            continue
         if module.NAME in SLICES:
             # Find a missing cell before the bench, which takes minutes
             for corner in CORNERS:

@@ -10,11 +10,13 @@ def microns(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-def direction(net, functions):
+def direction(net, functions, feeds=()):
     if net in ("VDD", "VSS", "SUB"):
         return ["DIRECTION INOUT ;", f"USE {'POWER' if net == 'VDD' else 'GROUND'} ;", "SHAPE ABUTMENT ;"]
     if net in functions:
         return ["DIRECTION OUTPUT ;", "USE SIGNAL ;"]
+    if net in feeds:
+        return ["DIRECTION INOUT ;", "USE SIGNAL ;"]
     return ["DIRECTION INPUT ;", "USE SIGNAL ;"]
 
 
@@ -57,7 +59,7 @@ def inside(box, boxes):
                for other in boxes)
 
 
-def block(drawing, ports, functions, command):
+def block(drawing, ports, functions, command, feeds=()):
     """A slice as a block: pins where its pin shapes are, every other metal shape as an obstruction."""
     pins = {net: {metal: drawing.on(f"{metal}.pin", net) for metal in BLOCK_METALS} for net in ports}
     lines = [f"# Written by {command} from the drawn shapes; do not edit.",
@@ -65,7 +67,7 @@ def block(drawing, ports, functions, command):
              f"MACRO {drawing.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {drawing.name} 0 0 ;",
              f"  SIZE {microns(drawing.width)} BY {microns(drawing.height)} ;", "  SYMMETRY X Y ;"]
     for net in ports:
-        lines += [f"  PIN {net}"] + [f"    {line}" for line in direction(net, functions)] + ["    PORT"]
+        lines += [f"  PIN {net}"] + [f"    {line}" for line in direction(net, functions, feeds)] + ["    PORT"]
         for metal in BLOCK_METALS:
             if pins[net][metal]:
                 lines += [f"      LAYER {metal} ;"] + [f"        RECT {microns(b.x0)} {microns(b.y0)} {microns(b.x1)} "

@@ -37,14 +37,16 @@ def delays(name, path=TIMING_LIBERTY):
     return found
 
 
-def model(name, ports, functions, command, path=TIMING_LIBERTY):
+def model(name, ports, functions, command, path=TIMING_LIBERTY, feeds=()):
+    """A feed-through port is an inout that the module leaves alone: its two edges are one net."""
     signals = [port for port in ports if port not in ("VDD", "VSS", "SUB")]
-    inputs = [port for port in signals if port not in functions]
+    inputs = [port for port in signals if port not in functions and port not in feeds]
     lines = [f"// Written by {command}; do not edit.",
              "`timescale 1ns/1ps", "`celldefine",
              f"module {name} ({', '.join(signals)});"]
     lines += [f"  input {port};" for port in inputs]
     lines += [f"  output {port};" for port in functions]
+    lines += [f"  inout {port};" for port in signals if port in feeds]
     lines += [""]
     lines += [f"  assign {port} = {expression(function)};" for port, function in functions.items()]
     paths = delays(name, path)

@@ -1,0 +1,5 @@
+* jimco_fill_slice_4: spacer of 4 columns (0.48 um each) with the carry tracks fed through
+* Schematic written by hand. It holds no device; ntap1 and ptap1 are wires.
+.SUBCKT jimco_fill_slice_4 feed1 feed2 VDD VSS SUB
+*.PININFO feed1:B feed2:B VDD:B VSS:B SUB:B
+.ENDS

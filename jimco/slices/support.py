@@ -1,0 +1,212 @@
+"""Support slices without logic: spacers, taps and decap, each with the carry tracks fed through."""
+
+from dataclasses import dataclass, field
+
+from jimco import slice as frame
+from jimco.drawing import Box, Drawing, DrawingError
+from jimco.cells.common import gate_tap
+from jimco.frame import NMOS_BOTTOM, NWELL_BOTTOM, PMOS_TOP, PSD_BOTTOM, SITE_HEIGHT, row_frame
+from jimco.primitives import Diffusion, fingers, stack, tap_strip
+from jimco.rules import RULES
+
+# Feed-through nets on the carry tracks: cout1 and cout2 of the slice on the left reach cin1 and cin2 of the
+# slice on the right through them.
+FEEDS = {"feed1": frame.CARRY_TRACKS[0], "feed2": frame.CARRY_TRACKS[1]}
+PORTS = "feed1 feed2 VDD VSS SUB"
+
+
+@dataclass
+class Spacer:
+    """The row frame of a given number of sites, placed as the slice's only cell."""
+    sites: int
+    PORTS: str = "VDD VSS"
+
+    def draw(self, ptap=True):
+        return row_frame(f"spacer_{self.sites}", self.sites, ptap)
+
+
+def feed_wire(drawing, net, track, width):
+    """A Metal3 wire on the track from edge to edge, which is the pin on both sides.
+
+    A wire too short for M3.d alone grows away from the other carry track in its middle, clear of the edges,
+    so that it keeps the track spacing to a neighbour's wire that ends near the shared edge."""
+    half = RULES.nm("Mn.a") // 2
+    y = frame.TRACKS[track]
+    drawing.pin(net, "Metal3.drawing", Box(0, y - half, width, y + half))
+    shortfall = round(RULES["Mn.d"] * 1e6) - width * 2 * half
+    if shortfall <= 0:
+        return
+    inset = RULES.nm("Mn.b") // 2
+    length = width - 2 * inset
+    if length <= 0:
+        raise DrawingError(f"a {width} nm slice is too narrow for a feed wire of Mn.d")
+    grow = -(-shortfall // length)
+    grow += -grow % RULES.grid
+    outward = -1 if track == min(FEEDS.values()) else 1
+    edge = y + outward * half
+    drawing.pin(net, "Metal3.drawing", Box(inset, min(edge, edge + outward * grow), width - inset,
+                                           max(edge, edge + outward * grow)))
+
+
+def tap_line_implant(drawing):
+    """The tap line's pSD, grown upwards where the slice is too narrow for pSD.k; nothing of a neighbour's comes
+    that low."""
+    implant = max((shape.box for shape in drawing.shapes if shape.layer == "pSD.drawing" and shape.box.y0 < frame.VSS_Y),
+                  key=lambda box: box.width)
+    area = round(RULES["pSD.k"] * 1e6)
+    if implant.width * implant.height >= area:
+        return
+    height = -(-area // implant.width)
+    height += -height % RULES.grid
+    drawing.add("pSD.drawing", Box(implant.x0, implant.y0, implant.x1, implant.y0 + height))
+
+
+# Decap devices: two long gates a row, as in the kit's decap cells. The NMOS gate sits on VDD and the PMOS
+# gate on VSS, each reached by a Metal1 strap that runs over the other row's gate to the far rail.
+DECAP_LENGTH = 1000
+DECAP_NMOS = 800
+DECAP_PMOS = 1000
+PAD_SHIFT = 250
+
+
+@dataclass
+class Decap:
+    """MOS capacitance between VDD and VSS in the row frame of a given number of sites."""
+    sites: int
+    PORTS: str = "VDD VSS"
+
+    def draw(self, ptap=True):
+        cell = row_frame(f"decap_{self.sites}", self.sites, ptap)
+        contact, enclosure, spacing = RULES.nm("Cnt.a"), RULES.nm("Cnt.c"), RULES.nm("Cnt.b")
+        half = contact // 2
+        end = enclosure + contact + RULES.nm("Cnt.f")
+        middle = 2 * RULES.nm("Cnt.f") + contact
+        length = 2 * end + middle + 2 * DECAP_LENGTH
+        left = (cell.width - length) // 2
+        left -= left % RULES.grid
+
+        # Device rows
+        def contacts(bottom, width):
+            first, last = bottom + enclosure + half, bottom + width - enclosure - half
+            return tuple(range(first, last + 1, contact + spacing))
+
+        n_y = contacts(NMOS_BOTTOM, DECAP_NMOS)
+        p_bottom = PMOS_TOP - DECAP_PMOS
+        p_y = contacts(p_bottom, DECAP_PMOS)
+        n_row = fingers(cell, "nmos", DECAP_NMOS, DECAP_LENGTH, left, NMOS_BOTTOM,
+                        [Diffusion("VSS", n_y), Diffusion("VSS", n_y), Diffusion("VSS", n_y)], ["VDD", "VDD"])
+        p_row = fingers(cell, "pmos", DECAP_PMOS, DECAP_LENGTH, left, p_bottom,
+                        [Diffusion("VDD", p_y), Diffusion("VDD", p_y), Diffusion("VDD", p_y)], ["VSS", "VSS"])
+        if n_row.activ.y1 > NWELL_BOTTOM - RULES.nm("NW.d") or p_bottom < NWELL_BOTTOM + RULES.nm("NW.c"):
+            raise DrawingError("the decap rows come too near the NWell edge")
+
+        # Diffusions to their rails
+        for index in range(3):
+            x = n_row.diffusion_x(index)
+            cell.add("Metal1.drawing", Box(x - half, 0, x + half, n_row.metal[index].y0), "VSS")
+            x = p_row.diffusion_x(index)
+            cell.add("Metal1.drawing", Box(x - half, p_row.metal[index].y1, x + half, SITE_HEIGHT), "VDD")
+
+        # Gate pads between the rows, each strapped to the far rail
+        pad = contact + 2 * RULES.nm("Cnt.d")
+        n_pad = n_row.activ.y1 + RULES.nm("Gat.d") + pad // 2
+        p_pad = p_bottom - RULES.nm("Gat.d") - pad // 2
+        n_pad += -n_pad % RULES.grid
+        p_pad -= p_pad % RULES.grid
+        for index in range(2):
+            centre = n_row.gate_x(index)
+            landing = gate_tap(cell, n_row.gates[index], centre - PAD_SHIFT, n_pad, "VDD", endcap="y")
+            cell.add("Metal1.drawing", Box(landing.x0, landing.y0, landing.x1, SITE_HEIGHT), "VDD")
+            landing = gate_tap(cell, p_row.gates[index], centre + PAD_SHIFT, p_pad, "VSS", endcap="y")
+            cell.add("Metal1.drawing", Box(landing.x0, 0, landing.x1, landing.y1), "VSS")
+        return cell
+
+
+@dataclass
+class Support:
+    NAME: str
+    sites: int
+    straps: dict = field(default_factory=dict)
+    taps: bool = False
+    body: object = None
+    PORTS: str = PORTS
+    FUNCTIONS: dict = field(default_factory=dict)
+    LIBERTY: dict = field(default_factory=dict)
+    FEEDS: dict = field(default_factory=lambda: dict(FEEDS))
+
+    @property
+    def width(self):
+        return self.sites * frame.SITE_WIDTH
+
+    def draw(self):
+        slice_ = frame.Slice(self.NAME, self.PORTS.split())
+        slice_.place("frame", self.body or Spacer(self.sites), {})
+        drawing = Drawing(self.NAME, slice_.width, frame.HEIGHT)
+        frame.draw_frame(slice_, drawing)
+        tap_line_implant(drawing)
+        for net, column in self.straps.items():
+            frame.draw_strap(drawing, net, column)
+        if self.taps:
+            draw_taps(drawing, self.width, self.straps)
+        for net, track in self.FEEDS.items():
+            feed_wire(drawing, net, track, self.width)
+        return drawing
+
+
+PMOS_IMPLANT = frame.CELL_Y + PSD_BOTTOM
+
+# Extra taps keep this far from the slice's sides, so that their implants clear the devices of a neighbour
+TAP_INSET = 480
+
+
+def draw_taps(drawing, width, straps):
+    """A ptap1 strip on SUB above the VSS rail and an ntap1 block on VDD below the ntap1 under the VDD rail.
+
+    The ptap1 reaches the tap line on Metal2 columns clear of the strap stacks, over the VSS rail."""
+    x0, x1 = TAP_INSET, width - TAP_INSET
+    columns = [k for k in range(width // frame.COLUMN_PITCH)
+               if x0 + RULES.nm("Cnt.c") + RULES.nm("Cnt.a") // 2 <= frame.column_x(k)
+               <= x1 - RULES.nm("Cnt.c") - RULES.nm("Cnt.a") // 2]
+    contacts = [frame.column_x(k) for k in columns]
+    if not contacts:
+        raise DrawingError(f"a {width} nm slice has no room for extra taps")
+    height = frame.TAP_WIDTH
+
+    # ptap1 on SUB
+    ptap_y = frame.VSS_Y + 2 * height
+    tap_strip(drawing, "ptap1", x0, x1, ptap_y, height, "SUB", contacts)
+    drawing.add("Metal1.drawing", Box(x0, ptap_y - height // 2, x1, ptap_y + height // 2), "SUB")
+    near = {straps.get("VSS", -2) + step for step in (-1, 0, 1)} | set(straps.values())
+    jumpers = [k for k in columns if k not in near]
+    if not jumpers:
+        raise DrawingError(f"a {width} nm slice has no column for the ptap1's jumper to the tap line")
+    for k in jumpers:
+        x = frame.column_x(k)
+        low = stack(drawing, "Metal1", "Metal2", x, frame.TAP_Y, "SUB", endcap="y")
+        high = stack(drawing, "Metal1", "Metal2", x, ptap_y, "SUB", endcap="y")
+        drawing.add("Metal2.drawing", low.landings["Metal2"].union(high.landings["Metal2"]), "SUB")
+
+    # ntap1 on VDD, joined to the rail's ntap1 and covered by the rail's Metal1
+    top = frame.VDD_Y - frame.TAP_WIDTH // 2
+    ntap = Box(x0, top - 3 * height, x1, top)
+    drawing.add("Activ.drawing", ntap)
+    drawing.add("Metal1.drawing", Box(x0, ntap.y0, x1, frame.VDD_Y), "VDD")
+    margin = RULES.nm("Cnt.c") + RULES.nm("Cnt.a") // 2
+    rows = range(ntap.y0 + margin, ntap.y1 - margin + 1, RULES.nm("Cnt.a") + RULES.nm("Cnt.b"))
+    for x in contacts:
+        for y in rows:
+            stack(drawing, "Activ", "Metal1", x, y, "VDD")
+
+    # The row frame's PMOS implant would make the ntap1 p+, so it keeps pSD.d1 from it
+    implant = [shape for shape in drawing.shapes if shape.layer == "pSD.drawing" and shape.box.y0 == PMOS_IMPLANT]
+    if len(implant) != 1:
+        raise DrawingError("the row frame's PMOS implant is not where the tap slice expects it")
+    drawing.shapes.remove(implant[0])
+    for part in frame.outside(implant[0].box, ntap.grown(RULES.nm("pSD.d1"))):
+        drawing.add("pSD.drawing", part)
+
+
+FILLS = [Support(f"jimco_fill_slice_{sites}", sites) for sites in (1, 2, 4)]
+TAP = Support("jimco_tap_slice", 6, {"VSS": 1, "VDD": 4}, taps=True)
+DECAP = Support("jimco_decap_slice", 8, {"VSS": 1, "VDD": 6}, body=Decap(8))
+SLICES = {support.NAME: support for support in FILLS + [TAP, DECAP]}

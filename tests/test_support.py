@@ -1,0 +1,102 @@
+"""Support slices: widths, feed-throughs, extra taps and decap devices as drawn."""
+
+import pytest
+
+from jimco import slice as frame
+from jimco.drawing import Drawing, DrawingError
+from jimco.lef import block
+from jimco.rules import RULES
+from jimco.slices import SUPPORT, support
+from jimco.verilog import model
+
+AREA = round(RULES["Mn.d"] * 1e6)
+
+
+def feeds(width):
+    drawing = Drawing("feeds", width, frame.HEIGHT)
+    for net, track in support.FEEDS.items():
+        support.feed_wire(drawing, net, track, width)
+    return drawing
+
+
+def metal3_area(drawing, net):
+    boxes = drawing.on("Metal3.pin", net)
+    return sum(box.width * box.height for box in boxes) - sum(
+        max(0, min(a.x1, b.x1) - max(a.x0, b.x0)) * max(0, min(a.y1, b.y1) - max(a.y0, b.y0))
+        for i, a in enumerate(boxes) for b in boxes[i + 1:])
+
+
+def test_fill_slices_are_one_two_and_four_columns_wide():
+    assert [SUPPORT[f"jimco_fill_slice_{n}"].draw().width for n in (1, 2, 4)] == [480, 960, 1920]
+
+
+@pytest.mark.parametrize("name", sorted(SUPPORT))
+def test_each_feed_runs_edge_to_edge_on_its_carry_track(name):
+    drawing = SUPPORT[name].draw()
+    for net, track in support.FEEDS.items():
+        wires = [box for box in drawing.on("Metal3.pin", net) if box.x0 == 0 and box.x1 == drawing.width]
+        assert len(wires) == 1, net
+        assert wires[0].centre[1] == frame.TRACKS[track]
+        assert metal3_area(drawing, net) >= AREA
+
+
+def test_a_feed_just_short_of_the_area_rule_grows_and_one_that_meets_it_does_not():
+    half = RULES.nm("Mn.a") // 2
+    meets = -(-AREA // (2 * half))
+    meets += -meets % RULES.grid
+    short = meets - RULES.grid
+    assert len(feeds(meets).on("Metal3.pin", "feed1")) == 1
+    grown = feeds(short)
+    assert len(grown.on("Metal3.pin", "feed1")) == 2
+    assert metal3_area(grown, "feed1") >= AREA
+
+
+def test_the_two_feeds_grow_away_from_each_other():
+    drawing = feeds(480)
+    low = min(box.y0 for box in drawing.on("Metal3.pin", "feed1"))
+    high = max(box.y1 for box in drawing.on("Metal3.pin", "feed2"))
+    assert low < frame.TRACKS[support.FEEDS["feed1"]] - RULES.nm("Mn.a") // 2
+    assert high > frame.TRACKS[support.FEEDS["feed2"]] + RULES.nm("Mn.a") // 2
+
+
+def test_a_slice_too_narrow_for_its_feeds_fails():
+    with pytest.raises(DrawingError, match="too narrow"):
+        feeds(RULES.nm("Mn.b") // 2 * 2)
+
+
+def test_the_narrowest_tap_line_implant_meets_its_area_rule():
+    drawing = SUPPORT["jimco_fill_slice_1"].draw()
+    implants = [box for box in drawing.on("pSD.drawing") if box.y0 < frame.VSS_Y]
+    assert max(box.width * box.height for box in implants) >= round(RULES["pSD.k"] * 1e6)
+
+
+def test_the_tap_slice_joins_its_ptap1_to_the_tap_line_away_from_the_vss_strap():
+    drawing = SUPPORT["jimco_tap_slice"].draw()
+    jumpers = [box for box in drawing.on("Metal2.drawing", "SUB") if box.y0 < frame.VSS_Y < box.y1]
+    assert jumpers
+    strap = frame.column_x(support.TAP.straps["VSS"])
+    assert all(abs(box.centre[0] - strap) > frame.COLUMN_PITCH for box in jumpers)
+
+
+def test_a_tap_slice_with_no_free_column_fails():
+    crowded = support.Support("crowded", 4, {"VSS": 1}, taps=True)
+    with pytest.raises(DrawingError, match="no column"):
+        crowded.draw()
+
+
+def test_the_decap_gates_sit_on_the_far_rail():
+    drawing = SUPPORT["jimco_decap_slice"].draw()
+    gates = {shape.net for shape in drawing.shapes if shape.layer == "GatPoly.drawing" and shape.net}
+    assert gates == {"VDD", "VSS"}
+    activ = drawing.on("Activ.drawing")
+    nmos = [box for box in activ if frame.VSS_Y < box.y0 and box.y1 < frame.CELL_Y + 1800]
+    assert len(nmos) == 1 and nmos[0].height == support.DECAP_NMOS
+
+
+def test_feeds_are_inout_in_the_lef_and_the_verilog():
+    module = SUPPORT["jimco_fill_slice_2"]
+    lef = block(module.draw(), module.PORTS.split(), module.FUNCTIONS, "test", module.FEEDS)
+    for net in support.FEEDS:
+        assert f"PIN {net}\n    DIRECTION INOUT ;" in lef
+    verilog = model(module.NAME, module.PORTS.split(), module.FUNCTIONS, "test", feeds=module.FEEDS)
+    assert "inout feed1;" in verilog and "input" not in verilog
