@@ -41,11 +41,11 @@ def main(argv=None):
             if name in CELLS:
                 path.write_text(macro(cell, ports, module.FUNCTIONS, "python -m jimco lef"))
             else:
-                path.write_text(block(cell, ports, module.FUNCTIONS, "python -m jimco lef", getattr(module, "FEEDS", {})))
+                path.write_text(block(cell, ports, module.FUNCTIONS, "python -m jimco lef", getattr(module, "PASSIVE", ())))
         if args.view in ("verilog", "all"):
             path = out / "verilog" / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(model(name, ports, module.FUNCTIONS, "python -m jimco verilog", feeds=getattr(module, "FEEDS", {})))
+            path.write_text(model(name, ports, module.FUNCTIONS, "python -m jimco verilog", feeds=getattr(module, "PASSIVE", ())))
     return 0
 
 

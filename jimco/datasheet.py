@@ -352,10 +352,13 @@ def slice_sheet(module, loaded, bench):
 
 # Support slices beside the kit's cells of the same job
 SUPPORT_KIT = {"jimco_fill_slice_1": ["sg13g2_fill_1"], "jimco_fill_slice_2": ["sg13g2_fill_2"],
-               "jimco_fill_slice_4": ["sg13g2_fill_4"], "jimco_tap_slice": [],
-               "jimco_decap_slice": ["sg13g2_decap_4", "sg13g2_decap_8"]}
+               "jimco_fill_slice_4": ["sg13g2_fill_4"], "jimco_tap_slice": [], "jimco_c52_end": [],
+               "jimco_decap_slice": ["sg13g2_decap_4", "sg13g2_decap_8"],
+               "jimco_decap_slice_mim": ["jimco_decap_slice", "sg13g2_decap_4", "sg13g2_decap_8"]}
 FEED_PINS = {"feed1": "carry feed-through on track 2, from cout1 on the left to cin1 on the right",
-             "feed2": "carry feed-through on track 3, from cout2 on the left to cin2 on the right"}
+             "feed2": "carry feed-through on track 3, from cout2 on the left to cin2 on the right",
+             "cout1": "cout1 of the column's last bit, in on track 2 and out on Metal2",
+             "cout2": "cout2 of the column's last bit, in on track 3 and out on Metal2"}
 SUPPORT_TEXT = {
     "jimco_fill_slice": "The slice is a spacer of {columns} with the frame of every slice (rails, NWell, ntap1 under "
                         "VDD and the quiet tap line) and no device. It has no supply straps.",
@@ -365,6 +368,15 @@ SUPPORT_TEXT = {
     "jimco_decap_slice": "The slice holds two NMOS with their gates on VDD and two PMOS with their gates on VSS, "
                          "each 1 um long, as the kit's decap cells are drawn. It carries one VSS and one VDD strap "
                          "on Metal4.",
+    "jimco_c52_end": "The slice closes a (5:2) column on the right. cout1 and cout2 of the last bit enter on the "
+                     "carry tracks and leave on Metal2 at the bottom edge, beside the column's sum and carry pins. "
+                     "It holds no device, so it has no Liberty and no arcs, and it carries the column's SUB strap on "
+                     "Metal4 beside one VSS and one VDD strap.",
+    "jimco_decap_slice_mim": "The slice is jimco_decap_slice with a cap_cmim between VDD and VSS over it. The MIM's "
+                             "top plate is TopMetal1 on VDD and its bottom plate Metal5 on VSS, joined to the Metal4 "
+                             "straps by Via4. The slice takes Metal5 and TopMetal1 over its whole area, so the block's "
+                             "power grid must not run Metal5 or TopMetal1 stripes across it. TopMetal1 keeps 0.82 um "
+                             "from every edge, so that two such slices may abut.",
 }
 
 
@@ -389,19 +401,22 @@ def support_sheet(module, loaded, folder):
     family = "jimco_fill_slice" if name.startswith("jimco_fill_slice") else name
     columns = f"{module.sites} column{'s' if module.sites > 1 else ''} (0.48 um each)"
     lines = ["<!-- Written by python -m jimco datasheet from the drawn slice, the kit's Liberty and the extracted "
-             "netlists; do not edit. -->", f"# {name}", "", SUPPORT_TEXT[family].format(columns=columns), "",
-             "The carry tracks run through on Metal3, so the slice can stand between two (5:2) slices or between a "
-             "slice and an end slice of a column.", ""]
+             "netlists; do not edit. -->", f"# {name}", "", SUPPORT_TEXT[family].format(columns=columns), ""]
+    if module.FEEDS:
+        lines += ["The carry tracks run through on Metal3, so the slice can stand between two (5:2) slices or between "
+                  "a slice and an end slice of a column.", ""]
 
     lines += ["## Ports", "", "| Pin | Direction | Edge | Description |", "|---|---|---|---|"]
     for pin in module.PORTS.split():
         if pin in SUPPLY_PINS:
             lines.append(f"| {pin} | supply | | {SUPPLY_PINS[pin]} |")
         else:
-            lines.append(f"| {pin} | inout | left and right | {FEED_PINS[pin]} |")
+            edges = "left and right" if pin in module.FEEDS else "left and bottom"
+            lines.append(f"| {pin} | inout | {edges} | {FEED_PINS[pin]} |")
     lines += ["", "SUB must be tied to 0 V.", ""]
 
-    kits = SUPPORT_KIT[name]
+    others = SUPPORT_KIT[name]
+    kits = [other for other in others if other not in SUPPORT]
     widths = {kit: float(cell_group(typical_kit, kit).attributes["area"]) / (SITE_HEIGHT / 1000) for kit in kits}
     lines += ["## Size", "", "| | Width (um) | Height (um) | Area (um2) |", "|---|---|---|---|",
               f"| {name} | {width:.2f} | {height:.2f} | {width * height:.3f} |"]
@@ -411,8 +426,10 @@ def support_sheet(module, loaded, folder):
     if kits:
         lines += ["The kit's width is its Liberty area over its row height.", ""]
 
-    if name == "jimco_decap_slice":
+    if name.startswith("jimco_decap_slice"):
         widths[name] = width
+        widths.update({other: SUPPORT[other].draw().width / 1000 for other in others if other in SUPPORT})
+        kits = others
         found = decap_figures([name] + kits, widths, folder)
         lines += ["## Decoupling", "",
                   "Capacitance is taken between VDD and VSS at the corner's supply from a small-signal AC run at "

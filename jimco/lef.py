@@ -3,7 +3,7 @@
 from jimco.frame import SITE_HEIGHT, SITE_WIDTH
 
 METALS = ("Metal1", "Metal2")
-BLOCK_METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+BLOCK_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 def microns(value):

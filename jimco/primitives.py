@@ -14,9 +14,10 @@ CUTS = {
     "Via1": ("V1.a", "V1.b", "V1.c", "V1.c1", "Mn.c", "V1.c1"),
     "Via2": ("Vn.a", "Vn.b", "Mn.c", "Vn.c1", "Mn.c", "V1.c1"),
     "Via3": ("Vn.a", "Vn.b", "Mn.c", "Vn.c1", "Mn.c", "V1.c1"),
+    "Via4": ("Vn.a", "Vn.b", "Mn.c", "Vn.c1", "Mn.c", "V1.c1"),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUT_ABOVE = {"Activ": "Cont", "GatPoly": "Cont", "Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUT_ABOVE = {"Activ": "Cont", "GatPoly": "Cont", "Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 BASE_ENCLOSURE = {"Activ": "Cnt.c", "GatPoly": "Cnt.d"}
 
 

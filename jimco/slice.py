@@ -30,7 +30,8 @@ PIN_LENGTH = 500
 # Supply straps on Metal4. Each stack turns its Via2 and Via3 onto the outermost track,
 # so that only that track's end is blocked and the carry tracks stay free.
 STRAP_WIDTH = 800
-STRAP_TRACKS = {"VSS": 0, "VDD": 11}
+STRAP_TRACKS = {"VSS": 0, "VDD": 11, "SUB": 0}
+RAILS = {"VSS": VSS_Y, "VDD": VDD_Y, "SUB": TAP_Y}
 
 SUPPLIES = ("VDD", "VSS", "SUB")
 
@@ -221,8 +222,9 @@ def draw_frame(slice_, drawing):
 
 
 def draw_strap(drawing, net, column):
-    """A Metal4 strap over the slice, joined to its rail by a stack on the column; returns the router's blockages."""
-    x, rail = column_x(column), VSS_Y if net == "VSS" else VDD_Y
+    """A Metal4 strap over the slice, joined to its rail (the tap line for SUB) by a stack on the column; returns
+    the router's blockages."""
+    x, rail = column_x(column), RAILS[net]
     track = TRACKS[STRAP_TRACKS[net]]
     lower = stack(drawing, "Metal1", "Metal2", x, rail, net, endcap="y")
     upper = stack(drawing, "Metal2", "Metal4", x, track, net, endcaps={"Metal2": "y", "Metal3": "x", "Metal4": "y"})
@@ -231,7 +233,7 @@ def draw_strap(drawing, net, column):
     metal2 = lower.landings["Metal2"].union(upper.landings["Metal2"])
     short = max(0, minimum_length(metal2.width) - metal2.height)
     metal2 = Box(metal2.x0, metal2.y0 - (short if net == "VDD" else 0), metal2.x1,
-                 metal2.y1 + (short if net == "VSS" else 0))
+                 metal2.y1 + (0 if net == "VDD" else short))
     metal3 = upper.landings["Metal3"]
     length = minimum_length(metal3.height)
     metal3 = box_at(x, track, length, metal3.height)

@@ -111,3 +111,24 @@ def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, text, message):
 
 def test_garbled_output_is_read_once_it_is_whole():
     assert decap.parse(GOOD) == {"leakage": 1e-9, "capacitance_low": 1e-14, "capacitance_high": 1e-14}
+
+
+# MIM over the decap slice
+def vdd_wiring(netlist):
+    """Extracted capacitance from VDD to every other net, all of which the bench holds at 0 V."""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("C") and "VDD" in fields[1:3] and fields[1] != fields[2]:
+            total += float(fields[3])
+    return total
+
+
+def test_the_mim_adds_its_area_and_edge_capacitance_from_the_kits_model(tmp_path):
+    """cap_cmim is cap_carea (1.5 fF/um2 at cap_typ) over its area plus 40 aF/um over its edge, by the kit's
+    capacitors_mod.lib; the two slices differ by that and by their extracted wiring on VDD."""
+    plain, mim = (extracted(name) for name in ("jimco_decap_slice", "jimco_decap_slice_mim"))
+    width, length = 2.04, 1.57
+    expected = 1.5e-15 * width * length + 40e-18 * 2 * (width + length) + vdd_wiring(mim) - vdd_wiring(plain)
+    found = [decap.measure(path, path.stem, 3.84, TYPICAL, tmp_path / path.stem)["capacitance"] for path in (plain, mim)]
+    assert (found[1] - found[0]) * 1e15 == pytest.approx(expected * 1e15, rel=0.01)

@@ -1,5 +1,7 @@
 """Support slices: widths, feed-throughs, extra taps and decap devices as drawn."""
 
+from pathlib import Path
+
 import pytest
 
 from jimco import slice as frame
@@ -30,10 +32,10 @@ def test_fill_slices_are_one_two_and_four_columns_wide():
     assert [SUPPORT[f"jimco_fill_slice_{n}"].draw().width for n in (1, 2, 4)] == [480, 960, 1920]
 
 
-@pytest.mark.parametrize("name", sorted(SUPPORT))
+@pytest.mark.parametrize("name", sorted(name for name, module in SUPPORT.items() if module.FEEDS))
 def test_each_feed_runs_edge_to_edge_on_its_carry_track(name):
     drawing = SUPPORT[name].draw()
-    for net, track in support.FEEDS.items():
+    for net, track in SUPPORT[name].FEEDS.items():
         wires = [box for box in drawing.on("Metal3.pin", net) if box.x0 == 0 and box.x1 == drawing.width]
         assert len(wires) == 1, net
         assert wires[0].centre[1] == frame.TRACKS[track]
@@ -100,3 +102,36 @@ def test_feeds_are_inout_in_the_lef_and_the_verilog():
         assert f"PIN {net}\n    DIRECTION INOUT ;" in lef
     verilog = model(module.NAME, module.PORTS.split(), module.FUNCTIONS, "test", feeds=module.FEEDS)
     assert "inout feed1;" in verilog and "input" not in verilog
+
+
+def test_the_mim_is_the_size_that_the_schematic_gives():
+    drawing = Drawing("mim", 3840, frame.HEIGHT)
+    width, length = support.draw_mim(drawing, 3840, support.DECAP_MIM.straps)
+    schematic = (Path(__file__).parents[1] / "cells" / "jimco_decap_slice_mim.cdl").read_text()
+    assert f"cap_cmim w={width / 1000:g}u l={length / 1000:g}u" in schematic
+
+
+def test_the_top_plate_keeps_half_its_space_from_every_edge():
+    drawing = SUPPORT["jimco_decap_slice_mim"].draw()
+    (top,) = drawing.on("TopMetal1.drawing")
+    half = RULES.nm("TM1.b") // 2
+    assert (top.x0, top.y0, drawing.width - top.x1, frame.HEIGHT - top.y1) == (half, half, half, half)
+    (mim,) = drawing.on("MIM.drawing")
+    assert top.x0 < mim.x0 and top.y0 < mim.y0 and mim.x1 < top.x1 and mim.y1 < top.y1
+
+
+def test_a_slice_too_small_for_a_mim_fails():
+    with pytest.raises(DrawingError, match="no room for a MIM"):
+        support.draw_mim(Drawing("mim", 2400, frame.HEIGHT), 2400, {"VSS": 1, "VDD": 3})
+
+
+def test_the_end_slice_takes_each_carry_from_its_track_to_the_bottom_edge():
+    module = SUPPORT["jimco_c52_end"]
+    drawing = module.draw()
+    for net, (track, column) in module.drops.items():
+        (entry,) = drawing.on("Metal3.pin", net)
+        assert entry.x0 == 0 and entry.centre[1] == frame.TRACKS[track]
+        (exit_,) = drawing.on("Metal2.pin", net)
+        assert exit_.y0 == 0 and exit_.centre[0] == frame.column_x(column)
+    assert drawing.on("Metal4.pin", "SUB")
+    assert module.PASSIVE == ("cout1", "cout2")

@@ -50,6 +50,10 @@ def ports(netlist, cell):
 def deck(corner, netlist, cell, found):
     """An operating point for the leakage, then the AC current into VDD at LOW and HIGH."""
     lines = spice.header(corner, [netlist], f"{cell}: capacitance and leakage from VDD to VSS")
+
+    # A cap_cmim needs the kit's capacitor models. The corners name no capacitor section, so it takes the
+    # typical one, as signoff does.
+    lines.insert(2, ".lib cornerCAP.lib cap_typ")
     lines += [f"xdut {' '.join(port.lower() for port in found)} {cell}",
               f"vvdd vdd 0 dc {corner.vdd:g} ac 1", "vvss vss 0 0"]
 

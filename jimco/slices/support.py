@@ -122,6 +122,71 @@ class Decap:
         return cell
 
 
+# MIM over the decap. TopMetal1 keeps half its space from every edge, so that two such slices may abut
+# side by side or above each other; the MIM lies inside the TopMetal1 and the Metal5 plate.
+MIM_INSET = RULES.nm("TM1.b") // 2
+
+
+def draw_mim(drawing, width, straps):
+    """A cap_cmim from VDD (TopMetal1, the top plate) to VSS (the Metal5 plate), joined to the Metal4 straps.
+
+    Returns the MIM's width and length in nm."""
+    via, via_space = RULES.nm("TV1.a"), RULES.nm("TV1.b")
+    top_enclosure, metal5_enclosure = RULES.nm("TV1.d"), RULES.nm("TV1.c")
+    metal5_space = RULES.nm("Mn.b")
+    top = Box(MIM_INSET, MIM_INSET, width - MIM_INSET, frame.HEIGHT - MIM_INSET)
+
+    # VDD island on Metal5: the top plate's TopVia1, and Via4 down onto the VDD strap
+    strap = frame.column_x(straps["VDD"])
+    island_via = Box(top.x1 - top_enclosure - via - frame.COLUMN_PITCH, top.y1 - top_enclosure - via,
+                     top.x1 - top_enclosure - frame.COLUMN_PITCH, top.y1 - top_enclosure)
+    island = Box(island_via.x0 - metal5_enclosure, island_via.y0 - metal5_enclosure,
+                 max(island_via.x1 + metal5_enclosure, strap + frame.STRAP_WIDTH // 2), island_via.y1 + metal5_enclosure)
+    drawing.add("TopVia1.drawing", island_via)
+    drawing.add("Metal5.drawing", island, "VDD")
+    stack(drawing, "Metal4", "Metal5", strap, island.centre[1], "VDD", endcap="x", rows=2)
+
+    # VSS plate, Via4 onto the VSS strap below the MIM
+    plate = Box(metal5_space // 2, metal5_space // 2, width - metal5_space // 2, island.y0 - metal5_space)
+    drawing.add("Metal5.drawing", plate, "VSS")
+    vss = frame.column_x(straps["VSS"])
+    stack(drawing, "Metal4", "Metal5", vss, plate.y0 + RULES.nm("Mim.c") // 2, "VSS", endcap="x")
+
+    # MIM inside the plate by Mim.c and inside the TopMetal1
+    enclosure = RULES.nm("Mim.c")
+    mim = Box(max(plate.x0 + enclosure, top.x0 + RULES.grid * 16), max(plate.y0 + enclosure, top.y0 + RULES.grid * 16),
+              min(plate.x1 - enclosure, top.x1 - RULES.grid * 16), plate.y1 - enclosure)
+    if mim.width < RULES.nm("Mim.a") or mim.height < RULES.nm("Mim.a") or \
+            mim.width * mim.height < round(RULES["Mim.f"] * 1e6):
+        raise DrawingError(f"a {width} nm slice has no room for a MIM of Mim.a and Mim.f")
+    drawing.add("MIM.drawing", mim)
+
+    # Top plate vias inside the MIM by Mim.d, in as many columns and rows as fit
+    inner = mim.grown(-RULES.nm("Mim.d"))
+    pitch = via + via_space
+    columns, rows = (inner.width - via) // pitch + 1, (inner.height - via) // pitch + 1
+    x0 = inner.x0 + (inner.width - via - (columns - 1) * pitch) // 2
+    y0 = inner.y0 + (inner.height - via - (rows - 1) * pitch) // 2
+    x0 -= x0 % RULES.grid
+    y0 -= y0 % RULES.grid
+    for column in range(columns):
+        for row in range(rows):
+            drawing.add("TopVia1.drawing", Box(x0 + column * pitch, y0 + row * pitch,
+                                               x0 + column * pitch + via, y0 + row * pitch + via))
+    drawing.add("TopMetal1.drawing", top, "VDD")
+    return mim.width, mim.height
+
+
+def draw_drop(drawing, net, track, column):
+    """A carry that enters on the left edge on its track and leaves on Metal2 at the bottom edge on the column."""
+    x, y = frame.column_x(column), frame.TRACKS[track]
+    half = RULES.nm("Mn.a") // 2
+    joint = stack(drawing, "Metal2", "Metal3", x, y, net, endcaps={"Metal2": "y", "Metal3": "x"})
+    drawing.pin(net, "Metal3.drawing", Box(0, y - half, joint.landings["Metal3"].x1, y + half))
+    drawing.add("Metal2.drawing", Box(x - half, 0, x + half, joint.landings["Metal2"].y1), net)
+    drawing.pin(net, "Metal2.drawing", Box(x - half, 0, x + half, frame.PIN_LENGTH))
+
+
 @dataclass
 class Support:
     NAME: str
@@ -129,10 +194,17 @@ class Support:
     straps: dict = field(default_factory=dict)
     taps: bool = False
     body: object = None
+    mim: bool = False
+    drops: dict = field(default_factory=dict)
     PORTS: str = PORTS
     FUNCTIONS: dict = field(default_factory=dict)
     LIBERTY: dict = field(default_factory=dict)
     FEEDS: dict = field(default_factory=lambda: dict(FEEDS))
+
+    @property
+    def PASSIVE(self):
+        """Ports that are wires through the slice, inout in its LEF and Verilog."""
+        return tuple(self.FEEDS) + tuple(self.drops)
 
     @property
     def width(self):
@@ -148,8 +220,12 @@ class Support:
             frame.draw_strap(drawing, net, column)
         if self.taps:
             draw_taps(drawing, self.width, self.straps)
+        if self.mim:
+            draw_mim(drawing, self.width, self.straps)
         for net, track in self.FEEDS.items():
             feed_wire(drawing, net, track, self.width)
+        for net, (track, column) in self.drops.items():
+            draw_drop(drawing, net, track, column)
         return drawing
 
 
@@ -209,4 +285,7 @@ def draw_taps(drawing, width, straps):
 FILLS = [Support(f"jimco_fill_slice_{sites}", sites) for sites in (1, 2, 4)]
 TAP = Support("jimco_tap_slice", 6, {"VSS": 1, "VDD": 4}, taps=True)
 DECAP = Support("jimco_decap_slice", 8, {"VSS": 1, "VDD": 6}, body=Decap(8))
-SLICES = {support.NAME: support for support in FILLS + [TAP, DECAP]}
+DECAP_MIM = Support("jimco_decap_slice_mim", 8, {"VSS": 1, "VDD": 6}, body=Decap(8), mim=True)
+END = Support("jimco_c52_end", 9, {"VSS": 1, "SUB": 4, "VDD": 7}, PORTS="cout1 cout2 VDD VSS SUB", FEEDS={},
+              drops={"cout1": (frame.CARRY_TRACKS[0], 2), "cout2": (frame.CARRY_TRACKS[1], 3)})
+SLICES = {support.NAME: support for support in FILLS + [TAP, DECAP, DECAP_MIM, END]}

@@ -54,22 +54,27 @@ Every stage is a lone central cell, because the cascade bench and the column stu
 needs more drive.
 
 Support slices stand between and beside the (5:2) slices of a column. They hold no logic, so they
-have no Liberty and no arcs, and each carries the carry tracks through on Metal3 tracks 2 and 3 as
-feed1 and feed2, which are one net from the left edge to the right edge.
+have no Liberty and no arcs. Each but the end slice carries the carry tracks through on Metal3
+tracks 2 and 3 as feed1 and feed2, which are one net from the left edge to the right edge.
 
 | Slice | Job | Size (um) | Transistors |
 |---|---|---|---|
 | jimco_fill_slice_1, _2, _4 | spacers of 1, 2 and 4 columns | 0.48, 0.96 and 1.92 by 5.04 | 0 |
 | jimco_tap_slice | extra ptap1 on SUB and ntap1 on VDD, with a VDD and a VSS strap | 2.88 by 5.04 | 0 |
 | jimco_decap_slice | MOS capacitance between VDD and VSS, with a VDD and a VSS strap | 3.84 by 5.04 | 4 |
+| jimco_decap_slice_mim | jimco_decap_slice with a cap_cmim over it | 3.84 by 5.04 | 4 and a MIM |
+| jimco_c52_end | right end of a (5:2) column: cout1 and cout2 to the bottom edge, a SUB strap | 4.32 by 5.04 | 0 |
 
 The fill slices are too narrow for the straps. A feed wire of a single column is short of the Metal3
 area rule, so its middle grows away from the other carry track, and the narrowest tap line's pSD
 grows upwards for its area rule. The decap slice holds two NMOS with their gates on VDD and two PMOS
 with their gates on VSS, 1 um long as in the kit's decap cells. Its datasheet, written by `python -m
 jimco datasheet` with jimco/benches/decap.py on the extracted netlists, gives 11.99 fF/um at
-typ_1p20V_25C, against 9.39 fF/um for sg13g2_decap_4 and 10.63 fF/um for sg13g2_decap_8. The ends of a column (jimco_c52_tie, jimco_c52_drv
-and jimco_c52_end) and the decap slice's cap_cmim variant are not drawn yet.
+typ_1p20V_25C, against 9.39 fF/um for sg13g2_decap_4 and 10.63 fF/um for sg13g2_decap_8, and the
+cap_cmim variant 13.70 fF/um. That variant takes Metal5 and TopMetal1 over its whole area, so the
+block's power grid must leave both layers off it. The end slice carries the column's SUB strap on
+Metal4, where the block joins SUB to its VSS grid. It holds no device, so unlike the plan's table it
+has no Liberty. The left ends of a column, jimco_c52_tie and jimco_c52_drv, are not drawn yet.
 
 jimco/router.py lays the wiring: Metal3 trunks on the slice's 12 tracks, Metal2 branches on the
 routing columns, left-edge track assignment with a vertical-constraint graph and doglegs for
