@@ -353,12 +353,14 @@ def slice_sheet(module, loaded, bench):
 # Support slices beside the kit's cells of the same job
 SUPPORT_KIT = {"jimco_fill_slice_1": ["sg13g2_fill_1"], "jimco_fill_slice_2": ["sg13g2_fill_2"],
                "jimco_fill_slice_4": ["sg13g2_fill_4"], "jimco_tap_slice": [], "jimco_c52_end": [],
+               "jimco_c52_tie": ["sg13g2_tielo"],
                "jimco_decap_slice": ["sg13g2_decap_4", "sg13g2_decap_8"],
                "jimco_decap_slice_mim": ["jimco_decap_slice", "sg13g2_decap_4", "sg13g2_decap_8"]}
 FEED_PINS = {"feed1": "carry feed-through on track 2, from cout1 on the left to cin1 on the right",
              "feed2": "carry feed-through on track 3, from cout2 on the left to cin2 on the right",
              "cout1": "cout1 of the column's last bit, in on track 2 and out on Metal2",
-             "cout2": "cout2 of the column's last bit, in on track 3 and out on Metal2"}
+             "cout2": "cout2 of the column's last bit, in on track 3 and out on Metal2",
+             "cin1": "low, to cin1 of bit 0 on track 2", "cin2": "low, to cin2 of bit 0 on track 3"}
 SUPPORT_TEXT = {
     "jimco_fill_slice": "The slice is a spacer of {columns} with the frame of every slice (rails, NWell, ntap1 under "
                         "VDD and the quiet tap line) and no device. It has no supply straps.",
@@ -372,6 +374,10 @@ SUPPORT_TEXT = {
                      "carry tracks and leave on Metal2 at the bottom edge, beside the column's sum and carry pins. "
                      "It holds no device, so it has no Liberty and no arcs, and it carries the column's SUB strap on "
                      "Metal4 beside one VSS and one VDD strap.",
+    "jimco_c52_tie": "The slice opens a (5:2) column on the left and ties cin1 and cin2 of bit 0 low. A "
+                     "diode-connected PMOS holds an NMOS on, whose drain holds a second PMOS on, whose drain holds "
+                     "the two output NMOS on, so no gate sits on a rail. It carries the column's SUB strap on Metal4 "
+                     "beside one VSS and one VDD strap.",
     "jimco_decap_slice_mim": "The slice is jimco_decap_slice with a cap_cmim between VDD and VSS over it. The MIM's "
                              "top plate is TopMetal1 on VDD and its bottom plate Metal5 on VSS, joined to the Metal4 "
                              "straps by Via4. The slice takes Metal5 and TopMetal1 over its whole area, so the block's "
@@ -410,6 +416,8 @@ def support_sheet(module, loaded, folder):
     for pin in module.PORTS.split():
         if pin in SUPPLY_PINS:
             lines.append(f"| {pin} | supply | | {SUPPLY_PINS[pin]} |")
+        elif pin in module.FUNCTIONS:
+            lines.append(f"| {pin} | output | right | {FEED_PINS[pin]} |")
         else:
             edges = "left and right" if pin in module.FEEDS else "left and bottom"
             lines.append(f"| {pin} | inout | {edges} | {FEED_PINS[pin]} |")
@@ -425,6 +433,17 @@ def support_sheet(module, loaded, folder):
     lines.append("")
     if kits:
         lines += ["The kit's width is its Liberty area over its row height.", ""]
+
+    if module.FUNCTIONS:
+        lines += ["## Leakage", "", "| Corner | " + " | ".join(f"{cell} (pW)" for cell in [name] + kits) + " |",
+                  "|---|" + "---|" * (1 + len(kits))]
+        for corner in CORNERS:
+            ours, kit = loaded[corner]
+            figures = [float(cell_group(ours, name).attributes["cell_leakage_power"])]
+            figures += [float(cell_group(kit, other).attributes["cell_leakage_power"]) for other in kits]
+            lines.append(f"| {corner} | " + " | ".join(f"{value:.1f}" for value in figures) + " |")
+        lines += ["", "Our leakage comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by "
+                  "`python -m jimco.characterise`, and the kit's from its Liberty.", ""]
 
     if name.startswith("jimco_decap_slice"):
         widths[name] = width

@@ -39,12 +39,17 @@ def _c52_slice(x1, x2, x3, x4, x5, cin1, cin2):
     return slice_table(x1, x2, x3, x4, x5, cin1, cin2)
 
 
+def _c52_tie():
+    return {"cin1": 0, "cin2": 0}
+
+
 CELLS = {
     "jimco_xorxnor2_1": Cell(("A", "B"), _xorxnor2, _always_legal),
     "jimco_mux2_1": Cell(("D0", "D1", "S", "SN"), _mux2, _mux2_legal),
     "jimco_xor2_1": Cell(("A", "B"), _xor2, _always_legal),
     "jimco_fa_slice": Cell(("A", "B", "CI"), _fa_slice, _always_legal),
     "jimco_c52_slice": Cell(("x1", "x2", "x3", "x4", "x5", "cin1", "cin2"), _c52_slice, _always_legal),
+    "jimco_c52_tie": Cell((), _c52_tie, _always_legal),
 }
 
 

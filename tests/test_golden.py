@@ -168,9 +168,8 @@ def bench_text(name, vectors):
     inputs, outputs = golden.CELLS[name].inputs, output_names(name)
     connections = ", ".join(f".{port}({port})" for port in inputs + outputs)
     display = " ".join(f"{port}=%b" for port in inputs + outputs)
-    lines = ["`timescale 1ns/10ps", "module testbench;",
-             f"  reg {', '.join(inputs)};", f"  wire {', '.join(outputs)};",
-             f"  {name} under_test ({connections});", "  initial begin"]
+    lines = ["`timescale 1ns/10ps", "module testbench;"] + ([f"  reg {', '.join(inputs)};"] if inputs else []) + \
+        [f"  wire {', '.join(outputs)};", f"  {name} under_test ({connections});", "  initial begin"]
     for vector in vectors:
         assignments = " ".join(f"{port} = {value};" for port, value in zip(inputs, vector))
         lines.append(f"    {assignments} #{SETTLE_NS};")

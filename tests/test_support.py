@@ -135,3 +135,23 @@ def test_the_end_slice_takes_each_carry_from_its_track_to_the_bottom_edge():
         assert exit_.y0 == 0 and exit_.centre[0] == frame.column_x(column)
     assert drawing.on("Metal4.pin", "SUB")
     assert module.PASSIVE == ("cout1", "cout2")
+
+
+def test_the_tie_drives_each_carry_out_on_its_track_at_the_right_edge():
+    module = SUPPORT["jimco_c52_tie"]
+    drawing = module.draw()
+    for net, track in module.rises.items():
+        (wire,) = drawing.on("Metal3.pin", net)
+        assert wire.x1 == drawing.width and wire.centre[1] == frame.TRACKS[track]
+    assert drawing.on("Metal4.pin", "SUB")
+
+
+def test_the_written_tie_is_two_constant_lows_with_one_leakage():
+    from jimco.characterise import liberty
+
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        library = liberty.parse((Path(__file__).parents[1] / "lib" / f"jimco_{corner}.lib").read_text())
+        (tie,) = [cell for cell in library.all("cell") if cell.name == "jimco_c52_tie"]
+        assert {pin.name: pin.attributes["function"].strip('"') for pin in tie.all("pin")} == {"cin1": "0", "cin2": "0"}
+        assert not tie.all("leakage_power")
+        assert float(tie.attributes["cell_leakage_power"]) > 0

@@ -6,7 +6,7 @@ import sys
 import time
 
 from jimco.cells import CELLS
-from jimco.slices import SLICES
+from jimco.slices import SLICES, SUPPORT
 from jimco.characterise import library, spice
 
 
@@ -29,7 +29,8 @@ def main(argv=None):
     for name in args.corner or sorted(corners):
         start = time.monotonic()
         before = cpu_seconds()
-        work = library.Characterisation(list(CELLS.values()) + list(SLICES.values()), corners[name], args.extracted, args.work, args.workers)
+        modules = list(CELLS.values()) + list(SLICES.values()) + [module for module in SUPPORT.values() if module.FUNCTIONS]
+        work = library.Characterisation(modules, corners[name], args.extracted, args.work, args.workers)
         work.plan()
         library.write(work, f"{args.out}/jimco_{name}.lib")
         library.dump(work, f"{args.out}/jimco_{name}.json")

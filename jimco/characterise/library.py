@@ -258,7 +258,9 @@ def cell_lines(work, name):
     if getattr(module, "DONT_USE", False):
         lines.append("    dont_use : true;")
     lines.append(f"    cell_leakage_power : {liberty.number(np.mean(list(leak.values())) / liberty.LEAKAGE)};")
-    for state, watts in leak.items():
+
+    # A cell without inputs, such as a tie, has one state, which cell_leakage_power gives
+    for state, watts in leak.items() if cell.inputs else ():
         lines += ["    leakage_power () {", f'      when : "{arcs.condition(state).replace(" ", "")}";',
                   f"      value : {liberty.number(watts / liberty.LEAKAGE)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from jimco import slice as frame
 from jimco.drawing import Box, Drawing, DrawingError
-from jimco.cells.common import gate_tap
+from jimco.cells.common import LENGTH, NMOS_WIDTH, PAD_OFFSET, PMOS_WIDTH, gate_tap, join_gates, rows
 from jimco.frame import NMOS_BOTTOM, NWELL_BOTTOM, PMOS_TOP, PSD_BOTTOM, SITE_HEIGHT, row_frame
 from jimco.primitives import Diffusion, fingers, stack, tap_strip
 from jimco.rules import RULES
@@ -122,6 +122,82 @@ class Decap:
         return cell
 
 
+@dataclass
+class Tie:
+    """Two tie-low outputs in the row frame: a diode-connected PMOS holds an NMOS on, whose drain holds a PMOS
+    on, whose drain holds the two output NMOS on. No gate sits on a rail."""
+    sites: int
+    PORTS: str = "VDD VSS"
+
+    def draw(self, ptap=True):
+        cell = row_frame(f"tie_{self.sites}", self.sites, ptap)
+        contact, cap = RULES.nm("Cnt.a"), RULES.nm("M1.c1")
+        half = contact // 2
+        edge, p_bottom, n_low, n_high, p_low, p_high = rows()
+        both_n, both_p = (n_low, n_high), (p_low, p_high)
+
+        # Device rows: MP1 and MP2 share VDD, MN1 stands under MP1, MN2 and MN3 share VSS
+        p_row = fingers(cell, "pmos", PMOS_WIDTH, LENGTH, edge, p_bottom,
+                        [Diffusion("na", both_p), Diffusion("VDD", both_p), Diffusion("nc", both_p)], ["na", "nb"])
+        first = fingers(cell, "nmos", NMOS_WIDTH, LENGTH, edge, NMOS_BOTTOM,
+                        [Diffusion("nb", both_n), Diffusion("VSS", both_n)], ["na"])
+        outputs = fingers(cell, "nmos", NMOS_WIDTH, LENGTH, first.activ.x1 + RULES.nm("Act.b"), NMOS_BOTTOM,
+                          [Diffusion("cin1", both_n), Diffusion("VSS", both_n), Diffusion("cin2", both_n)], ["nc", "nc"])
+        join_gates(cell, p_row.gates[0], first.gates[0])
+
+        # Pads between the rows: nb low, then nc above it to the right and na high on the left
+        n_top, p_foot = first.activ.y1, p_row.activ.y0
+        low = n_top + RULES.nm("Gat.c") + 3 * half
+        middle = low + RULES.nm("M1.a") + RULES.nm("M1.b")
+        high = p_foot - RULES.nm("Gat.c") - 3 * half - 2 * RULES.grid * 10
+        if high < low + RULES.nm("M1.a") + RULES.nm("M1.b"):
+            raise DrawingError("the tie's gate pads do not fit between its rows")
+
+        # na: MP1's gate and drain, and MN1's gate
+        x = p_row.diffusion_x(0)
+        landing = gate_tap(cell, p_row.gates[0], p_row.gate_x(0) - PAD_OFFSET, high, "na", endcap="x")
+        cell.add("Metal1.drawing", Box(x - half, landing.y0, landing.x1, landing.y1), "na")
+        cell.add("Metal1.drawing", Box(x - half, landing.y0, x + half, p_row.metal[0].y0), "na")
+
+        # nb: MN1's drain to MP2's gate
+        x = first.diffusion_x(0)
+        landing = gate_tap(cell, p_row.gates[1], p_row.gate_x(1), low, "nb", endcap="x")
+        cell.add("Metal1.drawing", Box(x - half, first.metal[0].y1, x + half, landing.y1), "nb")
+        cell.add("Metal1.drawing", Box(x - half, landing.y0, landing.x1, landing.y1), "nb")
+
+        # nc: MP2's drain to the output gates
+        x = p_row.diffusion_x(2)
+        pads = [gate_tap(cell, gate, (gate.x0 + gate.x1) // 2, middle, "nc", endcap="x") for gate in outputs.gates]
+        cell.add("Metal1.drawing", Box(x - half, pads[0].y0, pads[-1].x1, pads[0].y1), "nc")
+        cell.add("Metal1.drawing", Box(x - half, pads[0].y0, x + half, p_row.metal[2].y0), "nc")
+
+        # Supplies
+        for row, index in ((first, 1), (outputs, 1)):
+            x = row.diffusion_x(index)
+            cell.add("Metal1.drawing", Box(x - half, 0, x + half, row.metal[index].y0), "VSS")
+        x = p_row.diffusion_x(1)
+        cell.add("Metal1.drawing", Box(x - half, p_row.metal[1].y1, x + half, SITE_HEIGHT), "VDD")
+        self.outputs = {"cin1": (outputs.diffusion_x(0), outputs.metal[0]), "cin2": (outputs.diffusion_x(2), outputs.metal[2])}
+        return cell
+
+
+def draw_rise(drawing, net, track, x, metal):
+    """An output from its Metal1 at x, up on Metal2 to its track and out on Metal3 to the right edge."""
+    half = RULES.nm("Mn.a") // 2
+    y = frame.TRACKS[track]
+    start = frame.CELL_Y + (metal.y0 + metal.y1) // 2
+    start -= start % RULES.grid
+    lower = stack(drawing, "Metal1", "Metal2", x, start, net, endcap="y")
+    upper = stack(drawing, "Metal2", "Metal3", x, y, net, endcaps={"Metal2": "y", "Metal3": "x"})
+    metal2 = lower.landings["Metal2"].union(upper.landings["Metal2"])
+    short = frame.minimum_length(metal2.width) - metal2.height
+    if short > 0:
+        metal2 = Box(metal2.x0, metal2.y0, metal2.x1, metal2.y1 + short) if y < start else \
+            Box(metal2.x0, metal2.y0 - short, metal2.x1, metal2.y1)
+    drawing.add("Metal2.drawing", metal2, net)
+    drawing.pin(net, "Metal3.drawing", Box(upper.landings["Metal3"].x0, y - half, drawing.width, y + half))
+
+
 # MIM over the decap. TopMetal1 keeps half its space from every edge, so that two such slices may abut
 # side by side or above each other; the MIM lies inside the TopMetal1 and the Metal5 plate.
 MIM_INSET = RULES.nm("TM1.b") // 2
@@ -196,6 +272,7 @@ class Support:
     body: object = None
     mim: bool = False
     drops: dict = field(default_factory=dict)
+    rises: dict = field(default_factory=dict)
     PORTS: str = PORTS
     FUNCTIONS: dict = field(default_factory=dict)
     LIBERTY: dict = field(default_factory=dict)
@@ -226,6 +303,9 @@ class Support:
             feed_wire(drawing, net, track, self.width)
         for net, (track, column) in self.drops.items():
             draw_drop(drawing, net, track, column)
+        for net, track in self.rises.items():
+            x, metal = self.body.outputs[net]
+            draw_rise(drawing, net, track, x, metal)
         return drawing
 
 
@@ -288,4 +368,7 @@ DECAP = Support("jimco_decap_slice", 8, {"VSS": 1, "VDD": 6}, body=Decap(8))
 DECAP_MIM = Support("jimco_decap_slice_mim", 8, {"VSS": 1, "VDD": 6}, body=Decap(8), mim=True)
 END = Support("jimco_c52_end", 9, {"VSS": 1, "SUB": 4, "VDD": 7}, PORTS="cout1 cout2 VDD VSS SUB", FEEDS={},
               drops={"cout1": (frame.CARRY_TRACKS[0], 2), "cout2": (frame.CARRY_TRACKS[1], 3)})
-SLICES = {support.NAME: support for support in FILLS + [TAP, DECAP, DECAP_MIM, END]}
+TIE = Support("jimco_c52_tie", 9, {"VDD": 1, "SUB": 4, "VSS": 7}, PORTS="cin1 cin2 VDD VSS SUB", FEEDS={},
+              FUNCTIONS={"cin1": "0", "cin2": "0"}, LIBERTY={"cin1": "0", "cin2": "0"}, body=Tie(9),
+              rises={"cin1": frame.CARRY_TRACKS[0], "cin2": frame.CARRY_TRACKS[1]})
+SLICES = {support.NAME: support for support in FILLS + [TAP, DECAP, DECAP_MIM, END, TIE]}

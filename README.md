@@ -53,9 +53,10 @@ edge on Metal3 tracks 2 and 3, so that cout1 and cout2 of bit k abut cin1 and ci
 Every stage is a lone central cell, because the cascade bench and the column study found none that
 needs more drive.
 
-Support slices stand between and beside the (5:2) slices of a column. They hold no logic, so they
-have no Liberty and no arcs. Each but the end slice carries the carry tracks through on Metal3
-tracks 2 and 3 as feed1 and feed2, which are one net from the left edge to the right edge.
+Support slices stand between and beside the (5:2) slices of a column. All but the tie slice hold
+no logic, so they have no Liberty and no arcs. The spacers, tap and decap slices carry the carry
+tracks through on Metal3 tracks 2 and 3 as feed1 and feed2, which are one net from the left edge to
+the right edge.
 
 | Slice | Job | Size (um) | Transistors |
 |---|---|---|---|
@@ -63,6 +64,7 @@ tracks 2 and 3 as feed1 and feed2, which are one net from the left edge to the r
 | jimco_tap_slice | extra ptap1 on SUB and ntap1 on VDD, with a VDD and a VSS strap | 2.88 by 5.04 | 0 |
 | jimco_decap_slice | MOS capacitance between VDD and VSS, with a VDD and a VSS strap | 3.84 by 5.04 | 4 |
 | jimco_decap_slice_mim | jimco_decap_slice with a cap_cmim over it | 3.84 by 5.04 | 4 and a MIM |
+| jimco_c52_tie | left end of a (5:2) column: cin1 and cin2 of bit 0 tied low, a SUB strap | 4.32 by 5.04 | 5 |
 | jimco_c52_end | right end of a (5:2) column: cout1 and cout2 to the bottom edge, a SUB strap | 4.32 by 5.04 | 0 |
 
 The fill slices are too narrow for the straps. A feed wire of a single column is short of the Metal3
@@ -74,7 +76,10 @@ typ_1p20V_25C, against 9.39 fF/um for sg13g2_decap_4 and 10.63 fF/um for sg13g2_
 cap_cmim variant 13.70 fF/um. That variant takes Metal5 and TopMetal1 over its whole area, so the
 block's power grid must leave both layers off it. The end slice carries the column's SUB strap on
 Metal4, where the block joins SUB to its VSS grid. It holds no device, so unlike the plan's table it
-has no Liberty. The left ends of a column, jimco_c52_tie and jimco_c52_drv, are not drawn yet.
+has no Liberty. The tie slice carries the same strap and ties cin1 and cin2 low through our own
+tie-low stage, a diode-connected PMOS that holds an NMOS on, then a PMOS and the two output NMOS, so
+that no gate sits on a rail. Its Liberty gives the two constant outputs and the leakage. The driver
+slice jimco_c52_drv, the other left end, is not drawn yet.
 
 jimco/router.py lays the wiring: Metal3 trunks on the slice's 12 tracks, Metal2 branches on the
 routing columns, left-edge track assignment with a vertical-constraint graph and doglegs for
