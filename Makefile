@@ -9,7 +9,7 @@ KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1 sg13g2_deca
 # Wall and CPU time of a step, added to build/steps.txt, which .ci/run prints
 timed = mkdir -p build && /usr/bin/time -a -o build/steps.txt -f "$(1) %e %U %S"
 
-.PHONY: all gds views extract lib datasheet update-views sizing slice-sizing study block block-kit block-report test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing slice-sizing study decap-study block block-kit block-report test check clean
 
 all: gds views extract lib datasheet
 
@@ -56,6 +56,10 @@ N ?= 4
 VECTORS ?= 1024
 study: extract
 	$(PYTHON) -m jimco.benches.study --bits $(N) --vectors $(VECTORS)
+
+# Decap slices against kit decap cells through the supply impedance of doc/results/decap.md
+decap-study: extract
+	$(PYTHON) -m jimco.benches.decap_study
 
 # Routed compressor block of our row cells, and the same compressor from kit cells alone
 flow = $(if $(FLOW_HOME),$(MAKE) -C $(FLOW_HOME),$(error FLOW_HOME is not set, so OpenROAD-flow-scripts cannot be found))

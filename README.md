@@ -135,7 +135,10 @@ The slice column is the product, so its figures are the unprefixed ones that the
 specification rows read. `make study N=4 VECTORS=1024` runs it on 1024 vectors at both corners beside
 the kit column and a third column of our lone extracted cells with ideal wires, whose figures carry
 the prefix cell_, and writes doc/results/study_4bit.md. `make sizing` runs the cascade and drive
-benches over feedback-pair sizes and writes doc/results/xorxnor_sizing.md. pytest runs the cascade
+benches over feedback-pair sizes and writes doc/results/xorxnor_sizing.md. `make decap-study` runs the
+slice column with a jimco_decap_slice after every bit against the kit column with the same area of
+sg13g2_decap_8, both fed through a stated supply impedance, on the CI's 32 vectors at both corners,
+and writes doc/results/decap.md. pytest runs the cascade
 bench at the skewed model sections, which signoff does not: 30 mismatch samples each at ss and sf
 and the nominal bench at fs, all at 1.08 V and 125 C.
 
