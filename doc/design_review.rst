@@ -676,8 +676,13 @@ review of the plan changed then added P4.
      - The decap study feeds both columns through the same stated supply
        impedance, the rails and straps of the block and a package
        inductance.
-     - Not covered yet. jimco_decap_slice is drawn and signed off in drc,
-       lvs, pex, lef and original, and its datasheet gives its capacitance
-       per um from an AC run, which tests/test_decap.py holds to an ideal
-       10 fF capacitor and to the kit's decap_4 and decap_8. The study
-       with the supply impedance is not run (``plan:study:decap``).
+     - ``make decap-study`` (doc/results/decap.md) feeds both columns
+       through 17.9 ohm and 1 nH in each of VDD and VSS, the resistance
+       estimated from the kit's tech LEF and the column's rails, straps and
+       the block's Metal5 stripes, the inductance an assumed bond wire. At
+       that impedance neither decap lowers its column's peak or RMS current.
+       tests/test_decap_study.py checks that the study's deck without
+       impedance is the plain bench's and that a lone RC and RLC transition
+       follow the hand calculation. tests/test_decap.py holds the decap
+       bench to an ideal 10 fF capacitor, to the kit's decap_4 and decap_8
+       and to the MIM's capacitance from the kit's model.
