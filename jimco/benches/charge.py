@@ -1,7 +1,6 @@
 """Charge over swing of the (5:2) slice's inputs in every side state, at the characteriser's lightest point."""
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -92,25 +91,12 @@ def windows(pin):
 
 def check(netlist):
     """Raises unless the netlist defines the slice with our port order."""
-    path = Path(netlist)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read netlist {path}: {error.strerror}") from None
-    text = re.sub(r"\n[ \t]*\+", " ", text)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != CELL:
-            continue
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word.lower())
-        if ports != [port.lower() for port in PORTS]:
-            raise MeasureError(f"{path}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-        return
-    raise MeasureError(f"{path} defines no subcircuit {CELL}")
+        ports = [port.lower() for port in spice.subckt_ports(netlist, CELL)]
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    if ports != [port.lower() for port in PORTS]:
+        raise MeasureError(f"{Path(netlist)}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
 
 
 def deck(corner, netlist, pin):

@@ -23,28 +23,15 @@ class DecapError(Exception):
 
 def ports(netlist, cell):
     """The subcircuit's ports in order; VDD and VSS must be among them."""
-    path = Path(netlist)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise DecapError(f"cannot read netlist {path}: {error.strerror}") from None
-    text = re.sub(r"\n[ \t]*\+", " ", text)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        found = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            found.append(word)
-        names = [port.upper() for port in found]
-        missing = [port for port in SUPPLIES if port not in names]
-        if missing:
-            raise DecapError(f"{path}: {cell} has no port {' or '.join(missing)} (its ports are "
-                             f"{' '.join(found) or 'none'})")
-        return found
-    raise DecapError(f"{path} defines no subcircuit {cell}")
+        found = spice.subckt_ports(netlist, cell)
+    except spice.SpiceError as error:
+        raise DecapError(str(error)) from None
+    missing = [port for port in SUPPLIES if port not in [name.upper() for name in found]]
+    if missing:
+        raise DecapError(f"{Path(netlist)}: {cell} has no port {' or '.join(missing)} (its ports are "
+                         f"{' '.join(found) or 'none'})")
+    return found
 
 
 def deck(corner, netlist, cell, found):

@@ -62,6 +62,27 @@ def header(corner, netlists, title, seed=None, options=OPTIONS):
     return lines
 
 
+def subckt_ports(netlist, cell):
+    """The ports of cell's .subckt in the netlist, in order, with continuation lines joined."""
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read netlist {path}: {error.strerror}") from None
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
+            continue
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            ports.append(word)
+        return ports
+    raise SpiceError(f"{path} defines no subcircuit {cell}")
+
+
 def cores():
     """The cores this process may run on; taskset can make them fewer than the machine has."""
     return len(os.sched_getaffinity(0))
