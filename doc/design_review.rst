@@ -586,10 +586,9 @@ review of the plan changed then added P4.
        cores that the process may use, so a run under taskset does not
        start more runs than it has cores.
      - The times in the README's Budget section, from .ci/run on a clean
-       clone at 38a3083: 81 minutes and 470 CPU-minutes on 8 cores, where
-       the same work of 44a7bed took 513 CPU-minutes on the same machine.
-       The targets of 200 CPU-minutes and 110 minutes on two cores are
-       missed (``plan:budget:ci``). tests/test_characterise.py checks that
+       clone at 0acff40: 66 minutes and 376 CPU-minutes on 8 cores with
+       nothing else running. The targets of 200 CPU-minutes and 110
+       minutes on two cores are missed (``plan:budget:ci``). tests/test_characterise.py checks that
        a point already run is not run again, and the readers of the kept
        results fail on a missing, garbled or incomplete file.
    * - P4

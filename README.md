@@ -226,19 +226,16 @@ lines are the plan's.
 | Step | Line (CPU-minutes) | 8 cores, wall | 8 cores, CPU-minutes |
 |---|---|---|---|
 | install | 1 | 29 s | 0.5 |
-| draw, views and extract | 2 | 14 s | 0.5 |
-| characterise, 2 corners (1813 and 1859 transients) | 45 | 1216 s | 146.0 |
-| datasheets (slice walks and drive sweeps) | none | 707 s | 76.5 |
-| block flows | 5 | 249 s | 5.5 |
-| pytest | 40 | 1661 s | 141.9 |
-| signoff (logic 447 s, arcs 577 s, spec 718 s and faults 257 s of its wall time) | 55 | 977 s | 99.5 |
-| whole run | 150 | 4854 s | 470.3 |
+| draw, views and extract | 2 | 29 s | 0.7 |
+| characterise, 2 corners (1813 and 1859 transients) | 45 | 955 s | 115.8 |
+| datasheets (slice walks, drive sweeps and decap runs) | none | 512 s | 58.1 |
+| block flows | 5 | 218 s | 4.9 |
+| pytest | 40 | 1529 s | 124.8 |
+| signoff (logic 295 s, arcs 479 s, spec 508 s and faults 190 s of its wall time) | 55 | 699 s | 71.3 |
+| whole run | 150 | 3972 s | 376.1 |
 
-These come from .ci/run on a clean clone of commit 38a3083 on 8 cores, which ended red on one
-datasheet that the committed Liberty had changed and was otherwise complete. The largest items are
-the cascade bench at ss and sf over 30 mismatch samples each in pytest (61 runs, 830 s on 8
-cores), the characterisation of jimco_c52_slice (879 and 925 transients) and the slice walks of
-the datasheets. On the same machine the work of commit 44a7bed, timed step by step in a working
-copy, took 513 CPU-minutes (make 220, pytest 186, signoff 101 while a build shared the cores,
-block flows 6), where the CI run that the plan quotes took 249. Both targets are missed and listed
-in signoff/pending.
+These come from .ci/run on a clean clone of commit 0acff40 on 8 cores with nothing else running,
+which was green. The largest items are the characterisation of jimco_c52_slice (879 and 925
+transients), the slice walks of the datasheets and pytest's second checks at a 1 ps step. CPU time
+depends on what else runs: the characterisation of commit feeed66 took 151 CPU-minutes in a working
+copy that shared the machine with other runs. Both targets are missed and listed in signoff/pending.
