@@ -9,7 +9,7 @@ KIT_CELLS := sg13g2_xor2_1 sg13g2_dfrbp_1 sg13g2_buf_1 sg13g2_mux2_1 sg13g2_deca
 # Wall and CPU time of a step, added to build/steps.txt, which .ci/run prints
 timed = mkdir -p build && /usr/bin/time -a -o build/steps.txt -f "$(1) %e %U %S"
 
-.PHONY: all gds views extract lib datasheet update-views sizing slice-sizing study decap-study block block-kit block-report test check clean
+.PHONY: all gds views extract lib datasheet update-views sizing slice-sizing study decap-study block block-kit block-report test sign-off check clean
 
 all: gds views extract lib datasheet
 
@@ -76,7 +76,11 @@ block-report:
 test:
 	$(call timed,pytest) $(PYTHON) -m pytest -q --durations=15 tests
 
-check: all block block-kit test
+# pytest and the sign-off each keep about half of 8 cores busy, so they run side by side.
+check: all block block-kit
+	$(MAKE) -j2 --output-sync=target test sign-off
+
+sign-off:
 	$(call timed,signoff) signoff run $(CONFIG)
 
 clean:

@@ -65,7 +65,8 @@ cwcout2 cout2 0 {cwire}
 
 .control
 set filetype=binary
-tran 5p 1.8400e-07 0 1e-11
+option trtol=1
+tran 5p 1.8400e-07 0 5e-11
 write cascade.raw v(vdd) v(x1) v(x2) v(x3) v(x4) v(x5) v(cin2) v(a) v(an) v(b) v(bn) v(c) v(cn) v(f) v(fn) v(g) v(gn) v(cin1) v(sum) v(carry) v(cout1) v(cout2)
 echo "steps = 45"
 .endc

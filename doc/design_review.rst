@@ -84,10 +84,10 @@ the list when the check lands.
      - jimco/characterise sweeps the side states of the row cells at two
        grid points and prints its transient count per cell and corner.
        tests/test_side_states.py compares the chosen states with the full
-       sweep at the middle grid point, and tests/test_step.py sets the
-       10 ps maximum step. Slices use the 5 by 5 grid and a step and a
-       settling rule of their own, and the (5:2) slice groups its side
-       states (M2).
+       sweep at the middle grid point, and tests/test_step.py holds the
+       largest step of each grid point (Q4). Slices use the 5 by 5 grid and
+       a step rule and a settling rule of their own, and the (5:2) slice
+       groups its side states (M2).
    * - R5
      - The column's VDD and VSS are Metal1 rails under an obstruction on
        Metal1 to Metal3, and the platform has no macro grid. Nothing reaches
@@ -396,8 +396,9 @@ Review of the changed plan
      - CI runs 32 vectors a corner and ``make study N=4 VECTORS=1024`` the
        long study. The vectors are cut into pieces, each starting settled on
        the vector before its first, which run side by side, one ngspice thread each,
-       at a 40 ps maximum step, which tests/test_bench_second_checks.py
-       holds to a 1 ps run of the same vector.
+       at a 5 ps largest step under trtol=1 (Q4), which tests/test_column.py
+       and tests/test_bench_second_checks.py hold to a 1 ps run of the
+       first vector of a one-bit column.
      - In CI on a clean clone of commit 436a13a on 8 cores, c52_vs_kit took
        23 s at typical and 19 s at slow inside signoff's spec check of
        200 s, and the whole of .ci/run took 25 minutes.
@@ -429,9 +430,8 @@ Review of the changed plan
        60 ns/pF, the output stages' own rule after a base that covers the
        longest path (the row cells' 1 ns left sum unsettled at the light
        point at the slow corner, and 30 ns/pF left S of jimco_fa_slice
-       unsettled at 300 fF). They run at a 20 ps step, the largest that
-       tests/test_step.py finds within 1 ps of a 1 ps step on that arc at
-       the slow corner. jimco/characterise/cones.py groups each arc's side
+       unsettled at 300 fF). Their largest step follows the slices' rule
+       of Q4. jimco/characterise/cones.py groups each arc's side
        states by the levels of the nets that enter its paths from outside
        and of the other input of every XOR-XNOR that a net of the path
        feeds (x2, B, F and cin2 for x1 to sum), which leaves 83 states to
@@ -685,3 +685,78 @@ review of the plan changed then added P4.
        follow the hand calculation. tests/test_decap.py holds the decap
        bench to an ideal 10 fF capacitor, to the kit's decap_4 and decap_8
        and to the MIM's capacitance from the kit's model.
+
+Findings after the fourth landing
+---------------------------------
+
+A CI run on a clean clone at commit 79221f4 and probes of one
+characterisation deck of the slice found Q4. The review of the plan changed
+then added S1 to S3, which set what step control may change to save time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q4
+     - CI took 66 to 78 minutes and 376 to 456 CPU-minutes on 8 cores,
+       past its 60 minutes, and over three hours on two. Every run was held
+       to a 10 ps or 20 ps maximum step, so each picosecond of a window cost
+       a time point, quiet stretches included.
+     - high
+     - ngspice's truncation error sets the step (trtol=1), and each grid
+       point has a largest step that grows with its load and is held down
+       by a slow slew (``ROW_STEP`` and ``SLICE_STEP`` in
+       jimco/characterise/run.py). Every bench takes trtol=1 with a largest
+       step of its own.
+     - tests/test_step.py holds one arc of the XOR-XNOR and one of the
+       (5:2) slice at the smallest and the largest grid point of both
+       corners within 1 ps and 0.5% of a run at a 5 ps step. A
+       characterisation of the whole library at a 5 ps step, run once
+       outside CI, agreed with the rules' Liberty within 1 ps at every
+       delay and transition entry but two: the full adder's CO rise from A
+       at 1263 ps and 1 fF at the slow corner (2.3 ps,
+       ``plan:miss:step_carry_ramp``, a listed case in tests/test_step.py)
+       and one entry of cout1 from x3 whose slowest side state differed
+       between the two runs. The truncation error already held the step
+       below the old maximum through the edges, so the rules save time
+       only in the quiet tails of heavy loads, and the slow slews need
+       steps no larger than before. The times of the CI run are
+       in the README's Budget section, and the missed lines are listed
+       (``plan:budget:ci``, ``plan:budget:slices``).
+   * - S1
+     - Running each edge alone from an operating point gives the falling
+       edge another start, because the multiplexers' floating stack nodes
+       hold what the rising edge left: cout2 fell 7.3 ps later at 18.6 ps
+       and 1 fF.
+     - high
+     - Both edges of a point stay in one run with the same windows.
+     - run.transient_deck drives a point's rise and fall in one run, in the
+       windows of run.timing, and tests/test_step.py compares the delays,
+       slews and energy of both edges with a run at a 5 ps step. signoff's
+       arcs and rebuilt pass on the Liberty of the new step control.
+   * - S2
+     - Stopping a run once its outputs are within a band loses the charge
+       still owed to a rising load: 4.6% of the internal energy at 300 fF
+       and 2507 ps with a 0.5% band.
+     - high
+     - No run stops early.
+     - Every run lasts to the end of its window (run.timing), and
+       run.measure_point refuses a run that stopped before it.
+       tests/test_step.py holds the energy of both edges within 0.5% of a
+       run at a 5 ps step.
+   * - S3
+     - The draft's lines could not be met by its method. Stopping early
+       saved 18% to 30% on the slowest state, and 200 CPU-minutes with the
+       21% spread of the same work is 121 minutes on two cores.
+     - high
+     - Lines set from measured prototypes of step control (238
+       CPU-minutes in all), and a two-core run measured at each budget
+       change and listed while it misses.
+     - The README's Budget section gives the plan's lines beside the times
+       of .ci/run on a clean clone. The lines that the run misses, and the
+       two-core run, are on the pending list.

@@ -386,10 +386,12 @@ SUPPORT_TEXT = {
 }
 
 
-def decap_figures(names, widths, folder):
-    """Capacitance and leakage between VDD and VSS of each cell at each corner, from its extracted netlist."""
-    found = {}
+def decap_figures(names, widths, folder, found):
+    """Capacitance and leakage between VDD and VSS of each cell at each corner, from its extracted netlist, added
+    to found. A cell that found already holds is not run again, since both decap sheets show the kit's cells."""
     for name in names:
+        if all((name, corner) in found for corner in CORNERS):
+            continue
         netlist = ROOT / "build" / "extracted" / f"{name}.spice"
         if not netlist.exists():
             raise FileNotFoundError(f"{netlist} is missing: run make first")
@@ -399,7 +401,7 @@ def decap_figures(names, widths, folder):
     return found
 
 
-def support_sheet(module, loaded, folder):
+def support_sheet(module, loaded, folder, decaps):
     name = module.NAME
     drawing = module.draw()
     width, height = drawing.width / 1000, drawing.height / 1000
@@ -449,7 +451,7 @@ def support_sheet(module, loaded, folder):
         widths[name] = width
         widths.update({other: SUPPORT[other].draw().width / 1000 for other in others if other in SUPPORT})
         kits = others
-        found = decap_figures([name] + kits, widths, folder)
+        found = decap_figures([name] + kits, widths, folder, decaps)
         lines += ["## Decoupling", "",
                   "Capacitance is taken between VDD and VSS at the corner's supply from a small-signal AC run at "
                   "1 MHz, with SUB and the feed-throughs at 0 V. Leakage is the DC current from VDD.", "",
@@ -467,10 +469,12 @@ def support_sheet(module, loaded, folder):
 
 def write(modules, folder):
     loaded = {corner: libraries(corner) for corner in CORNERS}
+    decaps = {}
     Path(folder).mkdir(parents=True, exist_ok=True)
     for module in modules:
         if module.NAME in SUPPORT:
-            (Path(folder) / f"{module.NAME}.md").write_text(support_sheet(module, loaded, Path(folder).parent / "decap"))
+            (Path(folder) / f"{module.NAME}.md").write_text(support_sheet(module, loaded, Path(folder).parent / "decap",
+                                                                        decaps))
             continue
         if module.NAME in SLICES:
             # Find a missing cell before the bench, which takes minutes

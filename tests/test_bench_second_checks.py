@@ -32,11 +32,11 @@ def meas(output, name):
     return float(found[1])
 
 
-def test_the_slowest_stage_delay_against_ngspice_at_a_1ps_step(tmp_path):
+def test_the_slowest_stage_delay_against_ngspice_at_a_1ps_step(cascade_runs, tmp_path):
     """The slowest step of the walk at the typical corner: our measurement on the bench's run, and ngspice's own
-    measure on a run with a tenth of the step."""
+    measure on a run at a 1 ps step. The whole walk runs beside the skewed sections' runs."""
     walk = cascade.walk()
-    full = cascade.run(CORNER, cells(), tmp_path / "walk", vectors=walk)
+    full = cascade_runs["tt", None]
     index, output = full["slowest_at"]
     vectors = walk[index - 1:index + 1]
     ours = cascade.run(CORNER, cells(), tmp_path / "ours", vectors=vectors)
@@ -96,22 +96,23 @@ def test_the_largest_source_against_a_lone_cell(sweep, tmp_path):
 
 
 def test_a_column_vector_against_a_1ps_step(tmp_path):
-    """The first vector of the study's cell column at the bench's step and at a tenth of it."""
-    steps = column.vectors(1, 4, 1)
+    """The first vector of a one-bit column of our cells at the bench's step and at 1 ps."""
+    bits = 1
+    steps = column.vectors(1, bits, 1)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.header(CORNER, [], "column")[1:]) + "\n")
     found = {}
     for step in (column.MAX_STEP, 1e-12):
-        lines = column.deck(header, column.netlists("cells"), steps, 4, column.PERIODS[CORNER.name], "column.raw",
+        lines = column.deck(header, column.netlists("cells"), steps, bits, column.PERIODS[CORNER.name], "column.raw",
                             "cells")
         lines = [re.sub(r" 0 [\d.e-]+$", f" 0 {step:.3g}", line) if line.startswith("tran ") else line for line in lines]
         spice.simulate(lines, tmp_path / f"{step:g}", "column")
-        found[step] = column.measure_vectors(spice.read_raw(tmp_path / f"{step:g}" / "column.raw"), steps, 4,
+        found[step] = column.measure_vectors(spice.read_raw(tmp_path / f"{step:g}" / "column.raw"), steps, bits,
                                              column.PERIODS[CORNER.name])[0]
     coarse, fine = found[column.MAX_STEP], found[1e-12]
     assert coarse.verdict == fine.verdict == "right"
     assert coarse.delay == pytest.approx(fine.delay, rel=0.02, abs=3e-12)
-    assert coarse.peak == pytest.approx(fine.peak, rel=0.1)
+    assert coarse.peak == pytest.approx(fine.peak, rel=0.02)
     assert coarse.energy * 1e15 == pytest.approx(fine.energy * 1e15, rel=0.02)
 
 

@@ -1,37 +1,6 @@
 """The cascade bench at the skewed model sections, which signoff does not run: mismatch at ss and sf, nominal at fs."""
 
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import pytest
-
-from jimco.benches import cascade
-from jimco.characterise import spice
-
-ROOT = Path(__file__).parents[1]
-CELLS = ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")
-SAMPLES = 30
-
-# At the slow corner's supply and temperature, where the weaker trial size failed first
-CORNERS = {process: spice.Corner(f"{process}_1p08V_125C", process, 1.08, 125) for process in ("ss", "sf", "fs")}
-JOBS = [("ss", seed) for seed in range(1, SAMPLES + 1)] + [("sf", seed) for seed in range(1, SAMPLES + 1)] + [("fs", None)]
-
-
-@pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    netlists = [ROOT / "build" / "extracted" / f"{name}.spice" for name in CELLS]
-    for path in netlists:
-        if not path.exists():
-            raise AssertionError(f"{path} is missing: run make first")
-    folder = tmp_path_factory.mktemp("cascade")
-    vectors = cascade.walk()
-
-    def one(job):
-        process, seed = job
-        return cascade.run(CORNERS[process], netlists, folder / f"{process}_{seed}", seed, vectors)
-
-    with ThreadPoolExecutor(spice.cores()) as pool:
-        return dict(zip(JOBS, pool.map(one, JOBS)))
 
 
 def misses(results, process):
@@ -48,9 +17,9 @@ SS_LATE = pytest.mark.xfail(strict=True, reason="listed miss plan:miss:cascade_s
 
 
 @pytest.mark.parametrize("process", [pytest.param("ss", marks=SS_LATE), "sf"])
-def test_every_mismatch_sample_settles_right_and_in_time(results, process):
-    assert misses(results, process) == {}
+def test_every_mismatch_sample_settles_right_and_in_time(cascade_runs, process):
+    assert misses(cascade_runs, process) == {}
 
 
-def test_the_nominal_bench_at_fs_settles_right_and_in_time(results):
-    assert misses(results, "fs") == {}
+def test_the_nominal_bench_at_fs_settles_right_and_in_time(cascade_runs):
+    assert misses(cascade_runs, "fs") == {}

@@ -28,6 +28,15 @@ def test_missing_or_incomplete_limits_fail(tmp_path):
 def test_raw_files_that_are_cut_short_or_missing_fail(tmp_path):
     with pytest.raises(SpiceError, match="cut short"):
         spice.read_raw(CASES / "raw_cut_short.dat")
+    whole = (CASES / "raw_cut_short.dat").read_bytes()
+    (tmp_path / "odd.raw").write_bytes(whole[:-3])
+    with pytest.raises(SpiceError, match="cut short"):
+        spice.read_raw(tmp_path / "odd.raw")
+    (tmp_path / "whole.raw").write_bytes(whole + bytes(24))
+    assert len(spice.read_raw(tmp_path / "whole.raw")["time"]) == 3
+    (tmp_path / "long.raw").write_bytes(whole + bytes(32))
+    with pytest.raises(SpiceError, match="more than"):
+        spice.read_raw(tmp_path / "long.raw")
     with pytest.raises(SpiceError, match="garbled header"):
         spice.read_raw(CASES / "raw_garbled_header.dat")
     with pytest.raises(SpiceError, match="cannot read"):

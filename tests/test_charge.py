@@ -94,7 +94,8 @@ def test_the_deck_loads_every_output_with_1_ff_and_saves_the_pin_in_binary():
     assert "vsub sub 0 0" in lines and "vvss vss 0 0" in lines and "vvdd vdd 0 1.2" in lines
     assert "set filetype=binary" in lines and f"write {charge.RAW} v(x2) i(vx2)" in lines
     transient = next(line for line in lines if line.startswith("tran "))
-    assert float(transient.split()[-1]) == run.SLICE_MAX_STEP
+    assert float(transient.split()[-1]) == pytest.approx(run.SLICE_STEP.at(run.Point(charge.SLEW, charge.LOAD)))
+    assert "trtol=1" in next(line for line in lines if line.startswith(".option"))
     assert float(transient.split()[2]) == charge.end("x2") > charge.span("x2")
 
 

@@ -306,10 +306,10 @@ def test_cell_misses_are_written_under_their_own_names(tmp_path):
 
 
 def test_a_slice_column_vector_against_ngspice_measures_at_a_1ps_step(tmp_path):
-    """The first vector of the slice column as the bench measures it, against ngspice's own measures of the same
-    vector on a run with a 1 ps step."""
+    """The first vector of a one-bit slice column as the bench measures it, against ngspice's own measures of the
+    same vector on a run with a 1 ps step."""
     corner = spice.corners()["typ_1p20V_25C"]
-    period, bits, half = column.PERIODS[corner.name], 4, corner.vdd / 2
+    period, bits, half = column.PERIODS[corner.name], 1, corner.vdd / 2
     steps = column.vectors(1, bits, 1)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.header(corner, [], "slice column")[1:]) + "\n")
@@ -342,6 +342,6 @@ def test_a_slice_column_vector_against_ngspice_measures_at_a_1ps_step(tmp_path):
 
     assert bench.verdict == "right"
     assert bench.delay == pytest.approx(delay, rel=0.02, abs=3e-12)
-    assert bench.peak == pytest.approx(max(-found["low"], found["high"]), rel=0.1)
-    assert bench.rms == pytest.approx(found["rms"], rel=0.05)
+    assert bench.peak == pytest.approx(max(-found["low"], found["high"]), rel=0.02)
+    assert bench.rms == pytest.approx(found["rms"], rel=0.02)
     assert bench.energy * 1e15 == pytest.approx(-corner.vdd * found["charge"] * 1e15, rel=0.02)

@@ -132,3 +132,18 @@ def test_the_mim_adds_its_area_and_edge_capacitance_from_the_kits_model(tmp_path
     expected = 1.5e-15 * width * length + 40e-18 * 2 * (width + length) + vdd_wiring(mim) - vdd_wiring(plain)
     found = [decap.measure(path, path.stem, 3.84, TYPICAL, tmp_path / path.stem)["capacitance"] for path in (plain, mim)]
     assert (found[1] - found[0]) * 1e15 == pytest.approx(expected * 1e15, rel=0.01)
+
+
+def test_the_datasheets_measure_a_cell_that_two_sheets_show_once(monkeypatch, tmp_path):
+    from jimco import datasheet
+
+    calls = []
+    monkeypatch.setattr(datasheet.decap, "measure",
+                        lambda netlist, name, width, corner, folder: calls.append((name, corner.name)) or {"name": name})
+    widths = {"jimco_decap_slice": 3.84, **KIT}
+    found = {}
+    datasheet.decap_figures(["jimco_decap_slice", *KIT], widths, tmp_path, found)
+    datasheet.decap_figures(["jimco_decap_slice_mim", "jimco_decap_slice", *KIT], widths | {"jimco_decap_slice_mim": 3.84},
+                            tmp_path, found)
+    assert sorted(calls) == sorted(set(calls)) and len(calls) == 4 * len(datasheet.CORNERS)
+    assert found["jimco_decap_slice_mim", "typ_1p20V_25C"] == {"name": "jimco_decap_slice_mim"}

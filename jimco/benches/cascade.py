@@ -21,7 +21,11 @@ CHECKED = tuple(name + suffix for name in golden.XOR_TREE for suffix in ("", "N"
 # Steps of 3 ns left levels of a trial size still creeping at the end of some steps at the slow corner.
 PERIOD = 4e-9
 EDGE = 50e-12
-MAX_STEP = 10e-12
+
+# The truncation error sets the step up to this largest one. On the 31 runs that signoff makes at the typical
+# corner and the one at the slow corner, with ngspice's own tolerances, the slowest stage came within 0.6 ps of
+# a run with the characteriser's tolerances at a 10 ps step, and no level was wrong or late in either.
+MAX_STEP = 50e-12
 
 # Routing allowance on every net between cells, no less than the routed wiring that the extracted slices
 # put on any net of the tree (A of the (5:2) slice has the most)
@@ -139,7 +143,7 @@ def deck(vectors, step=MAX_STEP, cells=None):
     wired = [name.lower() for name in INPUTS if name != "cin1"] + nets
     lines += ["", "* Routing allowance"] + [f"cw{net} {net} 0 {{cwire}}" for net in dict.fromkeys(wired)]
     stop = len(vectors) * PERIOD
-    lines += ["", ".control", "set filetype=binary", f"tran 5p {stop:.4e} 0 {step:.3g}",
+    lines += ["", ".control", "set filetype=binary", spice.STEP_CONTROL, f"tran 5p {stop:.4e} 0 {step:.3g}",
               f"write {RAW} v(vdd) {' '.join(f'v({net})' for net in dict.fromkeys(wired))}",
               f'echo "steps = {len(vectors) - 1}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

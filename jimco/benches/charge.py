@@ -108,9 +108,9 @@ def deck(corner, netlist, pin):
         lines.append(f"v{other} {other} 0 pwl({run.pwl([(time, level * vdd) for time, level in points])})")
     lines += [f"c{output} {output} 0 {LOAD:.6e}" for output in OUTPUTS]
     vectors = f"v({pin}) i(v{pin})"
-    step = run.SLICE_MAX_STEP
+    step = run.SLICE_STEP.at(run.Point(SLEW, LOAD))
     lines += [".control", "set filetype=binary", f"save {vectors}",
-              f"tran {step / 5:.3e} {end(pin):.9e} 0 {step:.3e}", f"write {RAW} {vectors}",
+              f"tran {run.PRINT_STEP:.3e} {end(pin):.9e} 0 {step:.3e}", f"write {RAW} {vectors}",
               "quit", ".endc", ".end"]
     return lines
 

@@ -36,8 +36,12 @@ SLICE_PORTS = ("x1", "x2", "x3", "x4", "x5", "cin1", "cin2", "sum", "carry", "co
 
 OPERANDS = 5
 EDGE = 50e-12
-# A 40 ps step gives the figures of a 1 ps step within 0.2 ps and 1 uA at 1.7 times the speed of 10 ps.
-MAX_STEP = 40e-12
+# The truncation error sets the step up to this largest one. The two columns' peaks lie within 1% of each other in
+# several vectors, so the miss counts follow small errors. Over the 32 vectors a 5 ps step kept every peak within
+# 0.54% of a 2 ps run and counted the same 8 peak misses at the typical corner, and 9 against 8 at the slow corner,
+# where one vector's peaks lie 0.16% apart. A 40 ps step with ngspice's default tolerance was up to 14% off and
+# counted 13 and 11.
+MAX_STEP = 5e-12
 
 # Vector period by corner, at least twice the slowest correct vector there
 PERIODS = {"typ_1p20V_25C": 2.5e-9, "slow_1p08V_125C": 4e-9}
@@ -155,7 +159,8 @@ def deck(header, netlists, steps, bits, period, raw, library="slices", inner=Fal
     inner_nets = [net for net in drivers(bits, library) if net not in outputs(bits)] if inner else []
     saved = " ".join(f"v({pin})" for pin in inputs(bits) + outputs(bits) + inner_nets)
     # The run goes on one edge past the last period, so that the last window lies inside it.
-    lines += [".control", "set filetype=binary", f"tran 5p {len(steps) * period + EDGE:.4e} 0 {MAX_STEP:.3g}",
+    lines += [".control", "set filetype=binary", spice.STEP_CONTROL,
+              f"tran 5p {len(steps) * period + EDGE:.4e} 0 {MAX_STEP:.3g}",
               f"write {raw} v(vdd) i(vdd) {saved}", ".endc", ".end"]
     return lines
 

@@ -19,7 +19,12 @@ from jimco.slices import SLICES
 
 ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-MAX_STEP = 10e-12
+
+# With the characteriser's tolerances the truncation error sets the step through every transition. On the first
+# quarter of the (5:2) walk, ours and the kit's, a 200 ps largest step gave every delay within 0.21 ps, every peak
+# within 0.16% and every energy within 0.11% of a 2 ps step at the typical corner (0.49 ps, 0.08% and 0.10% at the
+# slow corner), and the same verdicts.
+MAX_STEP = 200e-12
 RAW = "walk.raw"
 FIGURES = "figures.json"
 FOLDER = ROOT / "build" / "slice_walk"

@@ -9,6 +9,12 @@ from jimco import golden
 from jimco.characterise import measure
 from jimco.characterise.spice import header, read_raw, simulate
 
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
 # The 7 by 7 grid of the kit's row cells: input transition (20% to 80%) and output load
 SLEWS = (18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12)
 LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
@@ -20,9 +26,34 @@ SLICE_LOADS = tuple(LOADS[index] for index in (0, 2, 4, 5, 6))
 
 SUPPLIES = ("VDD", "VSS", "SUB")
 
-# The largest step that holds delays within 1 ps on the step test's arc, for row cells and for slices
-MAX_STEP = 10e-12
-SLICE_MAX_STEP = 20e-12
+
+
+@dataclass(frozen=True)
+class StepRule:
+    """The largest time step of a run at a grid point. It grows with the load, whose quiet stretch after each edge
+    is the longest part of a run, from a floor up to a ceiling that it reaches at the load full. Through a slow
+    input ramp the circuit moves for nanoseconds at a slope that the truncation error lets pass, and the error adds
+    up over the edge, so the step times the slew stays within slew_product."""
+    floor: float
+    ceiling: float
+    full: float
+    slew_product: float = math.inf
+
+    def at(self, point):
+        grown = min(self.ceiling, max(self.floor, self.ceiling * point.load / self.full))
+        return min(grown, self.slew_product / point.slew)
+
+
+# The truncation error sets the step through the edges. These largest steps hold every delay and slew within 1 ps
+# and the energy within 0.5% of a run at a 5 ps step (tests/test_step.py at the ends of the grid). The XOR-XNOR
+# sets the row cells' rule: the falling X that its PMOS passes drifts by over 1 ps at 15 ps with 23 fF to 65 fF.
+# In the slices a 45 ps step moved the multiplexers' falling transitions at 180 fF by 1.2 ps, and a 20 ps step
+# at the slowest slew moved delays by 1.2 ps.
+ROW_STEP = StepRule(10e-12, 15e-12, 108e-15)
+SLICE_STEP = StepRule(20e-12, 30e-12, 108e-15, 15e-12 * 2507.4e-12)
+
+# Print step of every run. Ends of runs lie between its grid points (see timing).
+PRINT_STEP = 2e-12
 
 # Settling allowed after each edge, for the slowest output at the slow corner
 SETTLE_BASE = 1e-9
@@ -34,11 +65,6 @@ SETTLE_PER_FARAD = 60e-9 / 1e-12
 SLICE_SETTLE_BASE = 3e-9
 SLICE_SETTLE_PER_FARAD = SETTLE_PER_FARAD
 
-
-@dataclass(frozen=True)
-class Point:
-    slew: float
-    load: float
 
 
 @dataclass
@@ -67,7 +93,7 @@ def timing(point, per_farad=SETTLE_PER_FARAD, base=SETTLE_BASE):
     first = 0.1e-9 + full / 2
     second = first + full + settle
 
-    # The run ends off the grid of tstep; ngspice fails a run that ends on it after long quiet stretches.
+    # The run ends off the grid of the print step; ngspice fails a run that ends on it after long quiet stretches.
     end = second + full / 2 + settle
     return first, second, (math.ceil(end / 10e-12) + 0.5) * 10e-12
 
@@ -76,7 +102,7 @@ class Cell:
     """A cell's ports and function, as the characteriser sees them."""
 
     def __init__(self, name, ports, netlist, inputs, function, legal=lambda **levels: True, passed=False,
-                 per_farad=SETTLE_PER_FARAD, slews=SLEWS, loads=LOADS, settle_base=SETTLE_BASE, max_step=MAX_STEP):
+                 per_farad=SETTLE_PER_FARAD, slews=SLEWS, loads=LOADS, settle_base=SETTLE_BASE, step=ROW_STEP):
         self.name = name
         self.ports = ports.split()
         self.inputs = list(inputs)
@@ -85,7 +111,7 @@ class Cell:
         self.netlist = Path(netlist)
         self.passed = passed
         self.per_farad, self.settle_base = per_farad, settle_base
-        self.max_step = max_step
+        self.step = step
         self.slews, self.loads = tuple(slews), tuple(loads)
 
     @classmethod
@@ -94,7 +120,7 @@ class Cell:
         inputs, function, legal = golden.CELLS[module.NAME]
         if "SUB" in module.PORTS.split():
             return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, per_farad=SLICE_SETTLE_PER_FARAD,
-                       slews=SLICE_SLEWS, loads=SLICE_LOADS, settle_base=SLICE_SETTLE_BASE, max_step=SLICE_MAX_STEP)
+                       slews=SLICE_SLEWS, loads=SLICE_LOADS, settle_base=SLICE_SETTLE_BASE, step=SLICE_STEP)
         return cls(module.NAME, module.PORTS, netlist, inputs, function, legal, getattr(module, "PASS_INPUTS", False),
                    getattr(module, "SETTLE_PER_FARAD", SETTLE_PER_FARAD))
 
@@ -118,8 +144,8 @@ def pwl(points):
 
 
 def transient_deck(cell, corner, moving, state, points, step=None):
-    """One ngspice run that steps through the points; each writes a binary raw file."""
-    step = step or cell.max_step
+    """One ngspice run that steps through the points; each writes a binary raw file. A step given holds every
+    point to that largest step in place of the cell's rule."""
     vdd = corner.vdd
     levels = dict(state)
     levels.update({moving[0]: 0})
@@ -141,7 +167,8 @@ def transient_deck(cell, corner, moving, state, points, step=None):
             shape = [(0, low), (first - half, low), (first + half, high), (second - half, high), (second + half, low)]
             lines.append(f"alter @v{cell.node(pin)}[pwl] = [ {pwl(shape)} ]")
         lines += [f"alter c{cell.node(pin)} = {point.load:.6e}" for pin in cell.outputs]
-        lines += [f"tran {step / 5:.3e} {end:.9e} 0 {step:.3e}", f"write point{index}.raw {' '.join(vectors)}",
+        largest = step or cell.step.at(point)
+        lines += [f"tran {PRINT_STEP:.3e} {end:.9e} 0 {largest:.3e}", f"write point{index}.raw {' '.join(vectors)}",
                   "destroy all"]
     return lines + ["quit", ".endc", ".end"]
 

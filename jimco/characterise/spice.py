@@ -13,7 +13,12 @@ import numpy as np
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).parents[2] / "signoff" / "jimco.limits.toml"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 itl4=100 abstol=1e-14 vntol=1e-7"
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 itl4=100 abstol=1e-14 vntol=1e-7 trtol=1"
+
+# ngspice's default truncation-error tolerance of 7 lets the step grow through slow edges, so that only a small
+# fixed maximum step held delays within 1 ps. At 1 the error sets the step through the edges, and the maximum
+# step can grow where the circuit is quiet.
+STEP_CONTROL = "option trtol=1"
 
 
 class SpiceError(Exception):
@@ -145,8 +150,11 @@ def read_raw(path):
         raise SpiceError(f"{path} has a garbled header") from None
     if "complex" in flags:
         raise SpiceError(f"{path} holds complex data")
-    values = np.frombuffer(data[marker + 8:], dtype="<f8")
-    if values.size != count * points or points < 2:
-        raise SpiceError(f"{path} is cut short: {values.size} values for {count} vectors of {points} points")
+    body = data[marker + 8:]
+    if len(body) < 8 * count * points or points < 2:
+        raise SpiceError(f"{path} is cut short: {len(body)} bytes for {count} vectors of {points} points")
+    if len(body) > 8 * count * points:
+        raise SpiceError(f"{path} holds {len(body)} bytes, more than {count} vectors of {points} points")
+    values = np.frombuffer(body, dtype="<f8")
     values = values.reshape(points, count).T
     return dict(zip(names, values))

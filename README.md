@@ -109,14 +109,32 @@ build/characterise/CORNER/results.json. A test that needs one of those points re
 the tests of the slice walks and the drive sweep read the figures that `make datasheet` wrote, so
 that no simulation runs twice in one CI run.
 
-Slices use a 5 by 5 subset of that grid, a 20 ps maximum step and a settling time of 3 ns plus the
-ramp plus 60 ns/pF. Each input of the (5:2) slice has up to 64 side states, so its arcs group them
-by the levels of the nets that feed the arc's paths from outside, and of the other input of every
-XOR-XNOR that a net of the path drives, and run one state of each group. Its Liberty has one arc
-from each input to each output without a when, which holds the slowest state at each grid point.
-An input's charge depends on its side state, so its capacitance is the geometric mean of the least
-and the most charge over its runs at the lightest point, the one value within the same factor of
-both, and its capacitance range gives the two ends.
+Slices use a 5 by 5 subset of that grid and a settling time of 3 ns plus the ramp plus 60 ns/pF.
+Each input of the (5:2) slice has up to 64 side states, so its arcs group them by the levels of the
+nets that feed the arc's paths from outside, and of the other input of every XOR-XNOR that a net of
+the path drives, and run one state of each group. Its Liberty has one arc from each input to each
+output without a when, which holds the slowest state at each grid point. An input's charge depends
+on its side state, so its capacitance is the geometric mean of the least and the most charge over
+its runs at the lightest point, the one value within the same factor of both, and its capacitance
+range gives the two ends.
+
+ngspice's truncation error sets the time step, with trtol=1 in place of its default of 7, so that
+the step stays short through the edges and may grow where the circuit is quiet. Each grid point has
+a largest step. It grows with the load, because the quiet stretch after each edge does, and a slow
+input ramp holds it down, because the circuit then moves for nanoseconds at a slope that the
+truncation error lets pass and the error adds up over the edge.
+
+| Cells | Largest step |
+|---|---|
+| row cells | 10 ps up to 72 fF, growing in proportion to 15 ps at 108 fF and above |
+| slices | 20 ps up to 72 fF, growing in proportion to 30 ps at 108 fF and above, and at most 15 ps times 2507.4 ps over the slew (15 ps at the slowest slew) |
+
+tests/test_step.py runs x1 to sum of the (5:2) slice and A to X and XN of the XOR-XNOR, with every
+other input low, at the smallest and the largest grid point of both corners with these rules and
+with a 5 ps step, and holds every delay and slew within 1 ps and the energy of both edges within
+0.5%. A point's rising and falling edges stay in one run, because the falling edge starts from what
+the rising edge left on the multiplexers' floating stack nodes, and every run lasts its whole window,
+because the charge still owed to a rising load belongs to the internal energy.
 
 ## Benches
 
@@ -141,6 +159,14 @@ sg13g2_decap_8, both fed through a stated supply impedance, on the CI's 32 vecto
 and writes doc/results/decap.md. pytest runs the cascade
 bench at the skewed model sections, which signoff does not: 30 mismatch samples each at ss and sf
 and the nominal bench at fs, all at 1.08 V and 125 C.
+
+The benches take trtol=1 too, each with a largest step of its own. The cascade bench takes 50 ps and
+the slice walks 200 ps, because the truncation error holds the step far below that through every
+transition. c52_vs_kit takes 5 ps, because the two columns' peak currents lie within 1% of each
+other in several vectors: with a 40 ps step and ngspice's default truncation tolerance, as signoff ran
+it before, peaks came out up to 14% off and the bench counted 13 peak misses at the typical corner
+where a 2 ps step counts 8. Each bench is held to a run at a 1 ps step at one point by
+tests/test_bench_second_checks.py, tests/test_column.py and tests/test_slice_walk.py.
 
 ## Sizing the slice
 
@@ -175,8 +201,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Set up once, then build and run the
     make check
 
 `make gds` only draws. `make` draws, extracts every cell with `signoff extract`, characterises
-them and writes every view into build/. `make check` does the same, routes both blocks, runs pytest
-and then the whole sign-off, which compares the committed views with the ones just built.
+them and writes every view into build/. `make check` does the same, routes both blocks, and then
+runs pytest and the whole sign-off side by side, since each keeps only about half of 8 cores busy.
+The sign-off compares the committed views with the ones just built.
 
 ## Block
 

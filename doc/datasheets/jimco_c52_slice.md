@@ -12,12 +12,12 @@ cout1 and cout2 leave on the right edge on the tracks on which cin1 and cin2 ent
 | Pin | Direction | Edge | Capacitance, typical (fF) | Description |
 |---|---|---|---|---|
 | x1 | input | top | 29.15 | operand bit |
-| x2 | input | top | 27.00 | operand bit |
-| x3 | input | top | 26.34 | operand bit |
-| x4 | input | top | 29.07 | operand bit |
+| x2 | input | top | 27.01 | operand bit |
+| x3 | input | top | 26.36 | operand bit |
+| x4 | input | top | 29.09 | operand bit |
 | x5 | input | top | 21.75 | operand bit |
-| cin1 | input | left | 24.42 | carry in, from cout1 of the next lower bit |
-| cin2 | input | left | 9.09 | carry in, from cout2 of the next lower bit |
+| cin1 | input | left | 24.43 | carry in, from cout1 of the next lower bit |
+| cin2 | input | left | 9.10 | carry in, from cout2 of the next lower bit |
 | sum | output | bottom |  | sum |
 | carry | output | bottom |  | carry to the next higher bit |
 | cout1 | output | right |  | carry out to cin1 of the next higher bit |
@@ -46,47 +46,47 @@ Delay and transition are the slowest arc from the input to the output, over the 
 | typ_1p20V_25C | x1 to sum | 1232/1157 | 2002/1739 | 459/321 | 1210/731 |
 | typ_1p20V_25C | x2 to sum | 1225/1148 | 2004/1742 | 459/321 | 1210/731 |
 | typ_1p20V_25C | x3 to sum | 1175/1114 | 1953/1705 | 459/321 | 1210/731 |
-| typ_1p20V_25C | x4 to sum | 1168/1113 | 1931/1686 | 460/321 | 1210/731 |
-| typ_1p20V_25C | x5 to sum | 855/779 | 1547/1228 | 461/318 | 1210/729 |
-| typ_1p20V_25C | cin1 to sum | 847/773 | 1568/1247 | 461/314 | 1210/728 |
-| typ_1p20V_25C | cin2 to sum | 428/287 | 1120/782 | 463/273 | 1211/711 |
-| typ_1p20V_25C | x1 to carry | 1101/879 | 1591/1291 | 227/151 | 599/389 |
-| typ_1p20V_25C | x2 to carry | 1090/870 | 1593/1293 | 226/152 | 599/389 |
-| typ_1p20V_25C | x3 to carry | 1058/821 | 1561/1243 | 227/152 | 599/389 |
-| typ_1p20V_25C | x4 to carry | 1054/814 | 1542/1223 | 227/152 | 599/389 |
-| typ_1p20V_25C | x5 to carry | 614/515 | 1105/895 | 246/152 | 626/389 |
-| typ_1p20V_25C | cin1 to carry | 704/515 | 1150/924 | 226/152 | 599/389 |
+| typ_1p20V_25C | x4 to sum | 1167/1112 | 1932/1686 | 460/321 | 1210/731 |
+| typ_1p20V_25C | x5 to sum | 855/778 | 1547/1228 | 461/318 | 1211/729 |
+| typ_1p20V_25C | cin1 to sum | 847/773 | 1568/1248 | 461/314 | 1211/728 |
+| typ_1p20V_25C | cin2 to sum | 428/287 | 1121/783 | 463/273 | 1211/712 |
+| typ_1p20V_25C | x1 to carry | 1101/879 | 1590/1291 | 226/151 | 599/389 |
+| typ_1p20V_25C | x2 to carry | 1090/870 | 1593/1293 | 226/151 | 599/389 |
+| typ_1p20V_25C | x3 to carry | 1058/821 | 1561/1243 | 227/151 | 599/389 |
+| typ_1p20V_25C | x4 to carry | 1053/813 | 1542/1223 | 226/151 | 599/389 |
+| typ_1p20V_25C | x5 to carry | 613/515 | 1105/895 | 247/152 | 626/389 |
+| typ_1p20V_25C | cin1 to carry | 703/515 | 1150/924 | 226/151 | 599/389 |
 | typ_1p20V_25C | cin2 to carry | 284/269 | 638/546 | 225/152 | 599/391 |
-| typ_1p20V_25C | x1 to cout1 | 476/469 | 872/776 | 228/151 | 600/389 |
-| typ_1p20V_25C | x2 to cout1 | 519/446 | 945/723 | 227/151 | 600/389 |
-| typ_1p20V_25C | x3 to cout1 | 283/267 | 636/544 | 225/151 | 601/391 |
+| typ_1p20V_25C | x1 to cout1 | 477/469 | 873/777 | 228/151 | 600/389 |
+| typ_1p20V_25C | x2 to cout1 | 519/445 | 945/723 | 227/151 | 600/389 |
+| typ_1p20V_25C | x3 to cout1 | 283/267 | 636/544 | 225/151 | 601/390 |
 | typ_1p20V_25C | x1 to cout2 | 768/615 | 1259/1017 | 232/155 | 606/393 |
 | typ_1p20V_25C | x2 to cout2 | 757/625 | 1262/1018 | 232/155 | 606/393 |
 | typ_1p20V_25C | x3 to cout2 | 710/591 | 1215/1001 | 232/155 | 606/393 |
-| typ_1p20V_25C | x4 to cout2 | 682/590 | 1168/976 | 251/155 | 626/393 |
-| typ_1p20V_25C | cin1 to cout2 | 288/273 | 641/549 | 230/156 | 606/395 |
-| slow_1p08V_125C | x1 to sum | 1933/1821 | 2987/2600 | 714/519 | 1880/1202 |
-| slow_1p08V_125C | x2 to sum | 1910/1796 | 2987/2600 | 714/519 | 1880/1201 |
-| slow_1p08V_125C | x3 to sum | 1826/1740 | 2906/2544 | 715/519 | 1880/1201 |
-| slow_1p08V_125C | x4 to sum | 1839/1757 | 2873/2514 | 715/519 | 1880/1202 |
-| slow_1p08V_125C | x5 to sum | 1341/1204 | 2291/1928 | 717/509 | 1881/1197 |
-| slow_1p08V_125C | cin1 to sum | 1339/1228 | 2328/1945 | 717/509 | 1881/1197 |
-| slow_1p08V_125C | cin2 to sum | 652/440 | 1640/1165 | 719/452 | 1881/1171 |
-| slow_1p08V_125C | x1 to carry | 1724/1388 | 2333/1897 | 351/250 | 926/646 |
-| slow_1p08V_125C | x2 to carry | 1700/1365 | 2333/1897 | 351/250 | 926/646 |
-| slow_1p08V_125C | x3 to carry | 1642/1281 | 2282/1817 | 350/250 | 926/646 |
-| slow_1p08V_125C | x4 to carry | 1658/1294 | 2253/1786 | 351/250 | 926/646 |
-| slow_1p08V_125C | x5 to carry | 959/792 | 1611/1321 | 385/252 | 978/647 |
-| slow_1p08V_125C | cin1 to carry | 1107/800 | 1628/1336 | 350/250 | 926/647 |
-| slow_1p08V_125C | cin2 to carry | 424/411 | 966/844 | 349/250 | 925/647 |
-| slow_1p08V_125C | x1 to cout1 | 795/736 | 1334/1192 | 352/250 | 928/646 |
-| slow_1p08V_125C | x2 to cout1 | 848/703 | 1418/1134 | 352/250 | 928/646 |
-| slow_1p08V_125C | x3 to cout1 | 425/407 | 965/842 | 348/251 | 928/647 |
-| slow_1p08V_125C | x1 to cout2 | 1199/978 | 1812/1482 | 360/256 | 938/653 |
-| slow_1p08V_125C | x2 to cout2 | 1176/1007 | 1812/1481 | 360/256 | 938/653 |
-| slow_1p08V_125C | x3 to cout2 | 1089/921 | 1737/1466 | 360/256 | 937/653 |
-| slow_1p08V_125C | x4 to cout2 | 1080/921 | 1727/1453 | 393/257 | 978/652 |
-| slow_1p08V_125C | cin1 to cout2 | 433/417 | 973/849 | 357/257 | 937/653 |
+| typ_1p20V_25C | x4 to cout2 | 682/590 | 1169/976 | 251/155 | 626/392 |
+| typ_1p20V_25C | cin1 to cout2 | 288/273 | 641/549 | 230/155 | 606/394 |
+| slow_1p08V_125C | x1 to sum | 1932/1820 | 2987/2600 | 714/519 | 1880/1202 |
+| slow_1p08V_125C | x2 to sum | 1909/1796 | 2987/2600 | 714/519 | 1880/1202 |
+| slow_1p08V_125C | x3 to sum | 1826/1740 | 2905/2544 | 714/519 | 1880/1202 |
+| slow_1p08V_125C | x4 to sum | 1838/1757 | 2872/2514 | 714/519 | 1880/1202 |
+| slow_1p08V_125C | x5 to sum | 1341/1204 | 2290/1928 | 717/509 | 1881/1197 |
+| slow_1p08V_125C | cin1 to sum | 1339/1228 | 2328/1945 | 717/509 | 1881/1198 |
+| slow_1p08V_125C | cin2 to sum | 652/440 | 1640/1166 | 719/452 | 1881/1171 |
+| slow_1p08V_125C | x1 to carry | 1724/1388 | 2332/1896 | 350/250 | 926/646 |
+| slow_1p08V_125C | x2 to carry | 1699/1364 | 2332/1897 | 351/250 | 926/646 |
+| slow_1p08V_125C | x3 to carry | 1642/1280 | 2282/1817 | 350/250 | 926/646 |
+| slow_1p08V_125C | x4 to carry | 1657/1293 | 2253/1786 | 351/250 | 927/646 |
+| slow_1p08V_125C | x5 to carry | 959/791 | 1611/1321 | 386/251 | 979/647 |
+| slow_1p08V_125C | cin1 to carry | 1106/800 | 1628/1335 | 351/250 | 926/647 |
+| slow_1p08V_125C | cin2 to carry | 424/411 | 966/844 | 349/250 | 926/647 |
+| slow_1p08V_125C | x1 to cout1 | 796/735 | 1334/1192 | 352/250 | 928/646 |
+| slow_1p08V_125C | x2 to cout1 | 848/702 | 1418/1134 | 352/250 | 928/646 |
+| slow_1p08V_125C | x3 to cout1 | 425/407 | 965/842 | 348/250 | 927/647 |
+| slow_1p08V_125C | x1 to cout2 | 1198/977 | 1811/1482 | 360/256 | 938/653 |
+| slow_1p08V_125C | x2 to cout2 | 1175/1007 | 1812/1481 | 360/256 | 938/653 |
+| slow_1p08V_125C | x3 to cout2 | 1088/921 | 1736/1466 | 360/256 | 937/653 |
+| slow_1p08V_125C | x4 to cout2 | 1079/921 | 1727/1453 | 394/256 | 978/652 |
+| slow_1p08V_125C | cin1 to cout2 | 433/416 | 973/849 | 356/257 | 937/653 |
 
 Maximum load: sum 300 fF, carry 300 fF, cout1 300 fF, cout2 300 fF.
 
@@ -101,8 +101,8 @@ The kit figures come from the same bench with six sg13g2_xor2_1 (A, B, C, F and 
 | Corner | Slice | Worst delay (ps) | Worst transition | Peak at worst (uA) | Median delay (ps) | Mean energy (fJ) | Largest peak (uA) | Peak transition |
 |---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | jimco_c52_slice | 1261 | 0000001->1000001 | 207 | 361 | 148.1 | 776 | 0000001->0111110 |
-| typ_1p20V_25C | kit cells | 615 | 0011110->1011110 | 220 | 252 | 128.1 | 772 | 0000000->1111110 |
-| slow_1p08V_125C | jimco_c52_slice | 2002 | 0000001->1000001 | 116 | 586 | 119.2 | 439 | 0000000->1111110 |
-| slow_1p08V_125C | kit cells | 983 | 0011110->1011110 | 123 | 407 | 103.1 | 439 | 0000000->1111110 |
+| typ_1p20V_25C | kit cells | 615 | 0011110->1011110 | 220 | 252 | 128.2 | 771 | 0000000->1111110 |
+| slow_1p08V_125C | jimco_c52_slice | 2001 | 0000001->1000001 | 117 | 586 | 119.2 | 439 | 0000000->1111110 |
+| slow_1p08V_125C | kit cells | 983 | 0000110->1000110 | 176 | 407 | 103.1 | 439 | 0000000->1111110 |
 
 Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its Liberty. The bench figures come from jimco/benches/slice_walk.py, run by `python -m jimco datasheet` on the extracted netlists of the slice and the kit cells.

@@ -9,9 +9,9 @@ The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco
 
 | Pin | Direction | Edge | Capacitance, typical (fF) | Description |
 |---|---|---|---|---|
-| A | input | top | 20.85 | addend |
-| B | input | top | 15.44 | addend |
-| CI | input | left | 7.92 | carry in |
+| A | input | top | 20.86 | addend |
+| B | input | top | 15.45 | addend |
+| CI | input | left | 7.93 | carry in |
 | S | output | bottom |  | sum |
 | CO | output | right |  | carry out |
 | VDD | supply | | | power |
@@ -38,15 +38,15 @@ Delay and transition are the slowest arc from the input to the output, over the 
 | typ_1p20V_25C | A to S | 553/407 | 1301/966 | 463/270 | 1211/707 |
 | typ_1p20V_25C | B to S | 555/409 | 1311/972 | 463/271 | 1211/707 |
 | typ_1p20V_25C | CI to S | 428/283 | 1121/781 | 463/270 | 1211/711 |
-| typ_1p20V_25C | A to CO | 429/395 | 809/686 | 225/151 | 597/388 |
-| typ_1p20V_25C | B to CO | 456/377 | 890/690 | 225/151 | 597/388 |
-| typ_1p20V_25C | CI to CO | 282/267 | 636/544 | 224/151 | 597/390 |
+| typ_1p20V_25C | A to CO | 429/395 | 809/687 | 225/150 | 597/389 |
+| typ_1p20V_25C | B to CO | 456/377 | 890/690 | 225/150 | 597/388 |
+| typ_1p20V_25C | CI to CO | 282/267 | 636/544 | 224/150 | 598/390 |
 | slow_1p08V_125C | A to S | 833/618 | 1913/1403 | 719/446 | 1882/1170 |
-| slow_1p08V_125C | B to S | 829/611 | 1921/1408 | 719/447 | 1882/1170 |
+| slow_1p08V_125C | B to S | 829/611 | 1921/1408 | 719/446 | 1882/1170 |
 | slow_1p08V_125C | CI to S | 652/433 | 1641/1162 | 719/446 | 1882/1169 |
-| slow_1p08V_125C | A to CO | 694/617 | 1234/1057 | 348/249 | 924/645 |
-| slow_1p08V_125C | B to CO | 728/592 | 1282/1011 | 348/249 | 924/645 |
-| slow_1p08V_125C | CI to CO | 421/407 | 963/841 | 346/249 | 923/645 |
+| slow_1p08V_125C | A to CO | 694/617 | 1234/1058 | 348/249 | 924/645 |
+| slow_1p08V_125C | B to CO | 728/592 | 1282/1012 | 348/249 | 924/645 |
+| slow_1p08V_125C | CI to CO | 421/407 | 963/841 | 346/249 | 923/646 |
 
 Maximum load: S 300 fF, CO 300 fF.
 
@@ -60,9 +60,9 @@ The kit figures come from the same bench with two sg13g2_xor2_1 (P = A ^ B and S
 
 | Corner | Slice | Worst delay (ps) | Worst transition | Peak at worst (uA) | Median delay (ps) | Mean energy (fJ) | Largest peak (uA) | Peak transition |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | jimco_fa_slice | 325 | 000->100 | 151 | 132 | 55.7 | 385 | 000->111 |
-| typ_1p20V_25C | kit cells | 273 | 111->100 | 276 | 132 | 53.3 | 448 | 111->000 |
-| slow_1p08V_125C | jimco_fa_slice | 519 | 000->100 | 85 | 218 | 44.6 | 225 | 111->000 |
+| typ_1p20V_25C | jimco_fa_slice | 324 | 000->100 | 151 | 132 | 55.7 | 385 | 000->111 |
+| typ_1p20V_25C | kit cells | 273 | 111->100 | 276 | 132 | 53.4 | 448 | 111->000 |
+| slow_1p08V_125C | jimco_fa_slice | 519 | 000->100 | 85 | 219 | 44.6 | 225 | 111->000 |
 | slow_1p08V_125C | kit cells | 437 | 111->100 | 150 | 214 | 42.8 | 244 | 111->000 |
 
 Our timing comes from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlist of `signoff extract`. The kit's areas come from its Liberty. The bench figures come from jimco/benches/slice_walk.py, run by `python -m jimco datasheet` on the extracted netlists of the slice and the kit cells.

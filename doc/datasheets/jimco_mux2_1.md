@@ -11,7 +11,7 @@ Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is us
 
 | Pin | Direction | Capacitance, typical (fF) |
 |---|---|---|
-| D0 | input | 2.59 |
+| D0 | input | 2.60 |
 | D1 | input | 2.43 |
 | S | input | 3.05 |
 | SN | input | 2.92 |
@@ -32,14 +32,14 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 | Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 191/194 | 183/204 | 138/96 | 107/93 | 13.49 | 17.60 |
-| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 410/364 | 359/370 | 362/238 | 273/214 | 13.68 | 17.96 |
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 191/194 | 183/204 | 138/96 | 107/93 | 13.47 | 17.60 |
+| typ_1p20V_25C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 409/364 | 359/370 | 362/238 | 273/214 | 13.64 | 17.96 |
 | typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 181/178 | 218/238 | 138/97 | 107/88 | 11.00 | 18.72 |
-| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 396/353 | 384/384 | 363/239 | 273/211 | 11.99 | 18.63 |
-| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 288/297 | 268/302 | 214/159 | 165/150 | 11.03 | 13.40 |
-| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 614/555 | 534/552 | 560/394 | 421/348 | 11.00 | 13.25 |
-| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 268/267 | 328/361 | 214/159 | 165/144 | 8.91 | 15.40 |
-| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 593/533 | 584/593 | 560/395 | 421/345 | 9.27 | 15.36 |
+| typ_1p20V_25C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 396/353 | 384/384 | 363/239 | 273/211 | 11.96 | 18.63 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 96.6 | 23.4 | 288/297 | 268/302 | 214/159 | 165/150 | 11.02 | 13.40 |
+| slow_1p08V_125C | D0 to Y (kit sg13g2_mux2_1 A0 to X) | 329.4 | 64.8 | 614/555 | 534/552 | 560/394 | 421/348 | 10.98 | 13.25 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 96.6 | 23.4 | 268/267 | 328/361 | 214/159 | 165/144 | 8.90 | 15.40 |
+| slow_1p08V_125C | S to Y (kit sg13g2_mux2_1 S to X) | 329.4 | 64.8 | 593/533 | 584/593 | 560/395 | 421/345 | 9.25 | 15.36 |
 
 Maximum load: Y 300 fF.
 

@@ -7,8 +7,8 @@ Y = A ^ B.
 
 | Pin | Direction | Capacitance, typical (fF) |
 |---|---|---|
-| A | input | 4.88 |
-| B | input | 4.74 |
+| A | input | 4.87 |
+| B | input | 4.75 |
 | Y | output |  |
 | VDD | supply | |
 | VSS | supply | |
@@ -26,9 +26,9 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 | Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 279/181 | 242/179 | 289/165 | 220/153 | 9.32 | 13.70 |
+| typ_1p20V_25C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 279/181 | 242/179 | 289/165 | 220/153 | 9.34 | 13.70 |
 | typ_1p20V_25C | A to Y (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 656/460 | 550/451 | 738/428 | 563/397 | 9.52 | 13.77 |
-| slow_1p08V_125C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 424/272 | 362/268 | 449/273 | 338/247 | 7.61 | 11.06 |
+| slow_1p08V_125C | A to Y (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 425/273 | 362/268 | 449/273 | 338/247 | 7.62 | 11.06 |
 | slow_1p08V_125C | A to Y (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 1003/683 | 824/663 | 1147/708 | 857/627 | 7.49 | 10.86 |
 
 Maximum load: Y 300 fF.

@@ -9,8 +9,8 @@ Its Liberty marks it dont_use, so synthesis and resizing never pick it. It is us
 
 | Pin | Direction | Capacitance, typical (fF) |
 |---|---|---|
-| A | input | 12.84 (up to 37.1 with the outputs at their maximum load) |
-| B | input | 12.32 (up to 36.6 with the outputs at their maximum load) |
+| A | input | 12.85 (up to 37.1 with the outputs at their maximum load) |
+| B | input | 12.33 (up to 36.6 with the outputs at their maximum load) |
 | X | output |  |
 | XN | output |  |
 | VDD | supply | |
@@ -30,12 +30,12 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 | Corner | Arc | Slew (ps) | Load (fF) | Delay rise/fall (ps) | Kit (ps) | Transition rise/fall (ps) | Kit (ps) | Energy (fJ) | Kit (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 177/283 | 242/179 | 157/423 | 220/153 | -17.53 | 13.70 |
-| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 480/721 | 550/451 | 383/1095 | 563/397 | -53.21 | 13.77 |
-| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 259/125 | 219/204 | 666/104 | 221/155 | -17.53 | 13.35 |
+| typ_1p20V_25C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 480/721 | 550/451 | 383/1096 | 563/397 | -53.21 | 13.77 |
+| typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 260/125 | 219/204 | 666/104 | 221/155 | -17.53 | 13.35 |
 | typ_1p20V_25C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 665/355 | 544/455 | 1716/260 | 562/400 | -53.21 | 13.29 |
-| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 249/472 | 362/268 | 244/659 | 338/247 | -14.21 | 11.06 |
+| slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 96.6 | 23.4 | 250/472 | 362/268 | 244/659 | 338/247 | -14.21 | 11.06 |
 | slow_1p08V_125C | A to X (kit sg13g2_xor2_1 A to X) | 329.4 | 64.8 | 655/1181 | 824/663 | 596/1657 | 857/627 | -43.27 | 10.86 |
-| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 420/180 | 324/306 | 1040/171 | 342/248 | -14.21 | 10.74 |
+| slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 96.6 | 23.4 | 420/180 | 324/306 | 1041/171 | 342/248 | -14.21 | 10.74 |
 | slow_1p08V_125C | A to XN (kit sg13g2_xnor2_1 A to Y) | 329.4 | 64.8 | 1051/480 | 798/673 | 2634/420 | 858/631 | -43.27 | 10.57 |
 
 Maximum load: X 23.4 fF, XN 23.4 fF.
@@ -48,7 +48,7 @@ The feedback pair alone finishes two levels: X low with A = B = 0, which the pas
 
 | Corner | Lowest high (V) | Largest source (kohm) | X low restored (ps) | XN high restored (ps) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.72 | 31.6 | 186 | 756 |
+| typ_1p20V_25C | 0.72 | 31.6 | 186 | 757 |
 | slow_1p08V_125C | 0.65 | 50.1 | 299 | 1189 |
 
 The inputs charge the outputs through the pass devices, so the supplies give less than the load's C V^2 and the internal energy is negative. What the inputs give shows in their capacitance ranges, which timing analysis takes for its late paths.
