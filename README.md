@@ -252,17 +252,21 @@ lines are the plan's.
 
 | Step | Line (CPU-minutes) | 8 cores, wall | 8 cores, CPU-minutes |
 |---|---|---|---|
-| install | 1 | 29 s | 0.5 |
-| draw, views and extract | 2 | 29 s | 0.7 |
-| characterise, 2 corners (1813 and 1859 transients) | 45 | 955 s | 115.8 |
-| datasheets (slice walks, drive sweeps and decap runs) | none | 512 s | 58.1 |
-| block flows | 5 | 218 s | 4.9 |
-| pytest | 40 | 1529 s | 124.8 |
-| signoff (logic 295 s, arcs 479 s, spec 508 s and faults 190 s of its wall time) | 55 | 699 s | 71.3 |
-| whole run | 150 | 3972 s | 376.1 |
+| install, draw, views and extract | 3 | 19 s | 0.4 |
+| characterise, 2 corners (1860 and 1859 transients) | 75 | 667 s | 80.7 |
+| datasheets (slice walks, drive sweeps and decap runs) | 30 | 317 s | 35.8 |
+| block flows | 5 | 146 s | 3.4 |
+| pytest | 60 | 1333 s | 90.7 |
+| signoff (logic 284 s, arcs 578 s, spec 617 s and faults 154 s of its wall time) | 65 | 771 s | 49.1 |
+| whole run | 238 | 2484 s | 260.1 |
 
-These come from .ci/run on a clean clone of commit 0acff40 on 8 cores with nothing else running,
-which was green. The largest items are the characterisation of jimco_c52_slice (879 and 925
-transients), the slice walks of the datasheets and pytest's second checks at a 1 ps step. CPU time
-depends on what else runs: the characterisation of commit feeed66 took 151 CPU-minutes in a working
-copy that shared the machine with other runs. Both targets are missed and listed in signoff/pending.
+These come from .ci/run on a clean clone of commit 5ef30e8 on 8 cores with nothing else running,
+which was green in 41 minutes. pytest and the sign-off run side by side, so their wall times
+overlap. The largest item is pytest's fixture of 62 cascade runs (886 s of its wall time), the
+skewed sections' 30 mismatch samples each at ss and sf and the nominal bench at fs and typ, which
+keep the characteriser's tolerances: with ngspice's own, 12 and 14 of the 30 ss samples came out
+late instead of 11, at a 50 ps and a 200 ps largest step. The next are the characterisation of jimco_c52_slice (879 and 925 transients) and
+the slice walks of the datasheets. The same work varies by about 20% in CPU time with the machine's
+load: the characterisation took 68.1 CPU-minutes in a working copy before the CI run. The 8-core run
+is within its 45 minutes, while the characterisation, datasheet, pytest and total lines are missed
+and listed in signoff/pending, as is the two-core run.
