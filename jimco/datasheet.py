@@ -24,10 +24,17 @@ COMPARED = {
     "jimco_xorxnor2_1": [("A", "X", "sg13g2_xor2_1", "A", "X"), ("A", "XN", "sg13g2_xnor2_1", "A", "Y")],
     "jimco_mux2_1": [("D0", "Y", "sg13g2_mux2_1", "A0", "X"), ("S", "Y", "sg13g2_mux2_1", "S", "X")],
     "jimco_xor2_1": [("A", "Y", "sg13g2_xor2_1", "A", "X")],
+    # The smallest inverter stands beside the kit's smallest
+    "jimco_inv_0": [("A", "Y", "sg13g2_inv_1", "A", "Y")],
+    "jimco_inv_1": [("A", "Y", "sg13g2_inv_1", "A", "Y")],
+    "jimco_inv_2": [("A", "Y", "sg13g2_inv_2", "A", "Y")],
+    "jimco_inv_4": [("A", "Y", "sg13g2_inv_4", "A", "Y")],
 }
 KIT_AREA = {"jimco_xorxnor2_1": ["sg13g2_xor2_1", "sg13g2_xnor2_1"], "jimco_mux2_1": ["sg13g2_mux2_1"],
             "jimco_xor2_1": ["sg13g2_xor2_1"], "jimco_fa_slice": ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_mux2_1"],
-            "jimco_c52_slice": ["sg13g2_xor2_1"] * 6 + ["sg13g2_mux2_1"] * 3}
+            "jimco_c52_slice": ["sg13g2_xor2_1"] * 6 + ["sg13g2_mux2_1"] * 3,
+            "jimco_inv_0": ["sg13g2_inv_1"], "jimco_inv_1": ["sg13g2_inv_1"], "jimco_inv_2": ["sg13g2_inv_2"],
+            "jimco_inv_4": ["sg13g2_inv_4"]}
 
 # Slice grid points shown, indices of the 5 by 5 slice grid
 SLICE_POINTS = ((1, 1), (2, 2))
@@ -201,6 +208,7 @@ def sheet(module, loaded, driving=None):
     limits = [f"{output} {float(ours_cell.first('pin', output).attributes['max_capacitance']) * 1000:g} fF"
               for output in module.FUNCTIONS]
     lines += ["", f"Maximum load: {', '.join(limits)}.", ""]
+    lines += load_lines(name, loaded)
     if driving:
         lines += drive_lines(module, driving)
     if getattr(module, "PASS_INPUTS", False):
@@ -213,6 +221,28 @@ def sheet(module, loaded, driving=None):
               "files of the same corners." + (" The drive figures come from jimco/benches/drive.py, run by "
                                              "`python -m jimco datasheet` on the same netlist." if driving else ""), ""]
     return "\n".join(lines)
+
+
+def load_lines(name, loaded):
+    """Each compared input's capacitance and the cell's leakage beside the kit's, at both corners."""
+    pins = list(dict.fromkeys((related, kit_name, kit_related) for related, _, kit_name, kit_related, _ in COMPARED[name]))
+    lines = ["## Capacitance and leakage", "",
+             "The kit's leakage is that of the kit cells in the size table together.", "",
+             "| Corner | Pin | Capacitance (fF) | Kit pin | Kit (fF) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        ours, kit = loaded[corner]
+        mine = cell_group(ours, name)
+        for related, kit_name, kit_related in pins:
+            theirs = cell_group(kit, kit_name).first("pin", kit_related)
+            lines.append(f"| {corner} | {related} | {float(mine.first('pin', related).attributes['capacitance']) * 1000:.2f} "
+                         f"| {kit_name} {kit_related} | {float(theirs.attributes['capacitance']) * 1000:.2f} |")
+    lines += ["", "| Corner | Leakage (pW) | Kit (pW) |", "|---|---|---|"]
+    for corner in CORNERS:
+        ours, kit = loaded[corner]
+        leakage = float(cell_group(ours, name).attributes["cell_leakage_power"])
+        kits = sum(float(cell_group(kit, other).attributes["cell_leakage_power"]) for other in KIT_AREA[name])
+        lines.append(f"| {corner} | {leakage:.1f} | {kits:.1f} |")
+    return lines + [""]
 
 
 def bench_figures(module, folder):

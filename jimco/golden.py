@@ -27,6 +27,10 @@ def _xor2(A, B):
     return {"Y": A ^ B}
 
 
+def _inv(A):
+    return {"Y": 1 - A}
+
+
 def _always_legal(**pins):
     return True
 
@@ -47,6 +51,7 @@ CELLS = {
     "jimco_xorxnor2_1": Cell(("A", "B"), _xorxnor2, _always_legal),
     "jimco_mux2_1": Cell(("D0", "D1", "S", "SN"), _mux2, _mux2_legal),
     "jimco_xor2_1": Cell(("A", "B"), _xor2, _always_legal),
+    **{f"jimco_inv_{size}": Cell(("A",), _inv, _always_legal) for size in (0, 1, 2, 4)},
     "jimco_fa_slice": Cell(("A", "B", "CI"), _fa_slice, _always_legal),
     "jimco_c52_slice": Cell(("x1", "x2", "x3", "x4", "x5", "cin1", "cin2"), _c52_slice, _always_legal),
     "jimco_c52_tie": Cell((), _c52_tie, _always_legal),

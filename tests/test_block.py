@@ -19,8 +19,10 @@ KIT_BLOCK = ROOT / "build" / "block_kit" / RESULTS
 KIT_VERILOG = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 TESTBENCH = ROOT / "tests" / "cases" / "block_testbench.v"
 
-# Per bit five XOR-XNOR cells, one output XOR and three muxes; ten operand flops and four result flops
-ROW_CELLS = {"jimco_xorxnor2_1": 10, "jimco_mux2_1": 6, "jimco_xor2_1": 2}
+# Per bit five XOR-XNOR cells, one output XOR, three muxes and an inverter on each of x1 to x4, two of each
+# size; ten operand flops and four result flops
+ROW_CELLS = {"jimco_xorxnor2_1": 10, "jimco_mux2_1": 6, "jimco_xor2_1": 2,
+             "jimco_inv_0": 2, "jimco_inv_1": 2, "jimco_inv_2": 2, "jimco_inv_4": 2}
 FLOPS = {"sg13g2_dfrbp_1": 14}
 
 
@@ -125,8 +127,9 @@ def test_row_cell_area_is_the_drawn_sizes():
     assert sorted(cell.master for cell in ours["row_cells"]) == sorted(
         master for master, count in ROW_CELLS.items() for _ in range(count))
 
-    # 8 sites of 0.48 um for the XOR-XNOR and the mux, 7 for the output XOR, on a 3.78 um row
-    by_hand = (10 + 6) * 8 * 0.48 * 3.78 + 2 * 7 * 0.48 * 3.78
+    # 8 sites of 0.48 um for the XOR-XNOR and the mux, 7 for the output XOR, 3, 3, 4 and 6 for the inverters, on
+    # a 3.78 um row
+    by_hand = ((10 + 6) * 8 + 2 * 7 + 2 * (3 + 3 + 4 + 6)) * 0.48 * 3.78
     assert ours["row_area"] == pytest.approx(by_hand, rel=1e-4)
 
 

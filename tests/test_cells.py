@@ -26,6 +26,7 @@ PLAN = {
         ("pmos", "*", "n1", "VDD"), ("pmos", "Y", "A", "*"), ("pmos", "Y", "B", "*"),
         ("nmos", "Y", "n1", "VSS"), ("nmos", "Y", "A", "*"), ("nmos", "*", "B", "VSS"),
     ],
+    **{f"jimco_inv_{size}": [("nmos", "Y", "A", "VSS"), ("pmos", "Y", "A", "VDD")] * max(size, 1) for size in (0, 1, 2, 4)},
 }
 NAMED = {"n", "n1"}
 

@@ -4,7 +4,10 @@
 // Each bit of the compressor is a slice instantiated cell by cell: five XOR-XNOR cells make the XOR tree,
 // the output XOR makes sum, and three muxes selected by X and XN of the tree give cout1, cout2 and
 // carry. cout1 and cout2 of bit 0 enter bit 1, and those of bit 1 carry weight 4 into the result.
-// The adder behind the compressor is left to synthesis, which may use kit cells only.
+// x1 to x4 reach the first two XOR-XNOR cells through inverters, one size of the family for each pair,
+// as the slice's input stage does: an XOR of two inverted inputs is the XOR of the inputs. The muxes
+// take the operands themselves. The adder behind the compressor is left to synthesis, which may use
+// kit cells only.
 module block (
     input clk,
     input rst_n,
@@ -41,10 +44,23 @@ module block (
             wire x3_bit = held[4 + i];
             wire x4_bit = held[6 + i];
             wire x5_bit = held[8 + i];
+            wire x1_n, x2_n, x3_n, x4_n;
             wire a, a_n, b, c, c_n, f, g, g_n;
 
-            jimco_xorxnor2_1 tree_a (.A(x1_bit), .B(x2_bit), .X(a), .XN(a_n));
-            jimco_xorxnor2_1 tree_b (.A(x3_bit), .B(x4_bit), .X(b), .XN());
+            if (i == 0) begin : stage
+                jimco_inv_0 x1_inv (.A(x1_bit), .Y(x1_n));
+                jimco_inv_0 x2_inv (.A(x2_bit), .Y(x2_n));
+                jimco_inv_1 x3_inv (.A(x3_bit), .Y(x3_n));
+                jimco_inv_1 x4_inv (.A(x4_bit), .Y(x4_n));
+            end else begin : stage
+                jimco_inv_2 x1_inv (.A(x1_bit), .Y(x1_n));
+                jimco_inv_2 x2_inv (.A(x2_bit), .Y(x2_n));
+                jimco_inv_4 x3_inv (.A(x3_bit), .Y(x3_n));
+                jimco_inv_4 x4_inv (.A(x4_bit), .Y(x4_n));
+            end
+
+            jimco_xorxnor2_1 tree_a (.A(x1_n), .B(x2_n), .X(a), .XN(a_n));
+            jimco_xorxnor2_1 tree_b (.A(x3_n), .B(x4_n), .X(b), .XN());
             jimco_xorxnor2_1 tree_c (.A(a), .B(b), .X(c), .XN(c_n));
             jimco_xorxnor2_1 tree_f (.A(x5_bit), .B(cin1[i]), .X(f), .XN());
             jimco_xorxnor2_1 tree_g (.A(c), .B(f), .X(g), .XN(g_n));

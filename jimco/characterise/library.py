@@ -16,6 +16,9 @@ COMMAND = "python -m jimco.characterise"
 NEAR = 0.01
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
+# The when of an arc that holds in every state, such as an inverter's, which Liberty leaves out
+ALWAYS = "1"
+
 
 @dataclass(frozen=True)
 class Job:
@@ -314,8 +317,10 @@ def cell_lines(work, name):
             lines += timing_lines(work, name, group)
         lines += default_arcs(work, name, [group for group in groups if group.output == output])
         for group in [group for group in groups if group.output == output]:
-            lines += ["      internal_power () {", f'        related_pin : "{group.pin}";',
-                      f'        when : "{group.when.replace(" ", "")}";', "        related_pg_pin : VDD;"]
+            lines += ["      internal_power () {", f'        related_pin : "{group.pin}";']
+            if group.when != ALWAYS:
+                lines.append(f'        when : "{group.when.replace(" ", "")}";')
+            lines.append("        related_pg_pin : VDD;")
             for out_edge in ("rise", "fall"):
                 in_edge = out_edge if group.sense == "positive_unate" else OPPOSITE[out_edge]
                 lines += liberty.table(f"{out_edge}_power", energy, cell.slews, cell.loads,
@@ -348,7 +353,7 @@ def timing_lines(work, name, group, conditional=True):
     delay, _, _ = liberty.templates(cell.slews, cell.loads)
     lines = ["      timing () {", f'        related_pin : "{group.pin}";', f"        timing_sense : {group.sense};",
              "        timing_type : combinational;"]
-    if conditional:
+    if conditional and group.when != ALWAYS:
         lines += [f'        when : "{group.when.replace(" ", "")}";',
                   f'        sdf_cond : "{liberty.sdf_condition(group.when)}";']
     for out_edge in ("rise", "fall"):

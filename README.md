@@ -12,6 +12,10 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | jimco_xorxnor2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN VDD VSS | 3.84 by 3.78 | 10 |
 | jimco_mux2_1 | Y = S ? D1 : D0, legal only with SN = !S | D0 D1 S SN Y VDD VSS | 3.84 by 3.78 | 10 |
 | jimco_xor2_1 | Y = A ^ B | A B Y VDD VSS | 3.36 by 3.78 | 10 |
+| jimco_inv_0 | Y = !A, NMOS and PMOS 0.30 um | A Y VDD VSS | 1.44 by 3.78 | 2 |
+| jimco_inv_1 | Y = !A, NMOS 0.74 um and PMOS 1.12 um | A Y VDD VSS | 1.44 by 3.78 | 2 |
+| jimco_inv_2 | Y = !A, two fingers of jimco_inv_1's devices | A Y VDD VSS | 1.92 by 3.78 | 4 |
+| jimco_inv_4 | Y = !A, four fingers of jimco_inv_1's devices | A Y VDD VSS | 2.88 by 3.78 | 8 |
 
 The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
 inputs drive its outputs directly and its input capacitance depends on the output load. Its
@@ -21,10 +25,17 @@ multiplexer is two tri-state inverters on a shared node and an output inverter, 
 both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
 outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 
+The inverters are the slice's input stage, which the second sizing study places in front of the
+pass devices, and the first of the support row cells. jimco_inv_0 has the narrowest NMOS and PMOS
+that hold a contact on each diffusion, for a stage that spreads the charge of the pass network over
+its edge. jimco_inv_1, _2 and _4 take the device sizes of sg13g2_inv_1 in one, two and four fingers
+and the kit's widths. Each has its output on Metal1 columns over the output diffusions and its input
+on a poly bar across the gates, contacted right of the output.
+
 The multiplexer is legal only with SN = !S and the XOR-XNOR's inputs drive its outputs through pass
 devices, and no synthesis or resizing tool knows either, so their Liberty marks both dont_use. They
-are used only where a netlist instantiates them by name. jimco_xor2_1 stays free for synthesis.
-Every signal pin of the three cells has at least two access points on the tracks in each
+are used only where a netlist instantiates them by name. jimco_xor2_1 and the inverters stay free for
+synthesis. Every signal pin of the row cells has at least two access points on the tracks in each
 orientation, which tests/test_pin_access.py counts with TritonRoute's pin access on the block's
 tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their own
 (x = 0.24 um + k 0.48 um), clear of its Metal2 jumper.
@@ -210,8 +221,10 @@ The sign-off compares the committed views with the ones just built.
 flow/block is an OpenROAD-flow-scripts design on ihp-sg13g2 that proves the row cells route beside
 kit cells. Five 2-bit operands are registered in sg13g2_dfrbp_1, reduced by a two-bit (5:2)
 compressor of our row cells instantiated by name as in golden.slice_table, and added into a
-registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. The adder is
-synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
+registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. x1 to x4 of each bit
+reach the first two XOR-XNOR cells through inverters, jimco_inv_0 and _1 in bit 0 and jimco_inv_2
+and _4 in bit 1, as the slice's input stage will: an XOR of two inverted inputs is the XOR of the
+inputs. The adder is synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
 kit cells alone, without our Liberty or LEF.
 
 | File | What it sets up |

@@ -43,4 +43,20 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 Maximum load: Y 300 fF.
 
+## Capacitance and leakage
+
+The kit's leakage is that of the kit cells in the size table together.
+
+| Corner | Pin | Capacitance (fF) | Kit pin | Kit (fF) |
+|---|---|---|---|---|
+| typ_1p20V_25C | D0 | 2.60 | sg13g2_mux2_1 A0 | 2.78 |
+| typ_1p20V_25C | S | 3.05 | sg13g2_mux2_1 S | 5.05 |
+| slow_1p08V_125C | D0 | 2.50 | sg13g2_mux2_1 A0 | 2.59 |
+| slow_1p08V_125C | S | 2.96 | sg13g2_mux2_1 S | 4.64 |
+
+| Corner | Leakage (pW) | Kit (pW) |
+|---|---|---|
+| typ_1p20V_25C | 137.8 | 246.3 |
+| slow_1p08V_125C | 675.9 | 1057.0 |
+
 Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners.

@@ -33,4 +33,18 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 Maximum load: Y 300 fF.
 
+## Capacitance and leakage
+
+The kit's leakage is that of the kit cells in the size table together.
+
+| Corner | Pin | Capacitance (fF) | Kit pin | Kit (fF) |
+|---|---|---|---|---|
+| typ_1p20V_25C | A | 4.87 | sg13g2_xor2_1 A | 5.75 |
+| slow_1p08V_125C | A | 4.73 | sg13g2_xor2_1 A | 5.31 |
+
+| Corner | Leakage (pW) | Kit (pW) |
+|---|---|---|
+| typ_1p20V_25C | 141.4 | 184.8 |
+| slow_1p08V_125C | 739.8 | 861.6 |
+
 Our figures come from lib/jimco_typ_1p20V_25C.lib and lib/jimco_slow_1p08V_125C.lib, written by `python -m jimco.characterise` on the netlists of `signoff extract`. The kit's come from its Liberty files of the same corners.

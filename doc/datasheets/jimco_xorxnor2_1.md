@@ -40,6 +40,22 @@ Delay and transition are the slowest arc between the pins. Energy is rise plus f
 
 Maximum load: X 23.4 fF, XN 23.4 fF.
 
+## Capacitance and leakage
+
+The kit's leakage is that of the kit cells in the size table together.
+
+| Corner | Pin | Capacitance (fF) | Kit pin | Kit (fF) |
+|---|---|---|---|---|
+| typ_1p20V_25C | A | 12.85 | sg13g2_xor2_1 A | 5.75 |
+| typ_1p20V_25C | A | 12.85 | sg13g2_xnor2_1 A | 5.62 |
+| slow_1p08V_125C | A | 12.82 | sg13g2_xor2_1 A | 5.31 |
+| slow_1p08V_125C | A | 12.82 | sg13g2_xnor2_1 A | 5.20 |
+
+| Corner | Leakage (pW) | Kit (pW) |
+|---|---|---|
+| typ_1p20V_25C | 149.4 | 379.6 |
+| slow_1p08V_125C | 894.7 | 1718.9 |
+
 ## Driving A and B
 
 A and B drive X and XN through the pass devices, and the feedback pair holds the old state until the passed level wins. Drive A and B from a cell output or from another XOR-XNOR's output, never through a resistor or a long weak wire. The lowest high is the smallest level on the moving input that still flips the cell. The largest source is the largest resistance from the supply through which it still flips. Both are taken in the worst case of A and B with the other input low or high.
