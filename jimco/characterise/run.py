@@ -15,6 +15,7 @@ class Point:
     slew: float
     load: float
 
+
 # The 7 by 7 grid of the kit's row cells: input transition (20% to 80%) and output load
 SLEWS = (18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12)
 LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
@@ -25,7 +26,6 @@ SLICE_SLEWS = tuple(SLEWS[index] for index in (0, 2, 4, 5, 6))
 SLICE_LOADS = tuple(LOADS[index] for index in (0, 2, 4, 5, 6))
 
 SUPPLIES = ("VDD", "VSS", "SUB")
-
 
 
 @dataclass(frozen=True)
@@ -48,7 +48,7 @@ class StepRule:
 # and the energy within 0.5% of a run at a 5 ps step (tests/test_step.py at the ends of the grid). The XOR-XNOR
 # sets the row cells' rule: the falling X that its PMOS passes drifts by over 1 ps at 15 ps with 23 fF to 65 fF.
 # In the slices a 45 ps step moved the multiplexers' falling transitions at 180 fF by 1.2 ps, and a 20 ps step
-# at the slowest slew moved delays by 1.2 ps.
+# at the slowest slew moved delays and slews by up to 1.2 ps.
 ROW_STEP = StepRule(10e-12, 15e-12, 108e-15)
 SLICE_STEP = StepRule(20e-12, 30e-12, 108e-15, 15e-12 * 2507.4e-12)
 
@@ -64,7 +64,6 @@ SETTLE_PER_FARAD = 60e-9 / 1e-12
 # corner, four XOR-XNOR levels and the XOR).
 SLICE_SETTLE_BASE = 3e-9
 SLICE_SETTLE_PER_FARAD = SETTLE_PER_FARAD
-
 
 
 @dataclass

@@ -15,9 +15,9 @@ LIMITS = Path(__file__).parents[2] / "signoff" / "jimco.limits.toml"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 itl4=100 abstol=1e-14 vntol=1e-7 trtol=1"
 
-# ngspice's default truncation-error tolerance of 7 lets the step grow through slow edges, so that only a small
-# fixed maximum step held delays within 1 ps. At 1 the error sets the step through the edges, and the maximum
-# step can grow where the circuit is quiet.
+# trtol=1 tightens ngspice's truncation-error control from its default of 7, so that the error holds the step short
+# through the edges and the largest step matters only where the circuit is quiet. Benches that signoff runs under
+# its own header take it in their control section.
 STEP_CONTROL = "option trtol=1"
 
 
