@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from jimco import datasheet
 from jimco.benches import decap
 from jimco.characterise import spice
 
@@ -135,8 +136,6 @@ def test_the_mim_adds_its_area_and_edge_capacitance_from_the_kits_model(tmp_path
 
 
 def test_the_datasheets_measure_a_cell_that_two_sheets_show_once(monkeypatch, tmp_path):
-    from jimco import datasheet
-
     calls = []
     monkeypatch.setattr(datasheet.decap, "measure",
                         lambda netlist, name, width, corner, folder: calls.append((name, corner.name)) or {"name": name})
