@@ -282,4 +282,18 @@ late instead of 11, at a 50 ps and a 200 ps largest step. The next are the chara
 the slice walks of the datasheets. The same work varies by about 20% in CPU time with the machine's
 load: the characterisation took 68.1 CPU-minutes in a working copy before the CI run. The 8-core run
 is within its 45 minutes, while the characterisation, datasheet, pytest and total lines are missed
-and listed in signoff/pending, as is the two-core run.
+and listed in signoff/pending.
+
+On two cores (`taskset -c 0,1`), .ci/run on a clean clone of commit bce655e, which adds the inverter
+cells, was green in 147 minutes, past the 110, and is listed too. The sizing study ran on the other
+six cores throughout, so these times may be high by the load spread above.
+
+| Step | 2 cores, wall | 2 cores, CPU-minutes |
+|---|---|---|
+| install, draw, views and extract | 25 s | 0.4 |
+| characterise, 2 corners | 2655 s | 86.7 |
+| datasheets | 1314 s | 42.3 |
+| block flows | 196 s | 3.8 |
+| pytest | 4639 s | 97.9 |
+| signoff, beside pytest | 3042 s | 51.0 |
+| whole run | 8829 s | 282.1 |
