@@ -286,7 +286,7 @@ and listed in signoff/pending.
 
 On two cores (`taskset -c 0,1`), .ci/run on a clean clone of commit bce655e, which adds the inverter
 cells, was green in 147 minutes, past the 110, and is listed too. The sizing study ran on the other
-six cores throughout, so these times may be high by the load spread above.
+six cores from the run's 26th minute to its end, so these times may be high by the load spread above.
 
 | Step | 2 cores, wall | 2 cores, CPU-minutes |
 |---|---|---|
