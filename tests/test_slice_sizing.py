@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from jimco.benches import column, slice_netlist, slice_sizing
+from jimco import golden
+from jimco.benches import cascade, charge, column, slice_netlist, slice_orders, slice_sizing
 from jimco.benches.slice_netlist import NetlistError, Point
+from jimco.benches.slice_orders import Layout as Order
 from jimco.cells import xorxnor2
-from jimco.characterise import liberty, run, spice
+from jimco.characterise import liberty, measure, run, spice
 
 ROOT = Path(__file__).parents[1]
 CORNER = spice.corners()["typ_1p20V_25C"]
@@ -41,6 +43,28 @@ def test_a_restoring_pair_drives_the_stage_nets_from_the_inner_outputs():
     assert found["Xc_mp1"][2:4] == ["a", "b"]
     assert parameters(text)["a_pass_n_w"] == "0.3u" and parameters(text)["b_pass_n_w"] == "0.64u"
     assert len(found) == 94
+
+
+def test_a_staged_point_takes_its_stages_and_wiring_from_its_drawn_order():
+    order = Order("drawn", "all", "jimco_inv_1")
+    slice_orders.build([order])
+    text = slice_netlist.write(Point("staged", order=order))
+    found = devices(text)
+    assert found["Xf_mp1"][2:4] == ["x5b", "cin1b"] and found["Xcarry_mp4"][2] == "x5"
+    assert found["Xa_mp1"][2:4] == ["x1b", "x2b"] and found["Xcout1_mp4"][2] == "x1"
+    stages = [words for name, words in found.items() if name.startswith("Xstage_")]
+    assert len(stages) == 12 and len(found) == 102
+    assert text.count("\ncw") == len(slice_netlist.layout(order.name).capacitors)
+
+
+def test_a_staged_layout_without_its_stage_fails():
+    order = Order("drawn", "f", "jimco_inv_0")
+    slice_orders.build([order])
+    drawn = slice_netlist.layout(order.name)
+    kept = [index for index, (nets, _, _) in enumerate(drawn.devices) if "x5b" not in (nets[0], nets[2])]
+    drawn.devices, drawn.lines = [drawn.devices[k] for k in kept], [drawn.lines[k] for k in kept]
+    with pytest.raises(NetlistError, match="no extracted device drives x5b"):
+        slice_netlist.stage_devices(Point("staged", order=order), drawn)
 
 
 def test_a_restoring_pair_behind_anything_but_an_xorxnor_fails():
@@ -172,8 +196,105 @@ def test_the_choice_takes_the_best_fit_whose_samples_are_all_clean():
     assert name is None and "No design point" in text
 
 
-def test_the_design_points_are_at_most_40_with_the_drawn_slice_first():
+def test_the_design_points_are_at_most_40_each_with_an_input_stage():
     found = slice_sizing.points()
-    assert found[0] == Point("drawn") and len(found) <= 40
-    assert len({point.name for point in found}) == len(found)
+    assert len(found) <= 40 and len({point.name for point in found}) == len(found)
+    assert all(point.order and point.order.stages() for point in found)
     assert all(point.restored <= set(slice_sizing.TREE) for point in found)
+    assert {point.order.inverter for point in found} == set(slice_sizing.STAGE_INVERTERS)
+    assert {point.order.order for point in found} == {"drawn", "tree", "ends"}
+
+
+# Input stage
+
+def stage_deck(netlists, inverter, mux, levels, stage_wire):
+    """cin1 into its stage inverter and cout2's data gate alone, the stage output with its wire to ground; the
+    side levels are x4 on D0 and C on the selects."""
+    x4, select = levels
+    vdd = CORNER.vdd
+    rise = charge.LEAD
+    points = [(0.0, 0), (rise, 0), (rise + charge.RAMP, 1), (rise + charge.PHASE, 1),
+              (rise + charge.PHASE + charge.RAMP, 0)]
+    stop = rise + 3 * charge.PHASE
+    lines = spice.header(CORNER, netlists, "cin1 stage alone")
+    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vcin1 cin1 0 pwl({run.pwl([(t, v * vdd) for t, v in points])})",
+              f"vd0 d0 0 {x4 * vdd:g}", f"vs s 0 {select * vdd:g}", f"vsn sn 0 {(1 - select) * vdd:g}",
+              f"xstage cin1 cin1b vdd vss {inverter}", f"xmux d0 cin1 s sn y vdd vss {mux}",
+              f"cstage cin1b 0 {stage_wire:.6e}", f"cy y 0 {charge.LOAD:.6e}",
+              ".control", "set filetype=binary", "save i(vcin1)",
+              f"tran {run.PRINT_STEP:.3e} {stop:.6e} 0 {run.SLICE_STEP.at(run.Point(charge.SLEW, charge.LOAD)):.3e}",
+              "write stage.raw i(vcin1)", "quit", ".endc", ".end"]
+    return lines, [("rise", 0.0, charge.PHASE), ("fall", charge.PHASE, 2 * charge.PHASE)]
+
+
+def wire_charge(capacitors, side, edge):
+    """Charge over swing that cin1's routing draws on one edge, by hand: each capacitor to a net that holds
+    counts once, to a net that moves the same way not at all, and to one that moves the other way twice.
+    A cell's inner node counts as holding."""
+    before, after = ({"cin1": level} | side for level in ((0, 1) if edge == "rise" else (1, 0)))
+    nets = [{name.lower(): level for name, level in golden.slice_nets(**vector).items()} for vector in (before, after)]
+    for found in nets:
+        found.update({f"{pin}b": 1 - found[pin] for pin in ("x1", "x2", "x3", "x4", "x5", "cin1")})
+    swing = nets[1]["cin1"] - nets[0]["cin1"]
+    total = 0.0
+    for first, second, farads in capacitors:
+        if "cin1" not in (first, second) or first == second:
+            continue
+        other = second if first == "cin1" else first
+        moved = nets[1][other] - nets[0][other] if other in nets[0] else 0
+        total += farads * (1 - moved / swing)
+    return total
+
+
+def test_a_staged_pins_charge_is_its_inverter_and_mux_data_gates(tmp_path):
+    """cin1 of a staged point in all 64 side states against the same inverter and cout2's data gate in a deck
+    of their own, one for each level of x4 and C, and the charge of cin1's routing by hand: within 5%."""
+    point = next(point for point in slice_sizing.points() if point.name == "drawn_f_inv_0_abcf_pass47_small_weak")
+    slice_orders.build([point.order])
+    netlist, cells = tmp_path / "slice.spice", tmp_path / "cells.spice"
+    netlist.write_text(slice_netlist.write(point))
+    cells.write_text(slice_netlist.write_cells(point))
+    walked = charge.walk(CORNER, netlist, "cin1", tmp_path / "walk")
+
+    # The lone cells hold their own pins' wiring, so the slice's capacitors on cin1 lose theirs
+    extracted = ROOT / "build" / "extracted"
+    inverter = extracted / f"{point.order.inverter}.spice"
+    own, mux = cascade.wiring(inverter), cascade.wiring(extracted / "jimco_mux2_1.spice")
+    drawn = slice_netlist.layout(point.layout)
+    capacitors = drawn.capacitors + [("cin1", "VSS", -own["A"] - mux["D1"])]
+    stage_wire = cascade.wiring(extracted / f"{point.layout}.spice")["cin1b"] - own["Y"]
+
+    alone = {}
+    for levels in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        folder = tmp_path / "alone" / f"{levels[0]}{levels[1]}"
+        deck, windows = stage_deck([inverter, cells], point.order.inverter,
+                                   slice_netlist.cell_name(point, "cout2"), levels, stage_wire)
+        spice.simulate(deck, folder, "stage")
+        waves = spice.read_raw(folder / "stage.raw")
+        alone[levels] = {edge: abs(measure.integral(waves["time"], -waves["i(vcin1)"], start, stop)) / CORNER.vdd
+                         for edge, start, stop in windows}
+
+    for state, edges in walked.items():
+        side = dict(state)
+        levels = (side["x4"], side["x1"] ^ side["x2"] ^ side["x3"] ^ side["x4"])
+        for edge, value in edges.items():
+            expected = alone[levels][edge] + wire_charge(capacitors, side, edge)
+            assert value * 1e15 == pytest.approx(expected * 1e15, rel=0.05), (state, edge)
+
+
+def test_the_cascade_takes_the_staged_inputs_through_their_inverters():
+    text = cascade.deck(cascade.walk()[:3], stages={"x5": "jimco_inv_0", "cin1": "jimco_inv_0"})
+    lines = text.splitlines()
+    assert "xstage_x5 x5 x5b vdd vss jimco_inv_0" in lines and "xstage_cin1 cin1 cin1b vdd vss jimco_inv_0" in lines
+    assert "xf x5b cin1b f fn vdd vss jimco_xorxnor2_1" in lines and "xa x1 x2 a an vdd vss jimco_xorxnor2_1" in lines
+    assert "xcarry x5 cin2 g gn carry vdd vss jimco_mux2_1" in lines and "cwx5b x5b 0 {cwire}" in lines
+
+
+def test_the_choice_names_the_cells_its_point_needs():
+    point = Point("p", slice_sizing.restore({"A"}, 0.3, 0.45) | slice_sizing.drive(("carry",), ("out_n",), 1.5),
+                  frozenset({"A"}), Order("drawn", "f", "jimco_inv_0"))
+    text = slice_sizing.needs(point)
+    assert text == ("jimco_inv_0 on x5, cin1 in the order drawn; a restored XOR-XNOR at A with restore_n 0.3/0.13 um, "
+                    "restore_p 0.45/0.13 um; carry at out_n 0.96/0.13 um")
+    name, choice = slice_sizing.choose({"p": figures(peak=0, rms=0)}, {"p": {("ss", 1): (0, 0)}}, [point])
+    assert name == "p" and choice.endswith(f"It needs {text}.")

@@ -116,11 +116,13 @@ def pwl(values):
     return " ".join(f"{time:.4e} {'{vdd}' if level else 0}" for time, level in points)
 
 
-def deck(vectors, step=MAX_STEP, cells=None):
+def deck(vectors, step=MAX_STEP, cells=None, stages=None):
     """The bench on the walk; cells names the subcircuit of each stage where it is not the drawn cell (the
-    multiplexer that drives cin1 is the stage cout1 of the bit below)."""
-    cells = cells or {}
+    multiplexer that drives cin1 is the stage cout1 of the bit below), and stages the inverter subcircuit of
+    each input that enters the XOR tree through an input stage."""
+    cells, stages = cells or {}, stages or {}
     cell = lambda stage, drawn: cells.get(stage, drawn)
+    tree = lambda pin: f"{pin.lower()}b" if pin in stages else pin.lower()
     nets = [name.lower() for name in CHECKED]
     lines = [f"* XOR tree of the (5:2) slice in its real context, written by {COMMAND}; do not edit",
              f".param cwire={WIRE:.3g}", "", "vdd vdd 0 {vdd}", "vss vss 0 0", "",
@@ -130,9 +132,13 @@ def deck(vectors, step=MAX_STEP, cells=None):
         lines += [f"v{name} s{name} 0 pwl({pwl([vector[index] for vector in vectors])})",
                   f"xb{name} {target} s{name} vdd vss sg13g2_buf_1"]
     lines += ["", "* cin1 arrives as cout1 of the bit below, from a multiplexer",
-              f"xcin1 dcin1 dcin1 vdd vss cin1 vdd vss {cell('cout1', 'jimco_mux2_1')}", "", "* XOR tree"]
+              f"xcin1 dcin1 dcin1 vdd vss cin1 vdd vss {cell('cout1', 'jimco_mux2_1')}", ""]
+    if stages:
+        lines.append("* Input stages")
+        lines += [f"xstage_{pin} {pin} {pin}b vdd vss {inverter}" for pin, inverter in stages.items()]
+    lines.append("* XOR tree")
     for name, (first, second) in golden.XOR_TREE.items():
-        lines.append(f"x{name.lower()} {first.lower()} {second.lower()} {name.lower()} {name.lower()}n "
+        lines.append(f"x{name.lower()} {tree(first)} {tree(second)} {name.lower()} {name.lower()}n "
                      f"vdd vss {cell(name, 'jimco_xorxnor2_1')}")
     lines += ["", "* The rest of the slice, and a buffer on each output",
               f"xsum g cin2 sum vdd vss {cell('sum', 'jimco_xor2_1')}"]
@@ -140,7 +146,7 @@ def deck(vectors, step=MAX_STEP, cells=None):
         lines.append(f"x{name} {zero.lower()} {one.lower()} {select.lower()} {select.lower()}n {name} "
                      f"vdd vss {cell(name, 'jimco_mux2_1')}")
     lines += [f"xb{name} o{name} {name} vdd vss sg13g2_buf_1" for name in golden.SLICE_OUTPUTS]
-    wired = [name.lower() for name in INPUTS if name != "cin1"] + nets
+    wired = [name.lower() for name in INPUTS if name != "cin1"] + nets + [f"{pin}b" for pin in stages]
     lines += ["", "* Routing allowance"] + [f"cw{net} {net} 0 {{cwire}}" for net in dict.fromkeys(wired)]
     stop = len(vectors) * PERIOD
     lines += ["", ".control", "set filetype=binary", spice.STEP_CONTROL, f"tran 5p {stop:.4e} 0 {step:.3g}",
@@ -179,10 +185,10 @@ def measure(waves, vectors):
             "wrong_at": wrong, "late_at": late, "slowest_at": slowest[1]}
 
 
-def run(corner, netlists, folder, seed=None, vectors=None, step=MAX_STEP, cells=None):
+def run(corner, netlists, folder, seed=None, vectors=None, step=MAX_STEP, cells=None, stages=None):
     """The bench at a corner, or one mismatch sample of it, on the given netlists."""
     vectors = vectors or walk()
-    title, body = deck(vectors, step, cells).split("\n", 1)
+    title, body = deck(vectors, step, cells, stages).split("\n", 1)
     lines = spice.header(corner, netlists, title.lstrip("* "), seed) + body.splitlines()
     spice.simulate(lines, folder, "cascade")
     return measure(spice.read_raw(Path(folder) / RAW), vectors)

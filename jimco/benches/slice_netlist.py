@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jimco.cells import mux2, xor2, xorxnor2
+from jimco.benches.slice_orders import Layout as Order
+from jimco.cells import inv, mux2, xor2, xorxnor2
 from jimco.slices import c52
 
 ROOT = Path(__file__).parents[2]
@@ -48,21 +49,31 @@ class Device:
 
 @dataclass(frozen=True)
 class Point:
-    """A design point: sizes as (width, length) in um by stage and group, and the XOR-XNOR stages with a
-    restoring pair."""
+    """A design point: sizes as (width, length) in um by stage and group, the XOR-XNOR stages with a
+    restoring pair, and the drawn order with its input stages (None for the drawn slice, which has none)."""
     name: str
     sizes: dict = field(default_factory=dict)
     restored: frozenset = frozenset()
+    order: Order = None
 
     def size(self, stage, group, drawn):
         return self.sizes.get((stage, group), RESTORE_SIZE.get(group, drawn))
 
+    @property
+    def layout(self):
+        return self.order.name if self.order else c52.NAME
+
+    def module(self):
+        return self.order.module() if self.order else c52.DRAWN
+
 
 @dataclass
 class Layout:
-    """An extracted netlist: each transistor's nets and sizes, and every wiring capacitor."""
+    """An extracted netlist: each transistor's nets and sizes, and every wiring capacitor, with the
+    transistors' lines as written."""
     devices: list
     capacitors: list
+    lines: list = field(default_factory=list)
 
 
 def number(text):
@@ -100,13 +111,14 @@ def layout(name):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}; run make first") from None
-    devices, capacitors = [], []
+    devices, capacitors, lines = [], [], []
     for line in text.splitlines():
         words = line.split()
         if len(words) > 5 and words[0].startswith("X") and words[5].startswith("sg13_lv_"):
             values = dict(word.split("=") for word in words[6:] if "=" in word)
             devices.append((words[1:5], words[5], {key: number(value) for key, value in values.items()
                                                    if key in ("ad", "as", "pd", "ps", "w")}))
+            lines.append(line)
         elif words and words[0].startswith("C"):
             try:
                 capacitors.append((words[1], words[2], float(words[3])))
@@ -114,7 +126,7 @@ def layout(name):
                 raise NetlistError(f"{path}: cannot read the capacitor {line!r}") from None
     if not devices or not capacitors:
         raise NetlistError(f"{path} holds no transistor or no capacitor")
-    return Layout(devices, capacitors)
+    return Layout(devices, capacitors, lines)
 
 
 @dataclass(frozen=True)
@@ -131,10 +143,14 @@ class Placement:
         return self.ports.get(name, f"{self.prefix}{name}")
 
 
-def slice_placements():
-    """The slice's cells on its nets, named as extraction names them; an open output keeps its drawn name."""
+def slice_placements(point=None):
+    """The slice's cells on its nets, named as extraction names them; an open output keeps its drawn name.
+    Input stages are left out, because they are drawn inverters that the netlist takes as extracted."""
     found = []
-    for stage, module, nets in c52.CELLS:
+    cells = point.module().CELLS if point else c52.CELLS
+    for stage, module, nets in cells:
+        if isinstance(module, inv.Inverter):
+            continue
         ports = {port: (net if net else f"{stage}N").lower() for port, net in nets.items()}
         found.append(Placement(stage, module, ports | {"VDD": "VDD", "VSS": "VSS"}, f"x{stage.lower()}_", "SUB"))
     return found
@@ -188,12 +204,28 @@ def junctions(placements, drawn):
     return found
 
 
+def stage_devices(point, drawn):
+    """The input stages' transistors as extracted: gate on a staged input, drain or source on its inverted net."""
+    if not point.order:
+        return []
+    found = []
+    for pin in point.order.stages():
+        inverted = c52.inverted(pin).lower()
+        lines = [line for (nets, _, _), line in zip(drawn.devices, drawn.lines)
+                 if nets[1] == pin and inverted in (nets[0], nets[2])]
+        if not lines:
+            raise NetlistError(f"{point.layout}: no extracted device drives {inverted} from {pin}")
+        found += [f"Xstage_{pin}_{index} {line.split(maxsplit=1)[1]}" for index, line in enumerate(lines)]
+    return found
+
+
 def parameter(stage, group, dimension):
     return f"{stage.lower()}_{group}_{dimension}"
 
 
-def subcircuit(name, ports, point, placements, drawn, inner_wire):
-    """A subcircuit at the point's sizes, with the wiring capacitors of the drawn layout."""
+def subcircuit(name, ports, point, placements, drawn, inner_wire, stages=()):
+    """A subcircuit at the point's sizes, with the given input stages and the wiring capacitors of the drawn
+    layout."""
     found = transistors(point, placements)
     per_width = junctions(placements, drawn)
 
@@ -221,7 +253,8 @@ def subcircuit(name, ports, point, placements, drawn, inner_wire):
                      f"pd={{{edge_d:.6g}*{width}}} as={{{area_s:.6g}e-6*{width}}} ps={{{edge_s:.6g}*{width}}} "
                      "pre_layout=0")
 
-    # Wiring
+    # Input stages and wiring
+    lines += list(stages)
     lines += [f"cw{index} {first} {second} {farads:.6g}" for index, (first, second, farads) in enumerate(drawn.capacitors)]
     for place in placements:
         if place.stage in point.restored:
@@ -232,7 +265,9 @@ def subcircuit(name, ports, point, placements, drawn, inner_wire):
 def write(point):
     """The netlist of jimco_c52_slice at a design point, with the drawn slice's wiring."""
     title = f"* jimco_c52_slice at design point {point.name}, written by jimco.benches.slice_netlist"
-    lines = subcircuit(c52.NAME, c52.PORTS, point, slice_placements(), layout(c52.NAME), INNER_WIRE)
+    drawn = layout(point.layout)
+    lines = subcircuit(c52.NAME, c52.PORTS, point, slice_placements(point), drawn, INNER_WIRE,
+                       stage_devices(point, drawn))
     return "\n".join([title] + lines) + "\n"
 
 

@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from jimco import golden
-from jimco.benches import cascade, charge, column
-from jimco.benches.slice_netlist import Point, cell_name, write, write_cells
+from jimco.benches import cascade, charge, column, slice_orders
+from jimco.benches.slice_netlist import NetlistError, Point, cell_name, write, write_cells
+from jimco.benches.slice_orders import STAGED, Layout as Order
 from jimco.benches.sizing import commit
 from jimco.cells import mux2, xor2, xorxnor2
 from jimco.characterise import run, spice
@@ -35,6 +36,13 @@ SKEWED = {process: spice.Corner(f"{process}_1p08V_125C", process, 1.08, 125) for
 FIRST, SECOND = ("A", "B", "F"), ("C",)
 TREE = ("A", "B", "C", "F", "G")
 
+# Input stages from the weakest inverter to the strongest
+STAGE_INVERTERS = ("jimco_inv_0", "jimco_inv_1", "jimco_inv_2", "jimco_inv_4")
+
+
+def short(inverter):
+    return inverter.removeprefix("jimco_")
+
 
 def scaled(stages, factor, groups=("pass_n", "pass_p", "stack_n", "stack_p")):
     """Drawn sizes of the stages' groups times factor, at the drawn lengths."""
@@ -58,39 +66,52 @@ def feedback(stages, nmos, pmos):
 
 
 def points():
-    """The fixed list of design points, the drawn slice first."""
+    """The fixed list of design points, each with an input stage."""
     four, five = frozenset(FIRST + SECOND), frozenset(TREE)
     small, tiny = (0.3, 0.45), (0.15, 0.22)
     weak = lambda stages: feedback(stages, (0.3, 0.26), (0.15, 0.26))
+    base = scaled(four, 0.47) | restore(four, *small) | weak(four)
+    found = []
 
-    # The trial's restorations at the drawn sizes, and a small pair behind A, B, C and F
-    found = [Point("drawn"),
-             Point("restore_c", restored=frozenset(SECOND)),
-             Point("restore_ab", restored=frozenset(("A", "B"))),
-             Point("restore_abcf", restored=four),
-             Point("abcf_small", restore(four, *small), four)]
+    # The first study's best-balanced point, abcf_pass47_small_weak, behind each inverter on either input set
+    for staged in STAGED:
+        for inverter in STAGE_INVERTERS:
+            found.append(Point(f"drawn_{staged}_{short(inverter)}_abcf_pass47_small_weak", base, four,
+                               Order("drawn", staged, inverter)))
 
-    # Narrow pass devices behind a small pair, with the feedback pair as drawn and weakened
-    found += [Point("abcf_pass66_small_weak", scaled(four, 0.66) | restore(four, *small) | weak(four), four),
-              Point("abcf_pass47_small", scaled(four, 0.47) | restore(four, *small), four),
-              Point("abcf_pass47_small_weak", scaled(four, 0.47) | restore(four, *small) | weak(four), four),
-              Point("abcf_pass47_tiny_weak", scaled(four, 0.47) | restore(four, *tiny) | weak(four), four)]
+    # The same in the other two orders, behind the two weakest inverters
+    for order in ("tree", "ends"):
+        for staged in STAGED:
+            for inverter in STAGE_INVERTERS[:2]:
+                found.append(Point(f"{order}_{staged}_{short(inverter)}_abcf_pass47_small_weak", base, four,
+                                   Order(order, staged, inverter)))
 
-    # The narrowest pass devices, with a small and a tiny pair
-    narrowest = scaled(four, 0.3) | weak(four)
-    found += [Point(f"abcf_pass30_{name}_weak", narrowest | restore(four, *size), four)
-              for name, size in (("small", small), ("tiny", tiny))]
+    # Other restorations and widths behind the weakest stage on all six inputs, and two of them behind jimco_inv_1
+    variants = {"abcf": {}, "abcf_small": restore(four, *small),
+                "abcf_pass66_small_weak": scaled(four, 0.66) | restore(four, *small) | weak(four),
+                "abcf_pass47_small": scaled(four, 0.47) | restore(four, *small),
+                "abcf_pass47_tiny_weak": scaled(four, 0.47) | restore(four, *tiny) | weak(four),
+                "abcf_pass30_small_weak": scaled(four, 0.3) | restore(four, *small) | weak(four),
+                "all_pass47_small_weak": scaled(five, 0.47) | restore(five, *small) | weak(five)}
+    for name, sizes in variants.items():
+        restored = five if name.startswith("all_") else four
+        found.append(Point(f"drawn_all_inv_0_{name}", sizes, restored, Order("drawn", "all", "jimco_inv_0")))
+    for name in ("abcf_pass30_small_weak", "all_pass47_small_weak"):
+        restored = five if name.startswith("all_") else four
+        found.append(Point(f"drawn_all_inv_1_{name}", variants[name], restored, Order("drawn", "all", "jimco_inv_1")))
 
-    # Restored G as well, and a narrow first level alone, where the inputs' charge is drawn
-    found += [Point("all_pass47_small_weak", scaled(five, 0.47) | restore(five, *small) | weak(five), five),
-              Point("abcf_first47_small_weak", scaled(FIRST, 0.47) | restore(four, *small) | weak(four), four)]
+    # No restoring pair: the stages alone on all six inputs, as drawn and with narrow pass devices
+    for inverter in STAGE_INVERTERS[:2]:
+        found += [Point(f"drawn_all_{short(inverter)}", order=Order("drawn", "all", inverter)),
+                  Point(f"drawn_all_{short(inverter)}_pass30_weak", scaled(five, 0.3) | weak(five),
+                        order=Order("drawn", "all", inverter))]
 
-    # Output drive on the narrow weak point
-    base = next(point for point in found if point.name == "abcf_pass47_small_weak")
+    # Output drive on the base point
     muxes = ("cout1", "cout2", "carry")
-    found += [Point("abcf_pass47_small_weak_mux15", base.sizes | drive(muxes, ("out_n", "out_p"), 1.5), four),
-              Point("abcf_pass47_small_weak_drive15", base.sizes | drive(muxes, ("out_n", "out_p"), 1.5)
-                    | drive(("sum",), ("aoi_n", "aoi_p"), 1.5), four)]
+    for name, sizes in (("mux15", drive(muxes, ("out_n", "out_p"), 1.5)),
+                        ("drive15", drive(muxes, ("out_n", "out_p"), 1.5) | drive(("sum",), ("aoi_n", "aoi_p"), 1.5))):
+        found.append(Point(f"drawn_all_inv_0_abcf_pass47_small_weak_{name}", base | sizes, four,
+                           Order("drawn", "all", "jimco_inv_0")))
     if len(found) > 40 or len({point.name for point in found}) != len(found):
         raise ValueError("the design points must be at most 40, each with its own name")
     return found
@@ -110,9 +131,16 @@ def tree_outputs():
             for net in (nets["X"], nets["XN"]) if net]
 
 
-def routing():
-    """Wiring of each tree output net in the drawn slice, less what its cells' own layouts hold on its pins."""
-    total = cascade.wiring(ROOT / "build" / "extracted" / f"{c52.NAME}.spice")
+def tree_wires(layout):
+    """Wiring of each connected XOR-XNOR output net in an extracted slice, coupling counted in full."""
+    total = cascade.wiring(ROOT / "build" / "extracted" / f"{layout}.spice")
+    return {net: total[net.lower()] for net, _ in tree_outputs()}
+
+
+def routing(point):
+    """Wiring of each tree output net in the point's drawn order, less what its cells' own layouts hold on its
+    pins."""
+    total = cascade.wiring(ROOT / "build" / "extracted" / f"{point.layout}.spice")
     own = {module.NAME: cascade.wiring(ROOT / "build" / "extracted" / f"{module.NAME}.spice")
            for module in (xorxnor2, mux2, xor2)}
     found = {}
@@ -126,6 +154,11 @@ def limit(point, stage):
     if stage in point.restored:
         return RESTORED_LIMIT
     return xorxnor2.MAX_CAPACITANCE["X"]
+
+
+def layouts(chosen):
+    """The drawn orders that the points name, each once."""
+    return sorted({point.order for point in chosen if point.order}, key=lambda order: order.name)
 
 
 def pin_jobs(point, cells, folder):
@@ -198,7 +231,7 @@ def evaluate(chosen, corners, work, workers):
     can go on."""
     steps = column.vectors(VECTORS, BITS, SEED)
     runs = column.pieces(steps)
-    wiring = routing()
+    slice_orders.build(layouts(chosen))
     buffer = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
     found = {}
     with ThreadPoolExecutor(workers) as pool:
@@ -249,7 +282,7 @@ def evaluate(chosen, corners, work, workers):
                     figures[corner.name] = {
                         "column": column.figures(vectors, kit_vectors[corner.name]),
                         "charge": {pin: charge.extremes(future.result()) for pin, future in job["charge"].items()},
-                        "loads": loads(point, ranges, wiring)}
+                        "loads": loads(point, ranges, routing(point))}
                 except (MeasureError, column.ColumnError) as error:
                     figures[corner.name] = {"error": str(error)}
             (work / name / "figures.json").write_text(json.dumps({"key": key, "corners": figures}, indent=1) + "\n")
@@ -283,7 +316,10 @@ def mismatch(point, work, workers):
     """The cascade bench with the point's cells at ss and sf, SAMPLES mismatch samples each: wrong and late
     levels by section and sample."""
     folder = work / point.name
-    netlists = [folder / "cells.spice", ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"]
+    extracted = ROOT / "build" / "extracted"
+    stages = {pin: inverter.NAME for pin, inverter in point.order.stages().items()} if point.order else {}
+    netlists = [folder / "cells.spice", extracted / "sg13g2_buf_1.spice"]
+    netlists += [extracted / f"{name}.spice" for name in sorted(set(stages.values()))]
     cells = {stage: cell_name(point, stage) for stage, _, _ in c52.CELLS}
     jobs = [(process, seed) for process in SKEWED for seed in range(1, SAMPLES + 1)]
     vectors = cascade.walk()
@@ -291,7 +327,7 @@ def mismatch(point, work, workers):
     def one(job):
         process, seed = job
         found = cascade.run(SKEWED[process], netlists, folder / "cascade" / f"{process}_{seed}", seed, vectors,
-                            cells=cells)
+                            cells=cells, stages=stages)
         return found["errors"], found["late"]
 
     with ThreadPoolExecutor(workers) as pool:
@@ -332,26 +368,63 @@ def plot(found, path):
     Path(path).write_text("\n".join(lines + ["</svg>"]) + "\n")
 
 
+def staging(point):
+    """A point's input stage and order, as text."""
+    if not point.order:
+        return "none", "as drawn"
+    order = point.order
+    return f"{order.inverter} on {' '.join(STAGED[order.staged])}", order.order
+
+
+def wire_table(chosen_points):
+    """The wire on each connected XOR-XNOR output net of every drawn order, and of the drawn slice."""
+    nets = [net for net, _ in tree_outputs()]
+    drawn = tree_wires(c52.NAME)
+    lines = ["| Layout | Order | Input stage | " + " | ".join(nets) + " | Sum | Sum over the drawn slice's |",
+             "|---|" * (len(nets) + 5) + ""]
+    lines[1] = "|" + "---|" * (len(nets) + 5)
+    rows = [(c52.NAME, "as drawn", "none")]
+    rows += [(order.name, order.order, f"{order.inverter} on {' '.join(STAGED[order.staged])}")
+             for order in layouts(chosen_points)]
+    for name, order, stage in rows:
+        wires = tree_wires(name)
+        lines.append(f"| {name} | {order} | {stage} | " + " | ".join(f"{wires[net] * 1e15:.1f}" for net in nets)
+                     + f" | {sum(wires.values()) * 1e15:.1f} | {sum(wires.values()) / sum(drawn.values()):.2f} |")
+    return lines
+
+
 def report(chosen_points, found, samples, choice, revision, svg):
     names = [point.name for point in chosen_points]
+    drawn = sum(tree_wires(c52.NAME).values())
     lines = [f"<!-- Written by python -m jimco.benches.slice_sizing at commit {revision}; do not edit. -->",
              "# Sizing the (5:2) slice", "",
-             f"Each design point is a schematic netlist of jimco_c52_slice with the drawn slice's extracted wiring, "
-             f"written by jimco/benches/slice_netlist.py. It runs as a {BITS}-bit column against the kit column on "
-             f"the CI's {VECTORS} vectors (seed {SEED}) at both corners, as c52_vs_kit does. Each input's charge over "
+             "Each design point is a schematic netlist of jimco_c52_slice, written by jimco/benches/slice_netlist.py, "
+             "with an input stage: an inverter cell between each staged input and the XOR-XNOR pins it reaches, "
+             "while the muxes keep their data pins on the slice input. Every point names a cell order, which "
+             "jimco/benches/slice_orders.py draws with the stage's inverter cells in place and `signoff extract` "
+             "extracts; the netlist takes that extraction's wiring and its input stages as extracted. "
+             f"It runs as a {BITS}-bit column against the kit column on "
+             f"the CI's {VECTORS} vectors (seed {SEED}) at both corners, as c52_vs_kit does, so the inverters' "
+             "charge is part of the measured supply. Each input's charge over "
              "swing is taken in all 64 of its side states at the characteriser's lightest point, and each XOR-XNOR "
              "output's load is the upper ends of its driven pins' capacitance ranges, from lone-cell runs of the "
-             "point's cells as the characteriser would write them, plus the drawn slice's routing on that net. "
+             "point's cells as the characteriser would write them, plus its order's routing on that net. "
              f"A point fits when it is right at both corners, its inputs' charge stays within a factor of "
              f"{CHARGE_SPREAD} from least to most, and no load passes its driver's max_capacitance (23.4 fF for an "
              f"unrestored XOR-XNOR, {RESTORED_LIMIT * 1e15:g} fF behind a restoring "
              "pair). Fitting points are ranked by fewest peak and RMS misses at both corners, then by the lowest "
              f"worst delay ratio, and the best three run the cascade bench at ss and sf with {SAMPLES} mismatch "
              "samples each.", "",
-             "## Design points", "", "| Point | Restored stages | Sizes that differ from the drawn (W/L, um) |",
-             "|---|---|---|"]
+             "## Design points", "",
+             "| Point | Order | Input stage | Restored stages | Sizes that differ from the drawn (W/L, um) |",
+             "|---|---|---|---|---|"]
     for point in chosen_points:
-        lines.append(f"| {point.name} | {' '.join(sorted(point.restored)) or 'none'} | {described(point)} |")
+        stage, order = staging(point)
+        lines.append(f"| {point.name} | {order} | {stage} | {' '.join(sorted(point.restored)) or 'none'} | "
+                     f"{described(point)} |")
+
+    lines += ["", "## Wiring", "", "Wire on each connected XOR-XNOR output net in fF, coupling counted in full.", ""]
+    lines += wire_table(chosen_points)
 
     lines += ["", "## Figures", "",
               "| Point | Corner | Wrong | Late | Delay over kit | Energy over kit | Peak misses | RMS misses | "
@@ -371,16 +444,18 @@ def report(chosen_points, found, samples, choice, revision, svg):
                          f"{heaviest[1]['load'] * 1e15:.1f} of {heaviest[1]['limit'] * 1e15:.1f} fF |")
 
     lines += ["", "## Rules and ranking", "",
-              "| Point | Right | Widest spread | Heaviest load over limit | Noise misses | Worst delay ratio | Fits |",
-              "|---|---|---|---|---|---|---|"]
-    for name in names:
+              "| Point | Right | Widest spread | Heaviest load over limit | Noise misses | Worst delay ratio | "
+              "Highest energy ratio | Tree wire over the drawn slice's | Fits |", "|---|---|---|---|---|---|---|---|---|"]
+    for point in chosen_points:
+        name = point.name
+        wire = sum(tree_wires(point.layout).values()) / drawn
         figures = verdict(found[name])
         if "spread" not in figures:
-            lines.append(f"| {name} | no | | | | | no |")
+            lines.append(f"| {name} | no | | | | | | {wire:.2f} | no |")
             continue
         lines.append(f"| {name} | {'yes' if figures['right'] else 'no'} | {figures['spread']:.2f} | "
-                     f"{figures['over']:.2f} | {figures['noise']} | {figures['delay']:.3f} | "
-                     f"{'yes' if figures['fit'] else 'no'} |")
+                     f"{figures['over']:.2f} | {figures['noise']} | {figures['delay']:.3f} | {figures['energy']:.3f} | "
+                     f"{wire:.2f} | {'yes' if figures['fit'] else 'no'} |")
 
     lines += ["", "## Mismatch", ""]
     if samples:
@@ -396,7 +471,23 @@ def report(chosen_points, found, samples, choice, revision, svg):
     return "\n".join(lines) + "\n"
 
 
-def choose(found, samples):
+def needs(point):
+    """The cells that a point needs beyond the drawn ones, in words."""
+    parts = []
+    if point.order:
+        parts.append(f"{point.order.inverter} on {', '.join(STAGED[point.order.staged])} in the order "
+                     f"{point.order.order}")
+    for stage in sorted(point.restored):
+        sizes = ", ".join(f"{group} {width:g}/{length:g} um" for (where, group), (width, length)
+                          in sorted(point.sizes.items()) if where == stage)
+        parts.append(f"a restored XOR-XNOR at {stage} with {sizes or 'the drawn sizes'}")
+    resized = sorted({stage for stage, _ in point.sizes} - set(point.restored))
+    parts += [f"{stage} at " + ", ".join(f"{group} {width:g}/{length:g} um" for (where, group), (width, length)
+                                         in sorted(point.sizes.items()) if where == stage) for stage in resized]
+    return "; ".join(parts) or "no cell beyond the drawn ones"
+
+
+def choose(found, samples, chosen_points=()):
     """The chosen point's name and the reasons, in words."""
     order = ranked(found)
     if not order:
@@ -416,6 +507,9 @@ def choose(found, samples):
     if figures["noise"]:
         text += (" No fitting point reached zero noise misses, so the rows noise_peak and noise_rms stay on the "
                  "pending list with this point's counts.")
+    point = next((point for point in chosen_points if point.name == name), None)
+    if point:
+        text += f" It needs {needs(point)}."
     return name, text
 
 
@@ -439,10 +533,11 @@ def main(argv=None):
         found = evaluate(chosen, corners, args.work, args.workers)
         samples = {name: mismatch(next(point for point in chosen if point.name == name), args.work, args.workers)
                    for name in ranked(found)[:3]}
-    except (MeasureError, column.ColumnError, spice.SpiceError, ValueError) as error:
+    except (MeasureError, column.ColumnError, spice.SpiceError, slice_orders.OrderError, NetlistError,
+            ValueError) as error:
         print(f"slice_sizing: {error}", file=sys.stderr)
         return 1
-    name, choice = choose(found, samples)
+    name, choice = choose(found, samples, chosen)
     args.out.mkdir(parents=True, exist_ok=True)
     plot(found, args.out / "slice_sizing.svg")
     (args.out / "slice_sizing.md").write_text(report(chosen, found, samples, choice, revision, "slice_sizing.svg"))

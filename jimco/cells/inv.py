@@ -41,6 +41,18 @@ class Inverter:
             raise DrawingError(f"{self.NAME}: more than one finger must be an even number, not {self.fingers}")
         return ["S", "Y"] * (self.fingers // 2) + ["S"]
 
+    @property
+    def COLUMNS(self):
+        """Routing column of each pin's Via1 in a slice: Y on its first output column, A on the far column of
+        its Metal1, away from Y."""
+        drawing = self.draw(ptap=False)
+        found = {}
+        for pin, pick in (("Y", min), ("A", max)):
+            boxes = drawing.on("Metal1.pin", pin)
+            found[pin] = pick(k for k in range(self.SITES) for box in boxes
+                              if box.x0 <= column(k) <= box.x1 and (pin == "A" or box.width < box.height))
+        return found
+
     def draw(self, ptap=True):
         cell = row_frame(self.NAME, self.SITES, ptap)
         contact, enclosure, cap = RULES.nm("Cnt.a"), RULES.nm("Cnt.c"), RULES.nm("M1.c1")
