@@ -246,15 +246,21 @@ def wire_charge(capacitors, side, edge):
     return total
 
 
-def test_a_staged_pins_charge_is_its_inverter_and_mux_data_gates(tmp_path):
-    """cin1 of a staged point in all 64 side states against the same inverter and cout2's data gate in a deck
-    of their own, one for each level of x4 and C, and the charge of cin1's routing by hand: within 5%."""
+def test_a_staged_pins_charge_is_its_inverter_and_mux_data_gates(tmp_path, monkeypatch):
+    """cin1 of a staged point against the same inverter and cout2's data gate in a deck of their own, one for
+    each level of x4 and C, and the charge of cin1's routing by hand: within 5%. The walk takes eight of its
+    side states, every pair of x4 and C with x5 and cin2 both low and both high, so that the nets coupled to
+    cin1 move each way."""
     point = next(point for point in slice_sizing.points() if point.name == "drawn_f_inv_0_abcf_pass47_small_weak")
     slice_orders.build([point.order])
     netlist, cells = tmp_path / "slice.spice", tmp_path / "cells.spice"
     netlist.write_text(slice_netlist.write(point))
     cells.write_text(slice_netlist.write_cells(point))
+    chosen = [(("x1", select ^ x4), ("x2", 0), ("x3", 0), ("x4", x4), ("x5", high), ("cin2", high))
+              for x4 in (0, 1) for select in (0, 1) for high in (0, 1)]
+    monkeypatch.setattr(charge, "states", lambda pin: chosen)
     walked = charge.walk(CORNER, netlist, "cin1", tmp_path / "walk")
+    assert len(walked) == 8
 
     # The lone cells hold their own pins' wiring, so the slice's capacitors on cin1 lose theirs
     extracted = ROOT / "build" / "extracted"
@@ -298,3 +304,28 @@ def test_the_choice_names_the_cells_its_point_needs():
                     "restore_p 0.45/0.13 um; carry at out_n 0.96/0.13 um")
     name, choice = slice_sizing.choose({"p": figures(peak=0, rms=0)}, {"p": {("ss", 1): (0, 0)}}, [point])
     assert name == "p" and choice.endswith(f"It needs {text}.")
+
+
+def test_the_wire_table_has_the_drawn_slice_and_each_order_once():
+    chosen = [point for point in slice_sizing.points() if point.name.startswith("tree_f_inv_0")] * 2
+    slice_orders.build(slice_sizing.layouts(chosen))
+    rows = slice_sizing.wire_table(chosen)[2:]
+    assert [row.split(" | ")[0] for row in rows] == ["| jimco_c52_slice", "| c52_tree_f_inv_0"]
+    assert rows[0].endswith("| 1.00 |")
+    drawn = slice_sizing.tree_wires("jimco_c52_slice")
+    assert set(drawn) == {"A", "AN", "B", "C", "CN", "F", "G", "GN"}
+
+
+def test_kept_mismatch_samples_are_read_only_for_the_same_cells(tmp_path, monkeypatch):
+    point = next(point for point in slice_sizing.points() if point.name == "drawn_f_inv_0_abcf_pass47_small_weak")
+    folder = tmp_path / point.name
+    folder.mkdir()
+    (folder / "cells.spice").write_text(slice_netlist.write_cells(point))
+    calls = []
+    monkeypatch.setattr(slice_sizing.cascade, "run", lambda *args, **keys: calls.append(args[3]) or {"errors": 0, "late": 1})
+    first = slice_sizing.mismatch(point, tmp_path, 2)
+    assert len(calls) == 2 * slice_sizing.SAMPLES and set(first.values()) == {(0, 1)}
+    assert slice_sizing.mismatch(point, tmp_path, 2) == first and len(calls) == 2 * slice_sizing.SAMPLES
+    (folder / "cells.spice").write_text(slice_netlist.write_cells(point) + "* changed\n")
+    slice_sizing.mismatch(point, tmp_path, 2)
+    assert len(calls) == 4 * slice_sizing.SAMPLES

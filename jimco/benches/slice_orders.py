@@ -107,7 +107,7 @@ def schematic(layout):
 
 def configuration(layouts):
     """A sign-off configuration that names the layouts, for signoff extract only."""
-    lines = ["# Written by jimco.benches.slice_orders: the sizing study's slices, extracted and never judged",
+    lines = ["# Written by jimco.benches.slice_orders: the sizing study's slices, for signoff extract alone",
              'include = "signoff/jimco.limits.toml"', "", "[library]",
              f"cells = [{', '.join(repr(layout.name).replace(chr(39), chr(34)) for layout in layouts)}]",
              'layout = "build/orders/{cell}.gds"', 'schematic = "build/orders/{cell}.cdl"']

@@ -324,6 +324,13 @@ def mismatch(point, work, workers):
     jobs = [(process, seed) for process in SKEWED for seed in range(1, SAMPLES + 1)]
     vectors = cascade.walk()
 
+    # Samples kept from a run with the same cells, stages and bench are read again
+    key = digest(*(path.read_text() for path in netlists), cascade.deck(vectors, cells=cells, stages=stages),
+                 " ".join(f"{process} {seed}" for process, seed in jobs))
+    kept = folder / "mismatch.json"
+    if kept.exists() and json.loads(kept.read_text()).get("key") == key:
+        return {(process, seed): (errors, late) for process, seed, errors, late in json.loads(kept.read_text())["samples"]}
+
     def one(job):
         process, seed = job
         found = cascade.run(SKEWED[process], netlists, folder / "cascade" / f"{process}_{seed}", seed, vectors,
@@ -331,7 +338,9 @@ def mismatch(point, work, workers):
         return found["errors"], found["late"]
 
     with ThreadPoolExecutor(workers) as pool:
-        return dict(zip(jobs, pool.map(one, jobs)))
+        found = dict(zip(jobs, pool.map(one, jobs)))
+    kept.write_text(json.dumps({"key": key, "samples": [[*job, *counts] for job, counts in found.items()]}) + "\n")
+    return found
 
 
 # Report
@@ -343,14 +352,15 @@ def described(point):
 
 
 def plot(found, path):
-    """Worst delay ratio against peak misses of every point, the points that fit in green."""
+    """Worst delay ratio against noise misses (peak and RMS at both corners) of every point, the points that
+    fit in green."""
     width, height, margin = 640, 400, 60
     shown = {name: verdict(figures) for name, figures in found.items() if verdict(figures).get("right") is not None
              and all("error" not in corner for corner in figures.values())}
-    peaks = {name: sum(corner["column"]["peak_misses"] for corner in found[name].values()) for name in shown}
+    noise = {name: shown[name]["noise"] for name in shown}
     delays = {name: shown[name]["delay"] for name in shown}
     low, high = min(delays.values()), max(delays.values())
-    top = max(max(peaks.values()), 1)
+    top = max(max(noise.values()), 1)
     x = lambda value: margin + (value - low) / max(high - low, 1e-9) * (width - 2 * margin)
     y = lambda value: height - margin - value / top * (height - 2 * margin)
     lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
@@ -360,11 +370,11 @@ def plot(found, path):
              f'<text x="{width / 2}" y="{height - 20}" text-anchor="middle">worst delay over the kit column\'s, '
              f'{low:.2f} to {high:.2f}</text>',
              f'<text x="20" y="{height / 2}" transform="rotate(-90 20 {height / 2})" text-anchor="middle">'
-             f'peak misses at both corners, 0 to {top}</text>']
+             f'noise misses at both corners, 0 to {top}</text>']
     for name in shown:
         colour = "#208040" if shown[name]["fit"] else "#c03020"
-        lines += [f'<circle cx="{x(delays[name]):.1f}" cy="{y(peaks[name]):.1f}" r="4" fill="{colour}"/>',
-                  f'<text x="{x(delays[name]) + 6:.1f}" y="{y(peaks[name]) - 6:.1f}" font-size="9">{name}</text>']
+        lines += [f'<circle cx="{x(delays[name]):.1f}" cy="{y(noise[name]):.1f}" r="4" fill="{colour}"/>',
+                  f'<text x="{x(delays[name]) + 6:.1f}" y="{y(noise[name]) - 6:.1f}" font-size="9">{name}</text>']
     Path(path).write_text("\n".join(lines + ["</svg>"]) + "\n")
 
 
@@ -381,8 +391,7 @@ def wire_table(chosen_points):
     nets = [net for net, _ in tree_outputs()]
     drawn = tree_wires(c52.NAME)
     lines = ["| Layout | Order | Input stage | " + " | ".join(nets) + " | Sum | Sum over the drawn slice's |",
-             "|---|" * (len(nets) + 5) + ""]
-    lines[1] = "|" + "---|" * (len(nets) + 5)
+             "|" + "---|" * (len(nets) + 5)]
     rows = [(c52.NAME, "as drawn", "none")]
     rows += [(order.name, order.order, f"{order.inverter} on {' '.join(STAGED[order.staged])}")
              for order in layouts(chosen_points)]
@@ -467,7 +476,7 @@ def report(chosen_points, found, samples, choice, revision, svg):
     else:
         lines.append("No point fits, so no point ran the mismatch samples.")
 
-    lines += ["", "## Choice", "", choice, "", f"![Worst delay ratio against peak misses]({svg})"]
+    lines += ["", "## Choice", "", choice, "", f"![Worst delay ratio against noise misses]({svg})"]
     return "\n".join(lines) + "\n"
 
 

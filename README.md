@@ -182,21 +182,32 @@ tests/test_bench_second_checks.py, tests/test_column.py and tests/test_slice_wal
 ## Sizing the slice
 
 `make slice-sizing` runs the fixed list of design points in jimco/benches/slice_sizing.py and writes
-doc/results/slice_sizing.md with a plot of worst delay against peak misses. Each point is a schematic
+doc/results/slice_sizing.md with a plot of worst delay against noise misses. Each point is a schematic
 netlist of jimco_c52_slice, written from the slice's cell table by jimco/benches/slice_netlist.py with
-every size a parameter and each net's wiring capacitance from the extracted slice. A restoring
-inverter pair sits inside its stage, with 0.5 fF on each inner net. The points vary which XOR-XNOR
-stages are restored and the pair's size, the pass and stack widths of the restored stages, the
-feedback pair, and the output drive of the muxes and of the output XOR.
+every size a parameter. Every point has an input stage: an inverter cell (jimco_inv_0, _1, _2 or _4)
+between each staged input and the XOR-XNOR pins it reaches, on all six pass inputs (x1 to x5 and
+cin1) or on x5 and cin1 alone. The muxes keep their data pins on the slice inputs, and an XOR of two
+inverted inputs is the XOR of the inputs, so no function changes. Each point names one of three cell
+orders (the drawn one, and two that put the XOR-XNOR tree beside the cells it drives), which
+jimco/benches/slice_orders.py draws with the stage's inverter cells in place and extracts with
+`signoff extract`, which matches each against its schematic, under a configuration of its own that no sign-off run reads. The netlist takes its wiring
+and its input stages from that extraction. A restoring inverter pair sits inside its stage, with
+0.5 fF on each inner net. The points vary the stage's inverter and inputs, the order, which
+XOR-XNOR stages are restored and the pair's size, the pass and stack widths of the restored stages,
+the feedback pair, and the output drive of the muxes and of the output XOR.
 
-Each point runs at both corners as a 4-bit column against the kit column on the CI's 32 vectors. Each
-of its seven inputs walks its 64 side states in one transient at the lightest slice grid point, and
-lone-cell runs of the point's cells give the upper ends of the driven pins' capacitance ranges, which
-with the extracted wire are each XOR-XNOR output's load as OpenSTA reads it. A point fits when it is
-right at both corners, no input's charge spreads past 1.6 from least to most, and no load passes its
-driver's max_capacitance. The best three fitting points also run the cascade bench at ss and sf with
-30 mismatch samples each. The run is not part of CI; tests/test_slice_sizing.py is, and it holds the
-sizing netlist at the drawn sizes to the extracted slice within 5% on the 32 vectors at typ.
+Each point runs at both corners as a 4-bit column against the kit column on the CI's 32 vectors, so
+the inverters' own charge is part of the measured supply. Each of its seven inputs walks its 64 side
+states in one transient at the lightest slice grid point, and lone-cell runs of the point's cells give
+the upper ends of the driven pins' capacitance ranges, which with its order's wire are each XOR-XNOR
+output's load as OpenSTA reads it. A point fits when it is right at both corners, no input's charge
+spreads past 1.6 from least to most, and no load passes its driver's max_capacitance. The best three
+fitting points also run the cascade bench at ss and sf with 30 mismatch samples each, with their input
+stages in place. The run is not part of CI; tests/test_slice_sizing.py and tests/test_slice_orders.py
+are. They hold the sizing netlist at the drawn sizes to the extracted slice within 5% on the 32
+vectors at typ, check that each order extracts with its stages, and hold a staged pin's charge in
+eight side states within 5% of its inverter and mux data gate in a deck of their own plus its
+routing's charge by hand.
 
 The run at fd453dc took 15 points. Every point is right at both corners, and every point that restores
 A, B, C and F keeps each load within its limit (at most 0.54 of it), but no point meets the charge
