@@ -66,52 +66,46 @@ def feedback(stages, nmos, pmos):
 
 
 def points():
-    """The fixed list of design points, each with an input stage."""
+    """The fixed list of design points, each with an input stage. The weakest stage comes first, because the
+    trial put the fewest noise misses there, and a run that stops keeps the points it finished."""
     four, five = frozenset(FIRST + SECOND), frozenset(TREE)
     small, tiny = (0.3, 0.45), (0.15, 0.22)
     weak = lambda stages: feedback(stages, (0.3, 0.26), (0.15, 0.26))
     base = scaled(four, 0.47) | restore(four, *small) | weak(four)
-    found = []
-
-    # The first study's best-balanced point, abcf_pass47_small_weak, behind each inverter on either input set
-    for staged in STAGED:
-        for inverter in STAGE_INVERTERS:
-            found.append(Point(f"drawn_{staged}_{short(inverter)}_abcf_pass47_small_weak", base, four,
-                               Order("drawn", staged, inverter)))
-
-    # The same in the other two orders, behind the two weakest inverters
-    for order in ("tree", "ends"):
-        for staged in STAGED:
-            for inverter in STAGE_INVERTERS[:2]:
-                found.append(Point(f"{order}_{staged}_{short(inverter)}_abcf_pass47_small_weak", base, four,
-                                   Order(order, staged, inverter)))
-
-    # Other restorations and widths behind the weakest stage on all six inputs, and two of them behind jimco_inv_1
     variants = {"abcf": {}, "abcf_small": restore(four, *small),
                 "abcf_pass66_small_weak": scaled(four, 0.66) | restore(four, *small) | weak(four),
                 "abcf_pass47_small": scaled(four, 0.47) | restore(four, *small),
                 "abcf_pass47_tiny_weak": scaled(four, 0.47) | restore(four, *tiny) | weak(four),
                 "abcf_pass30_small_weak": scaled(four, 0.3) | restore(four, *small) | weak(four),
                 "all_pass47_small_weak": scaled(five, 0.47) | restore(five, *small) | weak(five)}
-    for name, sizes in variants.items():
-        restored = five if name.startswith("all_") else four
-        found.append(Point(f"drawn_all_inv_0_{name}", sizes, restored, Order("drawn", "all", "jimco_inv_0")))
-    for name in ("abcf_pass30_small_weak", "all_pass47_small_weak"):
-        restored = five if name.startswith("all_") else four
-        found.append(Point(f"drawn_all_inv_1_{name}", variants[name], restored, Order("drawn", "all", "jimco_inv_1")))
-
-    # No restoring pair: the stages alone on all six inputs, as drawn and with narrow pass devices
-    for inverter in STAGE_INVERTERS[:2]:
-        found += [Point(f"drawn_all_{short(inverter)}", order=Order("drawn", "all", inverter)),
-                  Point(f"drawn_all_{short(inverter)}_pass30_weak", scaled(five, 0.3) | weak(five),
-                        order=Order("drawn", "all", inverter))]
-
-    # Output drive on the base point
     muxes = ("cout1", "cout2", "carry")
-    for name, sizes in (("mux15", drive(muxes, ("out_n", "out_p"), 1.5)),
-                        ("drive15", drive(muxes, ("out_n", "out_p"), 1.5) | drive(("sum",), ("aoi_n", "aoi_p"), 1.5))):
-        found.append(Point(f"drawn_all_inv_0_abcf_pass47_small_weak_{name}", base | sizes, four,
-                           Order("drawn", "all", "jimco_inv_0")))
+    drives = {"mux15": drive(muxes, ("out_n", "out_p"), 1.5),
+              "drive15": drive(muxes, ("out_n", "out_p"), 1.5) | drive(("sum",), ("aoi_n", "aoi_p"), 1.5)}
+    restored = lambda name: five if name.startswith("all_") else four
+    based = lambda order, staged, inverter: Point(f"{order}_{staged}_{short(inverter)}_abcf_pass47_small_weak", base,
+                                                 four, Order(order, staged, inverter))
+    unrestored = lambda inverter: [Point(f"drawn_all_{short(inverter)}", order=Order("drawn", "all", inverter)),
+                                   Point(f"drawn_all_{short(inverter)}_pass30_weak", scaled(five, 0.3) | weak(five),
+                                         order=Order("drawn", "all", inverter))]
+
+    # The first study's best-balanced point, abcf_pass47_small_weak, behind the weakest stage in each order,
+    # on either input set
+    weakest = STAGE_INVERTERS[0]
+    found = [based(order, staged, weakest) for order in slice_orders.ORDERS for staged in STAGED]
+
+    # Other restorations, widths and drives behind the weakest stage on all six inputs, and the stages alone
+    found += [Point(f"drawn_all_{short(weakest)}_{name}", sizes, restored(name), Order("drawn", "all", weakest))
+              for name, sizes in variants.items()]
+    found += [Point(f"drawn_all_{short(weakest)}_abcf_pass47_small_weak_{name}", base | sizes, four,
+                    Order("drawn", "all", weakest)) for name, sizes in drives.items()]
+    found += unrestored(weakest)
+
+    # The stronger stages on the base point, jimco_inv_1 also in the other orders and on two variants
+    found += [based("drawn", staged, inverter) for inverter in STAGE_INVERTERS[1:] for staged in STAGED]
+    found += [based(order, staged, STAGE_INVERTERS[1]) for order in ("tree", "ends") for staged in STAGED]
+    found += [Point(f"drawn_all_{short(STAGE_INVERTERS[1])}_{name}", variants[name], restored(name),
+                    Order("drawn", "all", STAGE_INVERTERS[1])) for name in ("abcf_pass30_small_weak", "all_pass47_small_weak")]
+    found += unrestored(STAGE_INVERTERS[1])
     if len(found) > 40 or len({point.name for point in found}) != len(found):
         raise ValueError("the design points must be at most 40, each with its own name")
     return found
