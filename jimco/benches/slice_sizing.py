@@ -228,11 +228,18 @@ def evaluate(chosen, corners, work, workers):
     slice_orders.build(layouts(chosen))
     buffer = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
     found = {}
+
+    # Each header is written once, before any run reads it
+    heads = {corner.name: header(corner, work / "kit" / corner.name) for corner in corners}
     with ThreadPoolExecutor(workers) as pool:
-        kit = {corner.name: [pool.submit(column.piece, header(corner, work / "kit" / corner.name),
-                                         column.netlists("kit"), piece, BITS, column.PERIODS[corner.name],
-                                         work / "kit" / corner.name / f"piece{index}", "kit")
+        kit = {corner.name: [pool.submit(column.piece, heads[corner.name], column.netlists("kit"), piece, BITS,
+                                         column.PERIODS[corner.name], work / "kit" / corner.name / f"piece{index}",
+                                         "kit")
                              for index, piece in enumerate(runs)] for corner in corners}
+
+        # The kit column is read before any point starts, so that a failed kit run stops the study at once
+        kit_vectors = {name: [vector for future in futures for vector in future.result()]
+                       for name, futures in kit.items()}
         pending = {}
         for point in chosen:
             folder = work / point.name
@@ -261,14 +268,12 @@ def evaluate(chosen, corners, work, workers):
                              for stage, cell, moving, state, points, where in pin_jobs(point, cells, place)]}
             pending[point.name] = (point, key, jobs)
 
-        kit_vectors = {name: [vector for future in futures for vector in future.result()]
-                       for name, futures in kit.items()}
         for name, (point, key, jobs) in pending.items():
             figures = {}
             for corner in corners:
                 job = jobs[corner.name]
 
-                # A point that does not settle right fails its corner, and the study goes on
+                # A point that does not settle right, or whose run fails, fails its corner, and the study goes on
                 try:
                     vectors = [vector for future in job["column"] for vector in future.result()]
                     ranges = pin_ranges([(stage, moving, future.result()) for stage, moving, future in job["pins"]],
@@ -277,7 +282,7 @@ def evaluate(chosen, corners, work, workers):
                         "column": column.figures(vectors, kit_vectors[corner.name]),
                         "charge": {pin: charge.extremes(future.result()) for pin, future in job["charge"].items()},
                         "loads": loads(point, ranges, routing(point))}
-                except (MeasureError, column.ColumnError) as error:
+                except (MeasureError, column.ColumnError, spice.SpiceError) as error:
                     figures[corner.name] = {"error": str(error)}
             (work / name / "figures.json").write_text(json.dumps({"key": key, "corners": figures}, indent=1) + "\n")
             found[name] = figures
