@@ -689,9 +689,11 @@ review of the plan changed then added P4.
 Findings after the fourth landing
 ---------------------------------
 
-A CI run on a clean clone at commit 79221f4 and probes of one
-characterisation deck of the slice found Q4. The review of the plan changed
-then added S1 to S3, which set what step control may change to save time.
+A CI run on a clean clone at commit 79221f4, the first sizing study, a
+random-vector run of the slice column and probes of one characterisation
+deck of the slice found Q1, Q3, Q4 and Q5. The review of the plan changed
+then added S1 to S3, which set what step control may change to save time,
+and S5 on the input stage's own charge.
 
 .. list-table::
    :header-rows: 1
@@ -702,6 +704,33 @@ then added S1 to S3, which set what step control may change to save time.
      - Severity
      - Fix
      - Test or run
+   * - Q1
+     - No sizing met the charge rule: wherever A, B, C and F were
+       restored, x5 spread by 1.94 to 2.30, because it reaches F's outputs
+       through F's pass devices.
+     - high
+     - An input stage: each input that reaches a pass device drives one
+       inverter cell inside the slice, and the inverter drives the pass
+       devices, while the muxes keep their data pins on the input. Every
+       point of the second study has one, on all six pass inputs or on x5
+       and cin1 alone.
+     - The second sizing study (jimco/benches/slice_sizing.py).
+       tests/test_slice_sizing.py holds a staged pin's charge within 5% of
+       its inverter and mux data gate in a deck of their own plus its
+       routing's charge by hand, and checks that a staged netlist takes its
+       stages and wiring from its drawn order.
+   * - Q3
+     - The slice's wires dominate its nets (10.7 fF on A at 79221f4), and
+       wiring is most of what separates the column of lone cells with ideal
+       wires from the slice column.
+     - high
+     - The cell order is a variable of the second study. Each order is
+       drawn with its stage's inverter cells in place
+       (jimco/benches/slice_orders.py) and extracted with ``signoff
+       extract``, and the study's netlists take that extraction's wiring.
+     - The wire table of the study's report gives every XOR-XNOR output
+       net's wire at each drawn order. tests/test_slice_orders.py checks
+       that an order extracts with its stages in place.
    * - Q4
      - CI took 66 to 78 minutes and 376 to 456 CPU-minutes on 8 cores,
        past its 60 minutes, and over three hours on two. Every run was held
@@ -760,3 +789,21 @@ then added S1 to S3, which set what step control may change to save time.
      - The README's Budget section gives the plan's lines beside the times
        of .ci/run on a clean clone. The lines that the run misses, and the
        two-core run, are on the pending list.
+   * - Q5
+     - The noise misses are near ties: the slice column's peak and RMS
+       currents lay within a few percent of the kit column's in most
+       vectors, while its energy was 1.16 times the kit's.
+     - medium
+     - The order of weight is unchanged. The study's report gives each
+       point's energy and the sum of its XOR-XNOR nets' wire beside its
+       misses.
+     - The rules and ranking table of the study's report.
+   * - S5
+     - The input stage adds charge of its own, about 8% of the kit
+       column's energy over an average vector.
+     - medium
+     - The study measures each point's column with its inverters inside
+       the slice, so their charge is part of the measured supply, and
+       tries the stage on x5 and cin1 alone as well as on all six inputs.
+     - The figures table of the study's report; c52_vs_kit on the redrawn
+       slice.
