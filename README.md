@@ -185,16 +185,16 @@ tests/test_bench_second_checks.py, tests/test_column.py and tests/test_slice_wal
 doc/results/slice_sizing.md with a plot of worst delay against noise misses. Each point is a schematic
 netlist of jimco_c52_slice, written from the slice's cell table by jimco/benches/slice_netlist.py with
 every size a parameter. Every point has an input stage: an inverter cell (jimco_inv_0, _1, _2 or _4)
-between each staged input and the XOR-XNOR pins it reaches, on all six pass inputs (x1 to x5 and
-cin1) or on x5 and cin1 alone. The muxes keep their data pins on the slice inputs, and an XOR of two
-inverted inputs is the XOR of the inputs, so no function changes. Each point names one of three cell
-orders (the drawn one, and two that put the XOR-XNOR tree beside the cells it drives), which
-jimco/benches/slice_orders.py draws with the stage's inverter cells in place and extracts with
-`signoff extract`, which matches each against its schematic, under a configuration of its own that no sign-off run reads. The netlist takes its wiring
-and its input stages from that extraction. A restoring inverter pair sits inside its stage, with
-0.5 fF on each inner net. The points vary the stage's inverter and inputs, the order, which
-XOR-XNOR stages are restored and the pair's size, the pass and stack widths of the restored stages,
-the feedback pair, and the output drive of the muxes and of the output XOR.
+between each staged input and the XOR-XNOR pins it reaches, on all six pass inputs (x1 to x5 and cin1)
+or on x5 and cin1 alone. The muxes keep their data pins on the slice inputs, and an XOR of two inverted
+inputs is the XOR of the inputs, so no function changes. Each point names one of three cell orders (the
+drawn one, and two that put the XOR-XNOR tree beside the cells it drives), which
+jimco/benches/slice_orders.py draws with the stage's inverter cells in place and extracts with `signoff
+extract`, which matches each against its schematic, under a configuration of its own that no sign-off
+run reads. The netlist takes its wiring and its input stages from that extraction. A restoring inverter
+pair sits inside its stage, with 0.5 fF on each inner net. The points vary the stage's inverter and
+inputs, the order, which XOR-XNOR stages are restored and the pair's size, the pass and stack widths of
+the restored stages, the feedback pair, and the output drive of the muxes and of the output XOR.
 
 Each point runs at both corners as a 4-bit column against the kit column on the CI's 32 vectors, so
 the inverters' own charge is part of the measured supply. Each of its seven inputs walks its 64 side
