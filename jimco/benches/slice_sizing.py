@@ -422,7 +422,9 @@ def report(chosen_points, found, samples, choice, revision, svg):
              f"unrestored XOR-XNOR, {RESTORED_LIMIT * 1e15:g} fF behind a restoring "
              "pair). Fitting points are ranked by fewest peak and RMS misses at both corners, then by the lowest "
              f"worst delay ratio, and the best three run the cascade bench at ss and sf with {SAMPLES} mismatch "
-             "samples each.", "",
+             "samples each. A point whose netlists, vectors and corners match a result kept by an earlier run of "
+             "the study, and a mismatch run whose cells and bench match kept samples, are read from what was kept "
+             "and not run again.", "",
              "## Design points", "",
              "| Point | Order | Input stage | Restored stages | Sizes that differ from the drawn (W/L, um) |",
              "|---|---|---|---|---|"]
