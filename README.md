@@ -209,11 +209,16 @@ vectors at typ, check that each order extracts with its stages, and hold a stage
 eight side states within 5% of its inverter and mux data gate in a deck of their own plus its
 routing's charge by hand.
 
-The run at fd453dc took 15 points. Every point is right at both corners, and every point that restores
-A, B, C and F keeps each load within its limit (at most 0.54 of it), but no point meets the charge
-rule: the least spread is 1.97 (abcf_small at the slow corner), and x5, which reaches F's outputs
-through its pass devices, has the widest spread at every such point. So no point is chosen, and the
-drawn slice stays as it is.
+The first run, at fd453dc, took 15 points without an input stage, and none met the charge rule: x5,
+which reached F's outputs through its pass devices, spread by at least 1.97. The second run took the 31
+points with input stages, and doc/results/slice_sizing.md gives its figures and names its commit. It
+chooses ends_all_inv_0_abcf_pass47_small_weak: jimco_inv_0 on all six pass inputs, the order ends, and
+A, B, C and F restored with their pass and stack widths cut to 0.47 of the drawn ones, a small restoring
+pair and a weak feedback pair. It is right at both corners and in every mismatch sample, its inputs
+spread by at most 1.24 and its heaviest load is 0.46 of its limit, but its worst delay is 2.24 times the
+kit column's and its energy 1.26 times, and it still misses the noise rows in 30 transitions over both
+corners. Stages of jimco_inv_1 and larger miss in nearly every transition. A stage on x5 and cin1 alone
+leaves x2 spreading by 1.77 or more. The drawn slice stays as it is until the chosen point is drawn.
 
 ## Use
 
