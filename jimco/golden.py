@@ -49,6 +49,7 @@ def _c52_tie():
 
 CELLS = {
     "jimco_xorxnor2_1": Cell(("A", "B"), _xorxnor2, _always_legal),
+    "jimco_xorxnor2_2": Cell(("A", "B"), _xorxnor2, _always_legal),
     "jimco_mux2_1": Cell(("D0", "D1", "S", "SN"), _mux2, _mux2_legal),
     "jimco_xor2_1": Cell(("A", "B"), _xor2, _always_legal),
     **{f"jimco_inv_{size}": Cell(("A",), _inv, _always_legal) for size in (0, 1, 2, 4)},

@@ -16,6 +16,14 @@ PLAN = {
         ("nmos", "XN", "A", "B"), ("nmos", "XN", "B", "A"), ("pmos", "XN", "A", "*"), ("pmos", "*", "B", "VDD"),
         ("pmos", "XN", "X", "VDD"),
     ],
+    "jimco_xorxnor2_2": [
+        ("pmos", "Xi", "A", "B"), ("pmos", "Xi", "B", "A"), ("nmos", "Xi", "A", "*"), ("nmos", "*", "B", "VSS"),
+        ("nmos", "Xi", "XNi", "VSS"),
+        ("nmos", "XNi", "A", "B"), ("nmos", "XNi", "B", "A"), ("pmos", "XNi", "A", "*"), ("pmos", "*", "B", "VDD"),
+        ("pmos", "XNi", "Xi", "VDD"),
+        ("nmos", "X", "XNi", "VSS"), ("pmos", "X", "XNi", "VDD"),
+        ("nmos", "XN", "Xi", "VSS"), ("pmos", "XN", "Xi", "VDD"),
+    ],
     "jimco_mux2_1": [
         ("pmos", "*", "D1", "VDD"), ("pmos", "n", "SN", "*"), ("nmos", "n", "S", "*"), ("nmos", "*", "D1", "VSS"),
         ("pmos", "n", "S", "*"), ("pmos", "*", "D0", "VDD"), ("nmos", "n", "SN", "*"), ("nmos", "*", "D0", "VSS"),
@@ -28,7 +36,7 @@ PLAN = {
     ],
     **{f"jimco_inv_{size}": [("nmos", "Y", "A", "VSS"), ("pmos", "Y", "A", "VDD")] * max(size, 1) for size in (0, 1, 2, 4)},
 }
-NAMED = {"n", "n1"}
+NAMED = {"n", "n1", "Xi", "XNi"}
 
 
 def schematic_devices(name):

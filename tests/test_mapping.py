@@ -50,7 +50,7 @@ def libraries():
 
 def test_synthesis_never_picks_the_dont_use_cells(tmp_path):
     found = mapped_cells(ROOT / "tests" / "cases" / "map_parity.v", libraries(), tmp_path)
-    assert DONT_USE == ["jimco_mux2_1", "jimco_xorxnor2_1"]
+    assert DONT_USE == ["jimco_mux2_1", "jimco_xorxnor2_1", "jimco_xorxnor2_2"]
     assert not set(found) & set(DONT_USE), found
 
 
