@@ -10,6 +10,7 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | Cell | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
 | jimco_xorxnor2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN VDD VSS | 3.84 by 3.78 | 10 |
+| jimco_xorxnor2_2 | X = A ^ B, XN = !(A ^ B), restored outputs | A B X XN VDD VSS | 4.80 by 3.78 | 14 |
 | jimco_mux2_1 | Y = S ? D1 : D0, legal only with SN = !S | D0 D1 S SN Y VDD VSS | 3.84 by 3.78 | 10 |
 | jimco_xor2_1 | Y = A ^ B | A B Y VDD VSS | 3.36 by 3.78 | 10 |
 | jimco_inv_0 | Y = !A, NMOS and PMOS 0.30 um | A Y VDD VSS | 1.44 by 3.78 | 2 |
@@ -25,6 +26,14 @@ multiplexer is two tri-state inverters on a shared node and an output inverter, 
 both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
 outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
 
+jimco_xorxnor2_2 is the same core at smaller sizes with its pass outputs on inner nets Xi and XNi,
+followed by a restoring inverter pair (X = !XNi, XN = !Xi), so the two outputs still move together
+and the output load no longer reaches A and B. The pass devices are 0.30 um NMOS and 0.39 um PMOS,
+the feedback pair is 0.30 by 0.26 um and 0.15 by 0.26 um, and the inverters are 0.30 um and 0.45 um.
+The feedback PMOS is too narrow for a contact, so it runs on a strip between the wide diffusions on
+either side, and each feedback gate has exactly one contact, as in jimco_xorxnor2_1. The outputs take
+any load of the grid, up to 300 fF.
+
 The inverters are the slice's input stage, which the second sizing study places in front of the
 pass devices, and the first of the support row cells. jimco_inv_0 has the narrowest NMOS and PMOS
 that hold a contact on each diffusion, for a stage that spreads the charge of the pass network over
@@ -32,8 +41,8 @@ its edge. jimco_inv_1, _2 and _4 take the device sizes of sg13g2_inv_1 in one, t
 and the kit's widths. Each has its output on Metal1 columns over the output diffusions and its input
 on a poly bar across the gates, contacted right of the output.
 
-The multiplexer is legal only with SN = !S and the XOR-XNOR's inputs drive its outputs through pass
-devices, and no synthesis or resizing tool knows either, so their Liberty marks both dont_use. They
+The multiplexer is legal only with SN = !S and the XOR-XNOR cells' inputs drive pass devices, and
+no synthesis or resizing tool knows either, so all three are marked dont_use. They
 are used only where a netlist instantiates them by name. jimco_xor2_1 and the inverters stay free for
 synthesis. Every signal pin of the row cells has at least two access points on the tracks in each
 orientation, which tests/test_pin_access.py counts with TritonRoute's pin access on the block's
