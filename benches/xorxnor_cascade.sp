@@ -23,11 +23,18 @@ xbcin2 cin2 scin2 vdd vss sg13g2_buf_1
 * cin1 arrives as cout1 of the bit below, from a multiplexer
 xcin1 dcin1 dcin1 vdd vss cin1 vdd vss jimco_mux2_1
 
+* Input stages
+xstage_x1 x1 x1b vdd vss jimco_inv_0
+xstage_x2 x2 x2b vdd vss jimco_inv_0
+xstage_x3 x3 x3b vdd vss jimco_inv_0
+xstage_x4 x4 x4b vdd vss jimco_inv_0
+xstage_x5 x5 x5b vdd vss jimco_inv_0
+xstage_cin1 cin1 cin1b vdd vss jimco_inv_0
 * XOR tree
-xa x1 x2 a an vdd vss jimco_xorxnor2_1
-xb x3 x4 b bn vdd vss jimco_xorxnor2_1
-xc a b c cn vdd vss jimco_xorxnor2_1
-xf x5 cin1 f fn vdd vss jimco_xorxnor2_1
+xa x1b x2b a an vdd vss jimco_xorxnor2_2
+xb x3b x4b b bn vdd vss jimco_xorxnor2_2
+xc a b c cn vdd vss jimco_xorxnor2_2
+xf x5b cin1b f fn vdd vss jimco_xorxnor2_2
 xg c f g gn vdd vss jimco_xorxnor2_1
 
 * The rest of the slice, and a buffer on each output
@@ -62,12 +69,18 @@ cwsum sum 0 {cwire}
 cwcarry carry 0 {cwire}
 cwcout1 cout1 0 {cwire}
 cwcout2 cout2 0 {cwire}
+cwx1b x1b 0 {cwire}
+cwx2b x2b 0 {cwire}
+cwx3b x3b 0 {cwire}
+cwx4b x4b 0 {cwire}
+cwx5b x5b 0 {cwire}
+cwcin1b cin1b 0 {cwire}
 
 .control
 set filetype=binary
 option trtol=1
 tran 5p 1.8400e-07 0 5e-11
-write cascade.raw v(vdd) v(x1) v(x2) v(x3) v(x4) v(x5) v(cin2) v(a) v(an) v(b) v(bn) v(c) v(cn) v(f) v(fn) v(g) v(gn) v(cin1) v(sum) v(carry) v(cout1) v(cout2)
+write cascade.raw v(vdd) v(x1) v(x2) v(x3) v(x4) v(x5) v(cin2) v(a) v(an) v(b) v(bn) v(c) v(cn) v(f) v(fn) v(g) v(gn) v(cin1) v(sum) v(carry) v(cout1) v(cout2) v(x1b) v(x2b) v(x3b) v(x4b) v(x5b) v(cin1b)
 echo "steps = 45"
 .endc
 .end

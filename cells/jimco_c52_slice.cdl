@@ -44,15 +44,47 @@ MP5 Y n VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
 MN5 Y n VSS SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 .ENDS
 
+* jimco_xorxnor2_2 with its NMOS bodies on SUB: the core drives Xi and XNi, and the restoring pair
+* drives X from XNi and XN from Xi
+.SUBCKT c52_xorxnor2 A B X XN VDD VSS SUB
+MP1 Xi A B VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 m=1
+MP2 Xi B A VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 m=1
+MN3 Xi A xs SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN4 xs B VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN5 Xi XNi VSS SUB sg13_lv_nmos w=0.3u l=0.26u ng=1 m=1
+MN1 XNi A B SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN2 XNi B A SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP3 XNi A xns VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 m=1
+MP4 xns B VDD VDD sg13_lv_pmos w=0.39u l=0.13u ng=1 m=1
+MP5 XNi Xi VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 m=1
+MN6 X XNi VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP6 X XNi VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MN7 XN Xi VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP7 XN Xi VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+.ENDS
+
+* jimco_inv_0 with its NMOS body on SUB
+.SUBCKT c52_inv_0 A Y VDD VSS SUB
+MN1 Y A VSS SUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+.ENDS
+
 .SUBCKT jimco_c52_slice x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB
 *.PININFO x1:I x2:I x3:I x4:I x5:I cin1:I cin2:I sum:O carry:O cout1:O cout2:O VDD:B VSS:B SUB:B
-* XOR tree; BN and FN are left open
-XA x1 x2 A AN VDD VSS SUB c52_xorxnor
-XB x3 x4 B BN VDD VSS SUB c52_xorxnor
-XC A B C CN VDD VSS SUB c52_xorxnor
-XF x5 cin1 F FN VDD VSS SUB c52_xorxnor
+* Input stages
+Xstage_x1 x1 x1b VDD VSS SUB c52_inv_0
+Xstage_x2 x2 x2b VDD VSS SUB c52_inv_0
+Xstage_x3 x3 x3b VDD VSS SUB c52_inv_0
+Xstage_x4 x4 x4b VDD VSS SUB c52_inv_0
+Xstage_x5 x5 x5b VDD VSS SUB c52_inv_0
+Xstage_cin1 cin1 cin1b VDD VSS SUB c52_inv_0
+* XOR tree on the inverted inputs, whose XORs are those of the inputs; BN and FN are left open
+XA x1b x2b A AN VDD VSS SUB c52_xorxnor2
+XB x3b x4b B BN VDD VSS SUB c52_xorxnor2
+XC A B C CN VDD VSS SUB c52_xorxnor2
+XF x5b cin1b F FN VDD VSS SUB c52_xorxnor2
 XG C F G GN VDD VSS SUB c52_xorxnor
-* Outputs
+* Outputs, with the mux data on the inputs themselves
 Xsum G cin2 sum VDD VSS SUB c52_xor
 Xcout1 x1 x3 A AN cout1 VDD VSS SUB c52_mux
 Xcout2 x4 cin1 C CN cout2 VDD VSS SUB c52_mux

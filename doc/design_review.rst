@@ -691,9 +691,9 @@ Findings after the fourth landing
 
 A CI run on a clean clone at commit 79221f4, the first sizing study, a
 random-vector run of the slice column and probes of one characterisation
-deck of the slice found Q1, Q3, Q4 and Q5. The review of the plan changed
-then added S1 to S3, which set what step control may change to save time,
-and S5 on the input stage's own charge.
+deck of the slice found Q1 to Q5. The review of the plan changed then
+added S1 to S3, which set what step control may change to save time, S4 on
+the order of the work items and S5 on the input stage's own charge.
 
 .. list-table::
    :header-rows: 1
@@ -719,6 +719,21 @@ and S5 on the input stage's own charge.
        its inverter and mux data gate in a deck of their own plus its
        routing's charge by hand, and checks that a staged netlist takes its
        stages and wiring from its drawn order.
+   * - Q2
+     - signoff samples some side states of an input, not all. A value
+       fitted to every state can miss the sample, and one fitted to the
+       sample misstates the heavy states, so only a narrow spread satisfies
+       both.
+     - high
+     - The charge rule of 1.6 and the geometric mean stay, and the input
+       stage of the drawn slice narrows the spread. The characteriser walks
+       each input of the (5:2) slice through all 64 of its side states at
+       the lightest grid point and writes the geometric mean of the walk's
+       least and most charge.
+     - tests/test_input_charge.py holds every side state of every input of
+       the extracted slice within 1.3 of the written capacitance at typ and
+       slow, from the walks that ``make`` ran. signoff arcs on the redrawn
+       slice.
    * - Q3
      - The slice's wires dominate its nets (10.7 fF on A at 79221f4), and
        wiring is most of what separates the column of lone cells with ideal
@@ -789,6 +804,18 @@ and S5 on the input stage's own charge.
      - The README's Budget section gives the plan's lines beside the times
        of .ci/run on a clean clone. The lines that the run misses, and the
        two-core run, are on the pending list.
+   * - S4
+     - The draft work items depended on later ones, and the fault
+       swap_x5_cin1 edited the slice lines that the redraw rewrites, so
+       the faults check would fail after it.
+     - medium
+     - The inverter cells were drawn before the second study. The redraw
+       rewrites swap_x5_cin1 to exchange the two pins wherever they go (the
+       inputs of their stages and the mux data) in the generator and the
+       CDL, and adds drop_stage_x5, which joins x5 straight to F's pass
+       devices in both views.
+     - signoff faults: swap_x5_cin1 must fail logic of jimco_c52_slice at
+       cout2 and drop_stage_x5 at sum.
    * - Q5
      - The noise misses are near ties: the slice column's peak and RMS
        currents lay within a few percent of the kit column's in most

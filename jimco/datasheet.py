@@ -22,6 +22,7 @@ POINTS = ((1, 1), (3, 3))
 # Arcs shown beside the kit's: (our related pin, our output, kit cell, kit related pin, kit output)
 COMPARED = {
     "jimco_xorxnor2_1": [("A", "X", "sg13g2_xor2_1", "A", "X"), ("A", "XN", "sg13g2_xnor2_1", "A", "Y")],
+    "jimco_xorxnor2_2": [("A", "X", "sg13g2_xor2_1", "A", "X"), ("A", "XN", "sg13g2_xnor2_1", "A", "Y")],
     "jimco_mux2_1": [("D0", "Y", "sg13g2_mux2_1", "A0", "X"), ("S", "Y", "sg13g2_mux2_1", "S", "X")],
     "jimco_xor2_1": [("A", "Y", "sg13g2_xor2_1", "A", "X")],
     # The smallest inverter stands beside the kit's smallest
@@ -30,7 +31,8 @@ COMPARED = {
     "jimco_inv_2": [("A", "Y", "sg13g2_inv_2", "A", "Y")],
     "jimco_inv_4": [("A", "Y", "sg13g2_inv_4", "A", "Y")],
 }
-KIT_AREA = {"jimco_xorxnor2_1": ["sg13g2_xor2_1", "sg13g2_xnor2_1"], "jimco_mux2_1": ["sg13g2_mux2_1"],
+KIT_AREA = {"jimco_xorxnor2_1": ["sg13g2_xor2_1", "sg13g2_xnor2_1"],
+            "jimco_xorxnor2_2": ["sg13g2_xor2_1", "sg13g2_xnor2_1"], "jimco_mux2_1": ["sg13g2_mux2_1"],
             "jimco_xor2_1": ["sg13g2_xor2_1"], "jimco_fa_slice": ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_mux2_1"],
             "jimco_c52_slice": ["sg13g2_xor2_1"] * 6 + ["sg13g2_mux2_1"] * 3,
             "jimco_inv_0": ["sg13g2_inv_1"], "jimco_inv_1": ["sg13g2_inv_1"], "jimco_inv_2": ["sg13g2_inv_2"],
@@ -54,12 +56,16 @@ SLICE_TEXT = {
                       "(S = P ^ CI) and a jimco_mux2_1 (CO = P ? CI : A), routed over the cells as one block. "
                       "A and B reach P and PN through the XOR-XNOR's pass devices and charge the routing and gates "
                       "on them, so their capacitance is several times CI's.",
-    "jimco_c52_slice": "The slice contains five jimco_xorxnor2_1 for the XOR tree (A = x1 ^ x2, B = x3 ^ x4, "
+    "jimco_c52_slice": "The slice contains five XOR-XNOR cells for the XOR tree (A = x1 ^ x2, B = x3 ^ x4, "
                        "C = A ^ B, F = x5 ^ cin1 and G = C ^ F), a jimco_xor2_1 (sum = G ^ cin2) and three "
                        "jimco_mux2_1 (cout1 = A ? x3 : x1, cout2 = C ? cin1 : x4 and carry = G ? cin2 : x5), routed "
-                       "over the cells as one block. Every stage is a single central cell. The slice holds no sized "
-                       "variant and no restoring stage, because the cascade bench (xorxnor_cascade) and the column "
-                       "study found none needed.\n\n"
+                       "over the cells as one block. A, B, C and F are jimco_xorxnor2_2, whose restoring pair drives "
+                       "the next XOR-XNOR, and G is jimco_xorxnor2_1.\n\n"
+                       "Each input that reaches a pass device (x1 to x5 and cin1) enters through a jimco_inv_0 inside "
+                       "the slice, and the XOR tree takes the inverted inputs, whose XORs are those of the inputs. "
+                       "The muxes take their data from the pins themselves, so a pin sees the inverter's gate and "
+                       "mux data gates, whose charge hardly moves with the other inputs. cin2 reaches only gates "
+                       "and has no stage.\n\n"
                        "cout1 and cout2 leave on the right edge on the tracks on which cin1 and cin2 enter, so slices "
                        "abut into a column. cout1 depends on x1 to x3 alone and cout2 does not depend on cin2, so a "
                        "carry that enters on cin1 goes no further than the sum and carry of the next higher bit.",
@@ -332,16 +338,20 @@ def slice_sheet(module, loaded, bench):
              listed(f"{output} = {function}" for output, function in module.FUNCTIONS.items()) + ".", "",
              SLICE_TEXT[name], ""]
 
-    lines += ["## Ports", "", "| Pin | Direction | Edge | Capacitance, typical (fF) | Description |",
-              "|---|---|---|---|---|"]
+    lines += ["## Ports", "", "| Pin | Direction | Edge | Capacitance, typical (fF) | Capacitance, slow (fF) | "
+              "Description |", "|---|---|---|---|---|---|"]
+    cells = [cell_group(loaded[corner][0], name) for corner in CORNERS]
     for pin in module.PORTS.split():
         if pin in SUPPLY_PINS:
-            lines.append(f"| {pin} | supply | | | {SUPPLY_PINS[pin]} |")
+            lines.append(f"| {pin} | supply | | | | {SUPPLY_PINS[pin]} |")
             continue
-        group = ours_cell.first("pin", pin)
-        value = f"{float(group.attributes['capacitance']) * 1000:.2f}" if "capacitance" in group.attributes else ""
-        lines.append(f"| {pin} | {group.attributes['direction']} | {module.EDGES[pin][0]} | {value} | "
+        groups = [cell.first("pin", pin) for cell in cells]
+        values = [f"{float(group.attributes['capacitance']) * 1000:.2f}" if "capacitance" in group.attributes else ""
+                  for group in groups]
+        lines.append(f"| {pin} | {groups[0].attributes['direction']} | {module.EDGES[pin][0]} | {' | '.join(values)} | "
                      f"{SLICE_PINS[name][pin]} |")
+    lines += ["", "An input's capacitance is the geometric mean of its least and most charge over swing over all "
+              f"of its side states, at {SLICE_SLEWS[0] * 1e12:g} ps and {SLICE_LOADS[0] * 1e15:g} fF on every output."]
     if "SUB" in module.PORTS.split():
         lines += ["", "SUB carries the NMOS body on a tap line of its own, apart from VSS, so that the body stays "
                   "quiet while the cells switch. It must be tied to 0 V.", ""]

@@ -7,14 +7,14 @@ MACRO jimco_c52_slice
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN jimco_c52_slice 0 0 ;
-  SIZE 34.08 BY 5.04 ;
+  SIZE 46.56 BY 5.04 ;
   SYMMETRY X Y ;
   PIN x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 24.14 4.54 24.34 5.04 ;
+        RECT 36.14 4.54 36.34 5.04 ;
     END
   END x1
   PIN x2
@@ -22,7 +22,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.66 4.54 23.86 5.04 ;
+        RECT 37.58 4.54 37.78 5.04 ;
     END
   END x2
   PIN x3
@@ -30,7 +30,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.98 4.54 28.18 5.04 ;
+        RECT 28.46 4.54 28.66 5.04 ;
     END
   END x3
   PIN x4
@@ -38,7 +38,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.5 4.54 27.7 5.04 ;
+        RECT 29.9 4.54 30.1 5.04 ;
     END
   END x4
   PIN x5
@@ -46,7 +46,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.58 4.54 1.78 5.04 ;
+        RECT 12.14 4.54 12.34 5.04 ;
     END
   END x5
   PIN cin1
@@ -70,7 +70,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 0 6.1 0.5 ;
+        RECT 2.06 0 2.26 0.5 ;
     END
   END sum
   PIN carry
@@ -78,7 +78,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.7 0 10.9 0.5 ;
+        RECT 6.86 0 7.06 0.5 ;
     END
   END carry
   PIN cout1
@@ -86,7 +86,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.58 0.95 34.08 1.15 ;
+        RECT 46.06 0.95 46.56 1.15 ;
     END
   END cout1
   PIN cout2
@@ -94,7 +94,7 @@ MACRO jimco_c52_slice
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.58 1.37 34.08 1.57 ;
+        RECT 46.06 1.37 46.56 1.57 ;
     END
   END cout2
   PIN VDD
@@ -103,7 +103,7 @@ MACRO jimco_c52_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.4 34.08 4.84 ;
+        RECT 0 4.4 46.56 4.84 ;
       LAYER Metal4 ;
         RECT 21.44 0 22.24 5.04 ;
     END
@@ -114,9 +114,9 @@ MACRO jimco_c52_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0.62 34.08 1.06 ;
+        RECT 0 0.62 46.56 1.06 ;
       LAYER Metal4 ;
-        RECT 11.36 0 12.16 5.04 ;
+        RECT 7.52 0 8.32 5.04 ;
     END
   END VSS
   PIN SUB
@@ -125,558 +125,733 @@ MACRO jimco_c52_slice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0.1 34.08 0.4 ;
+        RECT 0 0.1 46.56 0.4 ;
     END
   END SUB
   OBS
     LAYER Metal1 ;
-      RECT 1.2 0.84 1.36 1.6 ;
-      RECT 4.02 0.84 4.18 1.34 ;
-      RECT 5.04 0.84 5.2 1.34 ;
-      RECT 6.57 0.84 6.73 1.34 ;
-      RECT 7.38 0.84 7.54 1.94 ;
-      RECT 10.18 0.84 10.34 1.94 ;
-      RECT 12.24 0.84 12.4 1.6 ;
-      RECT 16.08 0.84 16.24 1.6 ;
+      RECT 0.18 0.84 0.34 1.34 ;
+      RECT 1.2 0.84 1.36 1.34 ;
+      RECT 2.73 0.84 2.89 1.34 ;
+      RECT 3.54 0.84 3.7 1.94 ;
+      RECT 6.34 0.84 6.5 1.94 ;
+      RECT 8.4 0.84 8.56 1.6 ;
+      RECT 11.73 0.84 11.89 1.34 ;
+      RECT 13.17 0.84 13.33 1.34 ;
+      RECT 16.14 0.84 16.3 1.6 ;
+      RECT 17.66 0.84 17.82 1.6 ;
       RECT 18.9 0.84 19.06 1.94 ;
       RECT 21.7 0.84 21.86 1.94 ;
-      RECT 23.76 0.84 23.92 1.6 ;
-      RECT 27.6 0.84 27.76 1.6 ;
-      RECT 30.42 0.84 30.58 1.94 ;
-      RECT 33.22 0.84 33.38 1.94 ;
+      RECT 24.78 0.84 24.94 1.6 ;
+      RECT 26.3 0.84 26.46 1.6 ;
+      RECT 28.05 0.84 28.21 1.34 ;
+      RECT 29.49 0.84 29.65 1.34 ;
+      RECT 32.46 0.84 32.62 1.6 ;
+      RECT 33.98 0.84 34.14 1.6 ;
+      RECT 35.73 0.84 35.89 1.34 ;
+      RECT 37.17 0.84 37.33 1.34 ;
+      RECT 40.14 0.84 40.3 1.6 ;
+      RECT 41.66 0.84 41.82 1.6 ;
+      RECT 42.9 0.84 43.06 1.94 ;
+      RECT 45.7 0.84 45.86 1.94 ;
+      RECT 15.015 1.26 15.28 1.6 ;
+      RECT 23.655 1.26 23.92 1.6 ;
+      RECT 31.335 1.26 31.6 1.6 ;
+      RECT 39.015 1.26 39.28 1.6 ;
+      RECT 15.495 1.29 15.79 1.6 ;
+      RECT 24.135 1.29 24.43 1.6 ;
+      RECT 31.815 1.29 32.11 1.6 ;
+      RECT 39.495 1.29 39.79 1.6 ;
+      RECT 15.015 1.31 15.225 1.6 ;
+      RECT 15.495 1.31 15.705 1.6 ;
+      RECT 23.655 1.31 23.865 1.6 ;
+      RECT 24.135 1.31 24.345 1.6 ;
+      RECT 31.335 1.31 31.545 1.6 ;
+      RECT 31.815 1.31 32.025 1.6 ;
+      RECT 39.015 1.31 39.225 1.6 ;
+      RECT 39.495 1.31 39.705 1.6 ;
       RECT 0.18 1.34 0.34 1.94 ;
-      RECT 1.2 1.34 1.36 1.6 ;
+      RECT 0.69 1.34 0.85 1.94 ;
+      RECT 1.2 1.34 1.36 1.94 ;
       RECT 1.71 1.34 1.87 1.94 ;
-      RECT 2.45 1.34 2.61 1.94 ;
-      RECT 2.96 1.34 3.12 1.94 ;
-      RECT 3.47 1.34 3.63 1.94 ;
-      RECT 4.02 1.34 4.18 1.94 ;
-      RECT 4.53 1.34 4.69 1.94 ;
+      RECT 2.73 1.34 2.89 1.94 ;
+      RECT 3.54 1.34 3.7 1.94 ;
       RECT 5.04 1.34 5.2 1.94 ;
-      RECT 5.55 1.34 5.71 1.94 ;
-      RECT 6.57 1.34 6.73 1.94 ;
+      RECT 6.34 1.34 6.5 1.94 ;
+      RECT 6.85 1.34 7.01 1.94 ;
+      RECT 6.85 1.34 7.01 4.12 ;
+      RECT 6.855 1.34 7.065 1.63 ;
       RECT 7.38 1.34 7.54 1.94 ;
-      RECT 8.88 1.34 9.04 1.94 ;
-      RECT 10.18 1.34 10.34 1.94 ;
-      RECT 10.69 1.34 10.85 1.94 ;
-      RECT 10.69 1.34 10.85 4.12 ;
-      RECT 10.695 1.34 10.905 1.63 ;
-      RECT 11.22 1.34 11.38 1.94 ;
-      RECT 12.24 1.34 12.4 1.6 ;
-      RECT 12.75 1.34 12.91 1.94 ;
-      RECT 13.49 1.34 13.65 1.94 ;
-      RECT 14 1.34 14.16 1.94 ;
-      RECT 14.51 1.34 14.67 1.94 ;
-      RECT 15.06 1.34 15.22 1.94 ;
-      RECT 16.08 1.34 16.24 1.6 ;
-      RECT 16.59 1.34 16.75 1.94 ;
-      RECT 17.33 1.34 17.49 1.94 ;
-      RECT 17.84 1.34 18 1.94 ;
-      RECT 18.35 1.34 18.51 1.94 ;
+      RECT 8.4 1.34 8.56 1.6 ;
+      RECT 8.91 1.34 9.07 1.94 ;
+      RECT 9.65 1.34 9.81 1.94 ;
+      RECT 10.16 1.34 10.32 1.94 ;
+      RECT 10.67 1.34 10.83 1.94 ;
+      RECT 11.22 1.34 11.38 1.6 ;
+      RECT 11.22 1.34 11.38 4.12 ;
+      RECT 11.73 1.34 11.89 1.6 ;
+      RECT 12.66 1.34 12.82 1.6 ;
+      RECT 12.66 1.34 12.82 4.12 ;
+      RECT 13.17 1.34 13.33 1.6 ;
+      RECT 14.1 1.34 14.26 1.6 ;
+      RECT 14.1 1.34 14.26 4.075 ;
+      RECT 14.61 1.34 14.77 1.6 ;
+      RECT 14.61 1.34 14.77 1.94 ;
+      RECT 15.12 1.34 15.28 1.6 ;
+      RECT 15.63 1.34 15.79 1.6 ;
+      RECT 16.14 1.34 16.3 1.6 ;
+      RECT 16.84 1.34 17 1.6 ;
+      RECT 16.84 1.34 17 1.94 ;
+      RECT 17.66 1.34 17.82 1.6 ;
+      RECT 18.38 1.34 18.54 1.6 ;
+      RECT 18.38 1.34 18.54 4.075 ;
       RECT 18.9 1.34 19.06 1.94 ;
       RECT 20.4 1.34 20.56 1.94 ;
       RECT 21.7 1.34 21.86 1.94 ;
       RECT 22.21 1.34 22.37 1.94 ;
       RECT 22.21 1.34 22.37 4.12 ;
       RECT 22.215 1.34 22.425 1.63 ;
-      RECT 22.74 1.34 22.9 1.94 ;
+      RECT 22.74 1.34 22.9 1.6 ;
+      RECT 22.74 1.34 22.9 4.075 ;
+      RECT 23.25 1.34 23.41 1.6 ;
+      RECT 23.25 1.34 23.41 1.94 ;
       RECT 23.76 1.34 23.92 1.6 ;
-      RECT 24.27 1.34 24.43 1.94 ;
-      RECT 25.01 1.34 25.17 1.94 ;
-      RECT 25.52 1.34 25.68 1.94 ;
-      RECT 26.03 1.34 26.19 1.94 ;
-      RECT 26.58 1.34 26.74 1.94 ;
-      RECT 27.6 1.34 27.76 1.6 ;
-      RECT 28.11 1.34 28.27 1.94 ;
-      RECT 28.85 1.34 29.01 1.94 ;
-      RECT 29.36 1.34 29.52 1.94 ;
-      RECT 29.87 1.34 30.03 1.94 ;
-      RECT 30.42 1.34 30.58 1.94 ;
-      RECT 31.92 1.34 32.08 1.94 ;
-      RECT 33.22 1.34 33.38 1.94 ;
-      RECT 33.73 1.34 33.89 1.94 ;
-      RECT 33.73 1.34 33.89 4.12 ;
-      RECT 33.735 1.34 33.945 1.63 ;
-      RECT 2.935 1.495 3.145 1.785 ;
-      RECT 8.775 1.495 8.985 1.785 ;
-      RECT 13.975 1.495 14.185 1.785 ;
-      RECT 17.815 1.495 18.025 1.785 ;
+      RECT 24.27 1.34 24.43 1.6 ;
+      RECT 24.78 1.34 24.94 1.6 ;
+      RECT 25.48 1.34 25.64 1.6 ;
+      RECT 25.48 1.34 25.64 1.94 ;
+      RECT 26.3 1.34 26.46 1.6 ;
+      RECT 27.02 1.34 27.18 1.6 ;
+      RECT 27.02 1.34 27.18 4.075 ;
+      RECT 27.54 1.34 27.7 1.6 ;
+      RECT 27.54 1.34 27.7 4.12 ;
+      RECT 28.05 1.34 28.21 1.6 ;
+      RECT 28.98 1.34 29.14 1.6 ;
+      RECT 28.98 1.34 29.14 4.12 ;
+      RECT 29.49 1.34 29.65 1.6 ;
+      RECT 30.42 1.34 30.58 1.6 ;
+      RECT 30.42 1.34 30.58 4.075 ;
+      RECT 30.93 1.34 31.09 1.6 ;
+      RECT 30.93 1.34 31.09 1.94 ;
+      RECT 31.44 1.34 31.6 1.6 ;
+      RECT 31.95 1.34 32.11 1.6 ;
+      RECT 32.46 1.34 32.62 1.6 ;
+      RECT 33.16 1.34 33.32 1.6 ;
+      RECT 33.16 1.34 33.32 1.94 ;
+      RECT 33.98 1.34 34.14 1.6 ;
+      RECT 34.7 1.34 34.86 1.6 ;
+      RECT 34.7 1.34 34.86 4.075 ;
+      RECT 35.22 1.34 35.38 1.6 ;
+      RECT 35.22 1.34 35.38 4.12 ;
+      RECT 35.73 1.34 35.89 1.6 ;
+      RECT 36.66 1.34 36.82 1.6 ;
+      RECT 36.66 1.34 36.82 4.12 ;
+      RECT 37.17 1.34 37.33 1.6 ;
+      RECT 38.1 1.34 38.26 1.6 ;
+      RECT 38.1 1.34 38.26 4.075 ;
+      RECT 38.61 1.34 38.77 1.6 ;
+      RECT 38.61 1.34 38.77 1.94 ;
+      RECT 39.12 1.34 39.28 1.6 ;
+      RECT 39.63 1.34 39.79 1.6 ;
+      RECT 40.14 1.34 40.3 1.6 ;
+      RECT 40.84 1.34 41 1.6 ;
+      RECT 40.84 1.34 41 1.94 ;
+      RECT 41.66 1.34 41.82 1.6 ;
+      RECT 42.38 1.34 42.54 1.6 ;
+      RECT 42.38 1.34 42.54 4.075 ;
+      RECT 42.9 1.34 43.06 1.94 ;
+      RECT 44.4 1.34 44.56 1.94 ;
+      RECT 45.7 1.34 45.86 1.94 ;
+      RECT 46.21 1.34 46.37 1.94 ;
+      RECT 46.21 1.34 46.37 4.12 ;
+      RECT 46.215 1.34 46.425 1.63 ;
+      RECT 4.935 1.495 5.145 1.785 ;
+      RECT 10.135 1.495 10.345 1.785 ;
       RECT 20.295 1.495 20.505 1.785 ;
-      RECT 25.495 1.495 25.705 1.785 ;
-      RECT 29.335 1.495 29.545 1.785 ;
-      RECT 31.815 1.495 32.025 1.785 ;
-      RECT 2.08 1.73 2.24 1.99 ;
-      RECT 13.12 1.73 13.28 1.99 ;
-      RECT 16.96 1.73 17.12 1.99 ;
-      RECT 24.64 1.73 24.8 1.99 ;
-      RECT 28.48 1.73 28.64 1.99 ;
-      RECT 0.095 1.755 0.385 1.965 ;
-      RECT 0.625 1.755 0.915 1.965 ;
-      RECT 11.135 1.755 11.425 1.965 ;
-      RECT 11.665 1.755 11.955 1.965 ;
-      RECT 14.975 1.755 15.265 1.965 ;
-      RECT 15.505 1.755 15.795 1.965 ;
-      RECT 22.655 1.755 22.945 1.965 ;
-      RECT 23.185 1.755 23.475 1.965 ;
-      RECT 26.495 1.755 26.785 1.965 ;
-      RECT 27.025 1.755 27.315 1.965 ;
-      RECT 0.18 1.78 2.24 1.94 ;
-      RECT 11.22 1.78 13.28 1.94 ;
-      RECT 15.06 1.78 17.12 1.94 ;
-      RECT 22.74 1.78 24.8 1.94 ;
-      RECT 26.58 1.78 28.64 1.94 ;
-      RECT 2.45 1.94 2.61 2.33 ;
-      RECT 3.47 1.94 3.63 2.72 ;
-      RECT 4.53 1.94 4.69 2.33 ;
-      RECT 5.55 1.94 5.71 2.33 ;
-      RECT 13.49 1.94 13.65 2.33 ;
-      RECT 14.51 1.94 14.67 2.72 ;
-      RECT 17.33 1.94 17.49 2.33 ;
-      RECT 18.35 1.94 18.51 2.72 ;
-      RECT 25.01 1.94 25.17 2.33 ;
-      RECT 26.03 1.94 26.19 2.72 ;
-      RECT 28.85 1.94 29.01 2.33 ;
-      RECT 29.87 1.94 30.03 2.72 ;
-      RECT 1.03 2.12 1.19 2.38 ;
-      RECT 3.13 2.12 3.29 2.38 ;
-      RECT 5.21 2.12 5.37 2.38 ;
-      RECT 7.84 2.12 8 3.11 ;
-      RECT 8.32 2.12 8.48 3.11 ;
-      RECT 8.66 2.12 8.92 2.28 ;
-      RECT 8.66 2.12 9.36 2.28 ;
-      RECT 9.28 2.12 9.44 3.11 ;
-      RECT 9.76 2.12 9.92 3.11 ;
-      RECT 12.07 2.12 12.23 2.38 ;
-      RECT 14.17 2.12 14.33 2.38 ;
-      RECT 15.91 2.12 16.07 2.38 ;
-      RECT 18.01 2.12 18.17 2.38 ;
+      RECT 44.295 1.495 44.505 1.785 ;
+      RECT 9.28 1.73 9.44 1.99 ;
+      RECT 16.49 1.73 16.65 1.99 ;
+      RECT 25.13 1.73 25.29 1.99 ;
+      RECT 32.81 1.73 32.97 1.99 ;
+      RECT 40.49 1.73 40.65 1.99 ;
+      RECT 7.295 1.755 7.585 1.965 ;
+      RECT 7.825 1.755 8.115 1.965 ;
+      RECT 7.38 1.78 9.44 1.94 ;
+      RECT 14.61 1.78 16.65 1.94 ;
+      RECT 15.835 1.78 16.095 1.94 ;
+      RECT 16.84 1.78 18.125 1.94 ;
+      RECT 17.865 1.78 18.125 1.94 ;
+      RECT 23.25 1.78 25.29 1.94 ;
+      RECT 24.475 1.78 24.735 1.94 ;
+      RECT 25.48 1.78 26.765 1.94 ;
+      RECT 26.505 1.78 26.765 1.94 ;
+      RECT 30.93 1.78 32.97 1.94 ;
+      RECT 32.155 1.78 32.415 1.94 ;
+      RECT 33.16 1.78 34.445 1.94 ;
+      RECT 34.185 1.78 34.445 1.94 ;
+      RECT 38.61 1.78 40.65 1.94 ;
+      RECT 39.835 1.78 40.095 1.94 ;
+      RECT 40.84 1.78 42.125 1.94 ;
+      RECT 41.865 1.78 42.125 1.94 ;
+      RECT 0.69 1.94 0.85 2.33 ;
+      RECT 1.71 1.94 1.87 2.33 ;
+      RECT 9.65 1.94 9.81 2.33 ;
+      RECT 10.67 1.94 10.83 2.72 ;
+      RECT 1.37 2.12 1.53 2.38 ;
+      RECT 4 2.12 4.16 3.11 ;
+      RECT 4.48 2.12 4.64 3.11 ;
+      RECT 4.82 2.12 5.08 2.28 ;
+      RECT 4.82 2.12 5.52 2.28 ;
+      RECT 5.44 2.12 5.6 3.11 ;
+      RECT 5.92 2.12 6.08 3.11 ;
+      RECT 8.23 2.12 8.39 2.38 ;
+      RECT 10.33 2.12 10.49 2.38 ;
       RECT 19.36 2.12 19.52 3.11 ;
       RECT 19.84 2.12 20 3.11 ;
       RECT 20.18 2.12 20.44 2.28 ;
       RECT 20.18 2.12 20.88 2.28 ;
       RECT 20.8 2.12 20.96 3.11 ;
       RECT 21.28 2.12 21.44 3.11 ;
-      RECT 23.59 2.12 23.75 2.38 ;
-      RECT 25.69 2.12 25.85 2.38 ;
-      RECT 27.43 2.12 27.59 2.38 ;
-      RECT 29.53 2.12 29.69 2.38 ;
-      RECT 30.88 2.12 31.04 3.11 ;
-      RECT 31.36 2.12 31.52 3.11 ;
-      RECT 31.7 2.12 31.96 2.28 ;
-      RECT 31.7 2.12 32.4 2.28 ;
-      RECT 32.32 2.12 32.48 3.11 ;
-      RECT 32.8 2.12 32.96 3.11 ;
-      RECT 1.055 2.145 1.345 2.355 ;
-      RECT 5.55 2.145 6.145 2.355 ;
-      RECT 5.855 2.145 6.145 2.355 ;
-      RECT 12.095 2.145 12.385 2.355 ;
-      RECT 15.935 2.145 16.225 2.355 ;
-      RECT 23.615 2.145 23.905 2.355 ;
-      RECT 27.455 2.145 27.745 2.355 ;
-      RECT 1.03 2.17 3.29 2.33 ;
-      RECT 4.02 2.17 5.37 2.33 ;
-      RECT 4.02 2.17 4.18 3.34 ;
-      RECT 12.07 2.17 14.33 2.33 ;
-      RECT 15.91 2.17 18.17 2.33 ;
-      RECT 23.59 2.17 25.85 2.33 ;
-      RECT 27.43 2.17 29.69 2.33 ;
-      RECT 7.815 2.195 8.025 2.485 ;
+      RECT 43.36 2.12 43.52 3.11 ;
+      RECT 43.84 2.12 44 3.11 ;
+      RECT 44.18 2.12 44.44 2.28 ;
+      RECT 44.18 2.12 44.88 2.28 ;
+      RECT 44.8 2.12 44.96 3.11 ;
+      RECT 45.28 2.12 45.44 3.11 ;
+      RECT 1.71 2.145 2.305 2.355 ;
+      RECT 2.015 2.145 2.305 2.355 ;
+      RECT 8.255 2.145 8.545 2.355 ;
+      RECT 0.18 2.17 1.53 2.33 ;
+      RECT 0.18 2.17 0.34 3.34 ;
+      RECT 8.23 2.17 10.49 2.33 ;
+      RECT 11.175 2.18 11.385 2.47 ;
+      RECT 12.615 2.18 12.825 2.47 ;
+      RECT 27.495 2.18 27.705 2.47 ;
+      RECT 28.935 2.18 29.145 2.47 ;
+      RECT 35.175 2.18 35.385 2.47 ;
+      RECT 36.615 2.18 36.825 2.47 ;
+      RECT 3.975 2.195 4.185 2.485 ;
       RECT 19.335 2.195 19.545 2.485 ;
-      RECT 9.255 2.28 9.465 2.57 ;
+      RECT 14.1 2.27 17.7 2.43 ;
+      RECT 14.9 2.27 15.16 2.43 ;
+      RECT 17.44 2.27 17.7 2.43 ;
+      RECT 22.74 2.27 26.34 2.43 ;
+      RECT 23.54 2.27 23.8 2.43 ;
+      RECT 26.08 2.27 26.34 2.43 ;
+      RECT 30.42 2.27 34.02 2.43 ;
+      RECT 31.22 2.27 31.48 2.43 ;
+      RECT 33.76 2.27 34.02 2.43 ;
+      RECT 38.1 2.27 41.7 2.43 ;
+      RECT 38.9 2.27 39.16 2.43 ;
+      RECT 41.44 2.27 41.7 2.43 ;
+      RECT 5.415 2.28 5.625 2.57 ;
       RECT 20.775 2.28 20.985 2.57 ;
-      RECT 32.295 2.28 32.505 2.57 ;
-      RECT 7.72 2.485 7.88 2.745 ;
-      RECT 7.72 2.485 7.92 2.745 ;
-      RECT 9.84 2.485 10 2.745 ;
+      RECT 44.775 2.28 44.985 2.57 ;
+      RECT 3.88 2.485 4.04 2.745 ;
+      RECT 3.88 2.485 4.08 2.745 ;
+      RECT 6 2.485 6.16 2.745 ;
       RECT 19.24 2.485 19.4 2.745 ;
       RECT 19.24 2.485 19.44 2.745 ;
       RECT 21.36 2.485 21.52 2.745 ;
-      RECT 30.76 2.485 30.92 2.745 ;
-      RECT 30.76 2.485 30.96 2.745 ;
-      RECT 32.88 2.485 33.04 2.745 ;
-      RECT 0.35 2.51 0.51 2.77 ;
-      RECT 1.535 2.51 1.825 2.72 ;
-      RECT 4.36 2.51 4.52 2.77 ;
-      RECT 11.39 2.51 11.55 2.77 ;
-      RECT 12.575 2.51 12.865 2.72 ;
-      RECT 15.23 2.51 15.39 2.77 ;
-      RECT 16.415 2.51 16.705 2.72 ;
-      RECT 22.91 2.51 23.07 2.77 ;
-      RECT 24.095 2.51 24.385 2.72 ;
-      RECT 26.75 2.51 26.91 2.77 ;
-      RECT 27.935 2.51 28.225 2.72 ;
-      RECT 4.415 2.535 4.705 2.745 ;
-      RECT 0.35 2.56 3.63 2.72 ;
-      RECT 1.2 2.56 1.36 3.34 ;
-      RECT 2.57 2.56 2.83 2.72 ;
-      RECT 4.36 2.56 6.56 2.72 ;
-      RECT 5.755 2.56 6.015 2.72 ;
-      RECT 11.39 2.56 14.67 2.72 ;
-      RECT 12.24 2.56 12.4 3.34 ;
-      RECT 13.61 2.56 13.87 2.72 ;
-      RECT 15.23 2.56 18.51 2.72 ;
-      RECT 16.08 2.56 16.24 3.34 ;
-      RECT 17.45 2.56 17.71 2.72 ;
-      RECT 22.91 2.56 26.19 2.72 ;
-      RECT 23.76 2.56 23.92 3.34 ;
-      RECT 25.13 2.56 25.39 2.72 ;
-      RECT 26.75 2.56 30.03 2.72 ;
-      RECT 27.6 2.56 27.76 3.34 ;
-      RECT 28.97 2.56 29.23 2.72 ;
-      RECT 9.735 2.745 9.945 3.035 ;
+      RECT 43.24 2.485 43.4 2.745 ;
+      RECT 43.24 2.485 43.44 2.745 ;
+      RECT 45.36 2.485 45.52 2.745 ;
+      RECT 0.52 2.51 0.68 2.77 ;
+      RECT 7.55 2.51 7.71 2.77 ;
+      RECT 8.735 2.51 9.025 2.72 ;
+      RECT 0.575 2.535 0.865 2.745 ;
+      RECT 0.52 2.56 2.72 2.72 ;
+      RECT 1.915 2.56 2.175 2.72 ;
+      RECT 7.55 2.56 10.83 2.72 ;
+      RECT 8.4 2.56 8.56 3.34 ;
+      RECT 9.77 2.56 10.03 2.72 ;
+      RECT 14.44 2.61 14.6 2.87 ;
+      RECT 23.08 2.61 23.24 2.87 ;
+      RECT 30.76 2.61 30.92 2.87 ;
+      RECT 38.44 2.61 38.6 2.87 ;
+      RECT 12.095 2.625 12.385 2.835 ;
+      RECT 13.535 2.625 13.825 2.835 ;
+      RECT 28.415 2.625 28.705 2.835 ;
+      RECT 29.855 2.625 30.145 2.835 ;
+      RECT 36.095 2.625 36.385 2.835 ;
+      RECT 37.535 2.625 37.825 2.835 ;
+      RECT 14.495 2.635 14.785 2.845 ;
+      RECT 14.975 2.635 15.265 2.845 ;
+      RECT 23.135 2.635 23.425 2.845 ;
+      RECT 23.615 2.635 23.905 2.845 ;
+      RECT 30.815 2.635 31.105 2.845 ;
+      RECT 31.295 2.635 31.585 2.845 ;
+      RECT 38.495 2.635 38.785 2.845 ;
+      RECT 38.975 2.635 39.265 2.845 ;
+      RECT 11.56 2.65 11.82 2.81 ;
+      RECT 11.56 2.65 12.32 2.81 ;
+      RECT 13 2.65 13.26 2.81 ;
+      RECT 13 2.65 13.76 2.81 ;
+      RECT 27.88 2.65 28.14 2.81 ;
+      RECT 27.88 2.65 28.64 2.81 ;
+      RECT 29.32 2.65 29.58 2.81 ;
+      RECT 29.32 2.65 30.08 2.81 ;
+      RECT 35.56 2.65 35.82 2.81 ;
+      RECT 35.56 2.65 36.32 2.81 ;
+      RECT 37 2.65 37.26 2.81 ;
+      RECT 37 2.65 37.76 2.81 ;
+      RECT 14.44 2.66 17.22 2.82 ;
+      RECT 16.96 2.66 17.22 2.82 ;
+      RECT 23.08 2.66 25.86 2.82 ;
+      RECT 25.6 2.66 25.86 2.82 ;
+      RECT 30.76 2.66 33.54 2.82 ;
+      RECT 33.28 2.66 33.54 2.82 ;
+      RECT 38.44 2.66 41.22 2.82 ;
+      RECT 40.96 2.66 41.22 2.82 ;
+      RECT 5.895 2.745 6.105 3.035 ;
       RECT 21.255 2.745 21.465 3.035 ;
-      RECT 30.855 2.745 31.065 3.035 ;
-      RECT 32.775 2.745 32.985 3.035 ;
-      RECT 8.295 2.82 8.505 3.11 ;
+      RECT 43.335 2.745 43.545 3.035 ;
+      RECT 45.255 2.745 45.465 3.035 ;
+      RECT 4.455 2.82 4.665 3.11 ;
       RECT 19.815 2.82 20.025 3.11 ;
-      RECT 31.335 2.82 31.545 3.11 ;
-      RECT 0.86 2.9 1.02 3.16 ;
-      RECT 1.54 2.9 1.7 3.16 ;
-      RECT 10.34 2.9 10.5 3.16 ;
-      RECT 11.9 2.9 12.06 3.16 ;
-      RECT 12.58 2.9 12.74 3.16 ;
-      RECT 13.055 2.9 13.345 3.11 ;
-      RECT 15.74 2.9 15.9 3.16 ;
-      RECT 16.42 2.9 16.58 3.16 ;
-      RECT 16.895 2.9 17.185 3.11 ;
+      RECT 43.815 2.82 44.025 3.11 ;
+      RECT 6.5 2.9 6.66 3.16 ;
+      RECT 8.06 2.9 8.22 3.16 ;
+      RECT 8.74 2.9 8.9 3.16 ;
+      RECT 9.215 2.9 9.505 3.11 ;
       RECT 21.86 2.9 22.02 3.16 ;
-      RECT 23.42 2.9 23.58 3.16 ;
-      RECT 24.1 2.9 24.26 3.16 ;
-      RECT 24.575 2.9 24.865 3.11 ;
-      RECT 27.26 2.9 27.42 3.16 ;
-      RECT 27.94 2.9 28.1 3.16 ;
-      RECT 33.38 2.9 33.54 3.16 ;
-      RECT 2.895 2.925 3.185 3.135 ;
-      RECT 4.895 2.925 5.185 3.135 ;
-      RECT 13.935 2.925 14.225 3.135 ;
-      RECT 17.775 2.925 18.065 3.135 ;
-      RECT 25.455 2.925 25.745 3.135 ;
-      RECT 29.295 2.925 29.585 3.135 ;
-      RECT 0.18 2.95 1.02 3.11 ;
-      RECT 0.18 2.95 0.34 3.34 ;
-      RECT 1.54 2.95 3.185 3.11 ;
-      RECT 2.45 2.95 2.61 3.34 ;
-      RECT 4.82 2.95 5.08 3.11 ;
-      RECT 4.82 2.95 6.525 3.11 ;
-      RECT 6.265 2.95 6.525 3.11 ;
-      RECT 8.4 2.95 8.75 3.11 ;
-      RECT 8.49 2.95 8.75 3.11 ;
-      RECT 9.17 2.95 9.43 3.11 ;
-      RECT 9.36 2.95 9.43 3.11 ;
-      RECT 10.18 2.95 10.5 3.11 ;
-      RECT 10.18 2.95 10.34 3.55 ;
-      RECT 11.22 2.95 12.06 3.11 ;
-      RECT 11.22 2.95 11.38 3.34 ;
-      RECT 12.58 2.95 14.225 3.11 ;
-      RECT 13.49 2.95 13.65 3.34 ;
-      RECT 15.06 2.95 15.9 3.11 ;
-      RECT 15.06 2.95 15.22 3.34 ;
-      RECT 16.42 2.95 18.065 3.11 ;
-      RECT 17.33 2.95 17.49 3.34 ;
+      RECT 45.86 2.9 46.02 3.16 ;
+      RECT 1.055 2.925 1.345 3.135 ;
+      RECT 10.095 2.925 10.385 3.135 ;
+      RECT 0.98 2.95 1.24 3.11 ;
+      RECT 0.98 2.95 2.685 3.11 ;
+      RECT 2.425 2.95 2.685 3.11 ;
+      RECT 4.56 2.95 4.91 3.11 ;
+      RECT 4.65 2.95 4.91 3.11 ;
+      RECT 5.33 2.95 5.59 3.11 ;
+      RECT 5.52 2.95 5.59 3.11 ;
+      RECT 6.34 2.95 6.66 3.11 ;
+      RECT 6.34 2.95 6.5 3.55 ;
+      RECT 7.38 2.95 8.22 3.11 ;
+      RECT 7.38 2.95 7.54 3.34 ;
+      RECT 8.74 2.95 10.385 3.11 ;
+      RECT 9.65 2.95 9.81 3.34 ;
       RECT 19.92 2.95 20.27 3.11 ;
       RECT 20.01 2.95 20.27 3.11 ;
       RECT 20.69 2.95 20.95 3.11 ;
       RECT 20.88 2.95 20.95 3.11 ;
       RECT 21.7 2.95 22.02 3.11 ;
       RECT 21.7 2.95 21.86 3.55 ;
-      RECT 22.74 2.95 23.58 3.11 ;
-      RECT 22.74 2.95 22.9 3.34 ;
-      RECT 24.1 2.95 25.745 3.11 ;
-      RECT 25.01 2.95 25.17 3.34 ;
-      RECT 26.58 2.95 27.42 3.11 ;
-      RECT 26.58 2.95 26.74 3.34 ;
-      RECT 27.94 2.95 29.585 3.11 ;
-      RECT 28.85 2.95 29.01 3.34 ;
-      RECT 31.44 2.95 31.79 3.11 ;
-      RECT 31.53 2.95 31.79 3.11 ;
-      RECT 32.21 2.95 32.47 3.11 ;
-      RECT 32.4 2.95 32.47 3.11 ;
-      RECT 33.22 2.95 33.54 3.11 ;
-      RECT 33.22 2.95 33.38 3.55 ;
-      RECT 5.895 3.325 6.105 3.615 ;
-      RECT 8.775 3.325 8.985 3.615 ;
+      RECT 43.92 2.95 44.27 3.11 ;
+      RECT 44.01 2.95 44.27 3.11 ;
+      RECT 44.69 2.95 44.95 3.11 ;
+      RECT 44.88 2.95 44.95 3.11 ;
+      RECT 45.7 2.95 46.02 3.11 ;
+      RECT 45.7 2.95 45.86 3.55 ;
+      RECT 14.61 3.05 18.125 3.21 ;
+      RECT 14.61 3.05 14.77 4.075 ;
+      RECT 16.44 3.05 16.7 3.21 ;
+      RECT 17.865 3.05 18.125 3.21 ;
+      RECT 23.25 3.05 26.765 3.21 ;
+      RECT 23.25 3.05 23.41 4.075 ;
+      RECT 25.08 3.05 25.34 3.21 ;
+      RECT 26.505 3.05 26.765 3.21 ;
+      RECT 30.375 3.05 30.585 3.34 ;
+      RECT 30.93 3.05 34.445 3.21 ;
+      RECT 30.93 3.05 31.09 4.075 ;
+      RECT 32.76 3.05 33.02 3.21 ;
+      RECT 34.185 3.05 34.445 3.21 ;
+      RECT 38.61 3.05 42.125 3.21 ;
+      RECT 38.61 3.05 38.77 4.075 ;
+      RECT 40.44 3.05 40.7 3.21 ;
+      RECT 41.865 3.05 42.125 3.21 ;
+      RECT 2.055 3.325 2.265 3.615 ;
+      RECT 4.935 3.325 5.145 3.615 ;
       RECT 20.295 3.325 20.505 3.615 ;
-      RECT 31.815 3.325 32.025 3.615 ;
+      RECT 44.295 3.325 44.505 3.615 ;
       RECT 0.18 3.34 0.34 4.12 ;
-      RECT 0.69 3.34 0.85 4.12 ;
       RECT 1.2 3.34 1.36 4.12 ;
-      RECT 2.45 3.34 2.61 4.12 ;
-      RECT 3.47 3.34 3.63 4.12 ;
-      RECT 4.02 3.34 4.18 4.12 ;
-      RECT 5.04 3.34 5.2 4.12 ;
-      RECT 6.02 3.34 6.26 3.73 ;
-      RECT 6.06 3.34 6.22 3.6 ;
+      RECT 2.18 3.34 2.42 3.73 ;
+      RECT 2.22 3.34 2.38 3.6 ;
+      RECT 3.54 3.34 3.7 4.12 ;
+      RECT 3.54 3.34 3.7 4.62 ;
+      RECT 5.04 3.34 5.2 3.6 ;
+      RECT 6.85 3.34 7.01 4.12 ;
       RECT 7.38 3.34 7.54 4.12 ;
-      RECT 7.38 3.34 7.54 4.62 ;
-      RECT 8.88 3.34 9.04 3.6 ;
-      RECT 10.69 3.34 10.85 4.12 ;
-      RECT 11.22 3.34 11.38 4.12 ;
-      RECT 11.73 3.34 11.89 4.12 ;
-      RECT 12.24 3.34 12.4 4.12 ;
-      RECT 13.49 3.34 13.65 4.12 ;
-      RECT 14.51 3.34 14.67 4.12 ;
-      RECT 15.06 3.34 15.22 4.12 ;
-      RECT 15.57 3.34 15.73 4.12 ;
-      RECT 16.08 3.34 16.24 4.12 ;
-      RECT 17.33 3.34 17.49 4.12 ;
-      RECT 18.35 3.34 18.51 4.12 ;
+      RECT 7.89 3.34 8.05 4.12 ;
+      RECT 8.4 3.34 8.56 4.12 ;
+      RECT 9.65 3.34 9.81 4.12 ;
+      RECT 10.67 3.34 10.83 4.12 ;
       RECT 18.9 3.34 19.06 4.12 ;
       RECT 18.9 3.34 19.06 4.62 ;
       RECT 20.4 3.34 20.56 3.6 ;
       RECT 22.21 3.34 22.37 4.12 ;
-      RECT 22.74 3.34 22.9 4.12 ;
-      RECT 23.25 3.34 23.41 4.12 ;
-      RECT 23.76 3.34 23.92 4.12 ;
-      RECT 25.01 3.34 25.17 4.12 ;
-      RECT 26.03 3.34 26.19 4.12 ;
-      RECT 26.58 3.34 26.74 4.12 ;
-      RECT 27.09 3.34 27.25 4.12 ;
-      RECT 27.6 3.34 27.76 4.12 ;
-      RECT 28.85 3.34 29.01 4.12 ;
-      RECT 29.87 3.34 30.03 4.12 ;
-      RECT 30.42 3.34 30.58 4.12 ;
-      RECT 30.42 3.34 30.58 4.62 ;
-      RECT 31.92 3.34 32.08 3.6 ;
-      RECT 33.73 3.34 33.89 4.12 ;
-      RECT 5.895 3.39 6.22 3.55 ;
-      RECT 8.88 3.39 10.34 3.55 ;
+      RECT 42.9 3.34 43.06 4.12 ;
+      RECT 42.9 3.34 43.06 4.62 ;
+      RECT 44.4 3.34 44.56 3.6 ;
+      RECT 46.21 3.34 46.37 4.12 ;
+      RECT 2.055 3.39 2.38 3.55 ;
+      RECT 5.04 3.39 6.5 3.55 ;
+      RECT 15.835 3.39 16.095 3.55 ;
+      RECT 15.835 3.39 17 3.55 ;
+      RECT 16.84 3.39 17 4.075 ;
       RECT 20.4 3.39 21.86 3.55 ;
-      RECT 31.92 3.39 33.38 3.55 ;
-      RECT 0.665 3.585 0.875 3.875 ;
-      RECT 11.705 3.585 11.915 3.875 ;
-      RECT 15.545 3.585 15.755 3.875 ;
-      RECT 23.225 3.585 23.435 3.875 ;
-      RECT 27.065 3.585 27.275 3.875 ;
+      RECT 24.475 3.39 24.735 3.55 ;
+      RECT 24.475 3.39 25.64 3.55 ;
+      RECT 25.48 3.39 25.64 4.075 ;
+      RECT 32.155 3.39 32.415 3.55 ;
+      RECT 32.155 3.39 33.32 3.55 ;
+      RECT 33.16 3.39 33.32 4.075 ;
+      RECT 39.835 3.39 40.095 3.55 ;
+      RECT 39.835 3.39 41 3.55 ;
+      RECT 40.84 3.39 41 4.075 ;
+      RECT 44.4 3.39 45.86 3.55 ;
+      RECT 14.055 3.425 14.265 3.715 ;
+      RECT 38.055 3.425 38.265 3.715 ;
+      RECT 7.865 3.585 8.075 3.875 ;
+      RECT 22.695 3.785 22.905 4.075 ;
+      RECT 27.015 3.785 27.225 4.075 ;
+      RECT 42.375 3.785 42.585 4.075 ;
+      RECT 15.015 3.8 15.225 4.09 ;
+      RECT 15.015 3.8 15.28 4.14 ;
+      RECT 15.495 3.8 15.705 4.09 ;
+      RECT 15.495 3.8 15.79 4.11 ;
+      RECT 23.655 3.8 23.865 4.09 ;
+      RECT 23.655 3.8 23.92 4.14 ;
+      RECT 24.135 3.8 24.345 4.09 ;
+      RECT 24.135 3.8 24.43 4.11 ;
+      RECT 31.335 3.8 31.545 4.09 ;
+      RECT 31.335 3.8 31.6 4.14 ;
+      RECT 31.815 3.8 32.025 4.09 ;
+      RECT 31.815 3.8 32.11 4.11 ;
+      RECT 39.015 3.8 39.225 4.09 ;
+      RECT 39.015 3.8 39.28 4.14 ;
+      RECT 39.495 3.8 39.705 4.09 ;
+      RECT 39.495 3.8 39.79 4.11 ;
+      RECT 14.1 3.815 14.26 4.075 ;
+      RECT 14.61 3.815 14.77 4.075 ;
+      RECT 15.12 3.815 15.28 4.075 ;
+      RECT 15.63 3.815 15.79 4.075 ;
+      RECT 16.14 3.815 16.3 4.075 ;
+      RECT 16.14 3.815 16.3 4.62 ;
+      RECT 16.84 3.815 17 4.075 ;
+      RECT 17.66 3.815 17.82 4.075 ;
+      RECT 17.66 3.815 17.82 4.62 ;
+      RECT 18.38 3.815 18.54 4.075 ;
+      RECT 22.74 3.815 22.9 4.075 ;
+      RECT 23.25 3.815 23.41 4.075 ;
+      RECT 23.76 3.815 23.92 4.075 ;
+      RECT 24.27 3.815 24.43 4.075 ;
+      RECT 24.78 3.815 24.94 4.075 ;
+      RECT 24.78 3.815 24.94 4.62 ;
+      RECT 25.48 3.815 25.64 4.075 ;
+      RECT 26.3 3.815 26.46 4.075 ;
+      RECT 26.3 3.815 26.46 4.62 ;
+      RECT 27.02 3.815 27.18 4.075 ;
+      RECT 30.42 3.815 30.58 4.075 ;
+      RECT 30.93 3.815 31.09 4.075 ;
+      RECT 31.44 3.815 31.6 4.075 ;
+      RECT 31.95 3.815 32.11 4.075 ;
+      RECT 32.46 3.815 32.62 4.075 ;
+      RECT 32.46 3.815 32.62 4.62 ;
+      RECT 33.16 3.815 33.32 4.075 ;
+      RECT 33.98 3.815 34.14 4.075 ;
+      RECT 33.98 3.815 34.14 4.62 ;
+      RECT 34.7 3.815 34.86 4.075 ;
+      RECT 38.1 3.815 38.26 4.075 ;
+      RECT 38.61 3.815 38.77 4.075 ;
+      RECT 39.12 3.815 39.28 4.075 ;
+      RECT 39.63 3.815 39.79 4.075 ;
+      RECT 40.14 3.815 40.3 4.075 ;
+      RECT 40.14 3.815 40.3 4.62 ;
+      RECT 40.84 3.815 41 4.075 ;
+      RECT 41.66 3.815 41.82 4.075 ;
+      RECT 41.66 3.815 41.82 4.62 ;
+      RECT 42.38 3.815 42.54 4.075 ;
       RECT 1.71 3.86 1.87 4.12 ;
-      RECT 5.55 3.86 5.71 4.12 ;
-      RECT 6.57 3.86 6.73 4.12 ;
-      RECT 10.18 3.86 10.34 4.12 ;
-      RECT 10.18 3.86 10.34 4.62 ;
-      RECT 12.75 3.86 12.91 4.12 ;
-      RECT 16.59 3.86 16.75 4.12 ;
+      RECT 2.73 3.86 2.89 4.12 ;
+      RECT 6.34 3.86 6.5 4.12 ;
+      RECT 6.34 3.86 6.5 4.62 ;
+      RECT 8.91 3.86 9.07 4.12 ;
+      RECT 11.22 3.86 11.38 4.12 ;
+      RECT 11.73 3.86 11.89 4.12 ;
+      RECT 12.66 3.86 12.82 4.12 ;
+      RECT 13.17 3.86 13.33 4.12 ;
       RECT 21.7 3.86 21.86 4.12 ;
       RECT 21.7 3.86 21.86 4.62 ;
-      RECT 24.27 3.86 24.43 4.12 ;
-      RECT 28.11 3.86 28.27 4.12 ;
-      RECT 33.22 3.86 33.38 4.12 ;
-      RECT 33.22 3.86 33.38 4.62 ;
-      RECT 5.55 3.91 6.73 4.07 ;
-      RECT 1.71 4.12 1.87 4.62 ;
-      RECT 3.47 4.12 3.63 4.62 ;
-      RECT 5.04 4.12 5.2 4.62 ;
-      RECT 12.75 4.12 12.91 4.62 ;
-      RECT 14.51 4.12 14.67 4.62 ;
-      RECT 16.59 4.12 16.75 4.62 ;
-      RECT 18.35 4.12 18.51 4.62 ;
-      RECT 24.27 4.12 24.43 4.62 ;
-      RECT 26.03 4.12 26.19 4.62 ;
-      RECT 28.11 4.12 28.27 4.62 ;
-      RECT 29.87 4.12 30.03 4.62 ;
+      RECT 27.54 3.86 27.7 4.12 ;
+      RECT 28.05 3.86 28.21 4.12 ;
+      RECT 28.98 3.86 29.14 4.12 ;
+      RECT 29.49 3.86 29.65 4.12 ;
+      RECT 35.22 3.86 35.38 4.12 ;
+      RECT 35.73 3.86 35.89 4.12 ;
+      RECT 36.66 3.86 36.82 4.12 ;
+      RECT 37.17 3.86 37.33 4.12 ;
+      RECT 45.7 3.86 45.86 4.12 ;
+      RECT 45.7 3.86 45.86 4.62 ;
+      RECT 1.71 3.91 2.89 4.07 ;
+      RECT 1.2 4.12 1.36 4.62 ;
+      RECT 8.91 4.12 9.07 4.62 ;
+      RECT 10.67 4.12 10.83 4.62 ;
+      RECT 11.73 4.12 11.89 4.62 ;
+      RECT 13.17 4.12 13.33 4.62 ;
+      RECT 28.05 4.12 28.21 4.62 ;
+      RECT 29.49 4.12 29.65 4.62 ;
+      RECT 35.73 4.12 35.89 4.62 ;
+      RECT 37.17 4.12 37.33 4.62 ;
     LAYER Metal2 ;
-      RECT 5.9 0 6.1 2.395 ;
-      RECT 10.7 0 10.9 1.63 ;
-      RECT 11.66 0.065 11.86 0.355 ;
-      RECT 11.66 0.065 11.86 0.985 ;
-      RECT 11.66 0.695 11.86 0.985 ;
-      RECT 1.1 0.905 1.3 1.195 ;
-      RECT 1.1 0.905 1.3 2.395 ;
+      RECT 2.06 0 2.26 2.395 ;
+      RECT 6.86 0 7.06 1.63 ;
+      RECT 7.82 0.065 8.02 0.355 ;
+      RECT 7.82 0.065 8.02 0.985 ;
+      RECT 7.82 0.695 8.02 0.985 ;
+      RECT 13.58 0.905 13.78 1.195 ;
+      RECT 13.58 0.905 13.78 2.875 ;
       RECT 19.34 0.905 19.54 1.195 ;
       RECT 19.34 0.905 19.54 2.485 ;
-      RECT 33.74 0.905 33.94 1.195 ;
-      RECT 33.74 0.905 33.94 1.63 ;
+      RECT 46.22 0.905 46.42 1.195 ;
+      RECT 46.22 0.905 46.42 1.63 ;
       RECT 22.22 1.115 22.42 1.84 ;
-      RECT 4.94 1.325 5.14 1.615 ;
-      RECT 4.94 1.325 5.14 3.175 ;
-      RECT 7.82 1.325 8.02 1.615 ;
-      RECT 7.82 1.325 8.02 2.485 ;
+      RECT 15.02 1.31 15.22 1.6 ;
+      RECT 15.02 1.31 15.22 4.09 ;
+      RECT 15.5 1.31 15.7 1.6 ;
+      RECT 15.5 1.31 15.7 4.09 ;
+      RECT 15.5 1.31 15.7 4.975 ;
+      RECT 23.66 1.31 23.86 1.6 ;
+      RECT 23.66 1.31 23.86 4.09 ;
+      RECT 24.14 1.31 24.34 1.6 ;
+      RECT 24.14 1.31 24.34 3.295 ;
+      RECT 24.14 1.31 24.34 4.09 ;
+      RECT 31.34 1.31 31.54 1.6 ;
+      RECT 31.34 1.31 31.54 4.09 ;
+      RECT 31.82 1.31 32.02 1.6 ;
+      RECT 31.82 1.31 32.02 4.09 ;
+      RECT 31.82 1.31 32.02 4.975 ;
+      RECT 39.02 1.31 39.22 1.6 ;
+      RECT 39.02 1.31 39.22 4.09 ;
+      RECT 39.5 1.31 39.7 1.6 ;
+      RECT 39.5 1.31 39.7 2.875 ;
+      RECT 39.5 1.31 39.7 4.09 ;
+      RECT 1.1 1.325 1.3 1.615 ;
+      RECT 1.1 1.325 1.3 3.175 ;
+      RECT 3.98 1.325 4.18 1.615 ;
+      RECT 3.98 1.325 4.18 2.485 ;
       RECT 22.22 1.325 22.42 1.615 ;
-      RECT 10.7 1.34 10.9 1.63 ;
+      RECT 6.86 1.34 7.06 1.63 ;
       RECT 22.22 1.34 22.42 1.63 ;
-      RECT 33.74 1.34 33.94 1.63 ;
-      RECT 2.94 1.495 3.14 1.785 ;
-      RECT 2.94 1.495 3.14 3.175 ;
-      RECT 8.78 1.495 8.98 1.785 ;
-      RECT 8.78 1.495 8.98 3.615 ;
-      RECT 13.98 1.495 14.18 1.785 ;
-      RECT 13.98 1.495 14.18 3.175 ;
-      RECT 17.82 1.495 18.02 1.785 ;
-      RECT 17.82 1.495 18.02 3.175 ;
+      RECT 46.22 1.34 46.42 1.63 ;
+      RECT 4.94 1.495 5.14 1.785 ;
+      RECT 4.94 1.495 5.14 3.615 ;
+      RECT 10.14 1.495 10.34 1.785 ;
+      RECT 10.14 1.495 10.34 3.175 ;
       RECT 20.3 1.495 20.5 1.785 ;
       RECT 20.3 1.495 20.5 3.615 ;
-      RECT 25.5 1.495 25.7 1.785 ;
-      RECT 25.5 1.495 25.7 3.175 ;
-      RECT 29.34 1.495 29.54 1.785 ;
-      RECT 29.34 1.495 29.54 3.175 ;
-      RECT 31.82 1.495 32.02 1.785 ;
-      RECT 31.82 1.495 32.02 3.615 ;
-      RECT 0.14 1.715 0.34 2.005 ;
-      RECT 0.14 1.715 0.34 4.975 ;
-      RECT 0.67 1.715 0.87 2.005 ;
-      RECT 0.67 1.715 0.87 3.875 ;
-      RECT 11.18 1.715 11.38 2.005 ;
-      RECT 11.18 1.715 11.38 4.135 ;
-      RECT 11.71 1.715 11.91 2.005 ;
-      RECT 11.71 1.715 11.91 3.875 ;
-      RECT 15.02 1.715 15.22 2.005 ;
-      RECT 15.02 1.715 15.22 4.555 ;
-      RECT 15.55 1.715 15.75 2.005 ;
-      RECT 15.55 1.715 15.75 3.875 ;
-      RECT 22.7 1.715 22.9 2.005 ;
-      RECT 22.7 1.715 22.9 3.715 ;
-      RECT 23.23 1.715 23.43 2.005 ;
-      RECT 23.23 1.715 23.43 3.875 ;
-      RECT 26.54 1.715 26.74 2.005 ;
-      RECT 26.54 1.715 26.74 4.135 ;
-      RECT 27.07 1.715 27.27 2.005 ;
-      RECT 27.07 1.715 27.27 3.875 ;
-      RECT 1.1 2.105 1.3 2.395 ;
-      RECT 5.9 2.105 6.1 2.395 ;
-      RECT 5.9 2.105 6.1 3.615 ;
-      RECT 12.14 2.105 12.34 2.395 ;
-      RECT 12.14 2.105 12.34 4.975 ;
-      RECT 15.98 2.105 16.18 2.395 ;
-      RECT 15.98 2.105 16.18 4.135 ;
-      RECT 23.66 2.105 23.86 2.395 ;
-      RECT 23.66 2.105 23.86 5.04 ;
-      RECT 27.5 2.105 27.7 2.395 ;
-      RECT 27.5 2.105 27.7 5.04 ;
-      RECT 7.82 2.195 8.02 2.485 ;
+      RECT 44.3 1.495 44.5 1.785 ;
+      RECT 44.3 1.495 44.5 3.615 ;
+      RECT 7.34 1.715 7.54 2.005 ;
+      RECT 7.34 1.715 7.54 4.975 ;
+      RECT 7.87 1.715 8.07 2.005 ;
+      RECT 7.87 1.715 8.07 3.875 ;
+      RECT 2.06 2.105 2.26 2.395 ;
+      RECT 2.06 2.105 2.26 3.615 ;
+      RECT 8.3 2.105 8.5 2.395 ;
+      RECT 8.3 2.105 8.5 4.975 ;
+      RECT 11.18 2.18 11.38 2.47 ;
+      RECT 11.18 2.18 11.38 4.555 ;
+      RECT 12.62 2.18 12.82 2.47 ;
+      RECT 12.62 2.18 12.82 3.715 ;
+      RECT 27.5 2.18 27.7 2.47 ;
+      RECT 27.5 2.18 27.7 3.715 ;
+      RECT 28.94 2.18 29.14 2.47 ;
+      RECT 28.94 2.18 29.14 3.295 ;
+      RECT 35.18 2.18 35.38 2.47 ;
+      RECT 35.18 2.18 35.38 4.975 ;
+      RECT 36.62 2.18 36.82 2.47 ;
+      RECT 36.62 2.18 36.82 3.715 ;
+      RECT 3.98 2.195 4.18 2.485 ;
       RECT 19.34 2.195 19.54 2.485 ;
-      RECT 9.26 2.28 9.46 2.57 ;
-      RECT 9.26 2.28 9.46 4.135 ;
+      RECT 44.78 2.215 44.98 2.94 ;
+      RECT 5.42 2.28 5.62 2.57 ;
+      RECT 5.42 2.28 5.62 4.975 ;
       RECT 20.78 2.28 20.98 2.57 ;
-      RECT 20.78 2.28 20.98 4.555 ;
-      RECT 32.3 2.28 32.5 2.57 ;
-      RECT 32.3 2.28 32.5 3.715 ;
-      RECT 1.58 2.47 1.78 2.76 ;
-      RECT 1.58 2.47 1.78 5.04 ;
-      RECT 12.62 2.47 12.82 2.76 ;
-      RECT 12.62 2.47 12.82 4.555 ;
-      RECT 16.46 2.47 16.66 2.76 ;
-      RECT 16.46 2.47 16.66 3.715 ;
-      RECT 24.14 2.47 24.34 2.76 ;
-      RECT 24.14 2.47 24.34 5.04 ;
-      RECT 27.98 2.47 28.18 2.76 ;
-      RECT 27.98 2.47 28.18 5.04 ;
-      RECT 4.46 2.495 4.66 2.785 ;
-      RECT 4.46 2.495 4.66 4.135 ;
-      RECT 21.26 2.66 21.46 3.38 ;
-      RECT 9.74 2.745 9.94 3.035 ;
-      RECT 9.74 2.745 9.94 4.555 ;
+      RECT 20.78 2.28 20.98 3.295 ;
+      RECT 44.78 2.28 44.98 2.57 ;
+      RECT 23.18 2.375 23.38 3.095 ;
+      RECT 8.78 2.47 8.98 2.76 ;
+      RECT 8.78 2.47 8.98 3.295 ;
+      RECT 0.62 2.495 0.82 2.785 ;
+      RECT 0.62 2.495 0.82 4.975 ;
+      RECT 12.14 2.585 12.34 2.875 ;
+      RECT 12.14 2.585 12.34 5.04 ;
+      RECT 13.58 2.585 13.78 2.875 ;
+      RECT 23.18 2.585 23.38 2.875 ;
+      RECT 28.46 2.585 28.66 2.875 ;
+      RECT 28.46 2.585 28.66 5.04 ;
+      RECT 29.9 2.585 30.1 2.875 ;
+      RECT 29.9 2.585 30.1 5.04 ;
+      RECT 36.14 2.585 36.34 2.875 ;
+      RECT 36.14 2.585 36.34 5.04 ;
+      RECT 37.58 2.585 37.78 2.875 ;
+      RECT 37.58 2.585 37.78 5.04 ;
+      RECT 39.5 2.585 39.7 2.875 ;
+      RECT 44.78 2.585 44.98 2.875 ;
+      RECT 14.54 2.595 14.74 2.885 ;
+      RECT 14.54 2.595 14.74 4.555 ;
+      RECT 15.02 2.595 15.22 2.885 ;
+      RECT 23.18 2.595 23.38 2.885 ;
+      RECT 23.66 2.595 23.86 2.885 ;
+      RECT 30.86 2.595 31.06 2.885 ;
+      RECT 30.86 2.595 31.06 3.715 ;
+      RECT 31.34 2.595 31.54 2.885 ;
+      RECT 38.54 2.595 38.74 2.885 ;
+      RECT 38.54 2.595 38.74 4.975 ;
+      RECT 39.02 2.595 39.22 2.885 ;
+      RECT 5.9 2.745 6.1 3.035 ;
+      RECT 5.9 2.745 6.1 4.135 ;
       RECT 21.26 2.745 21.46 3.035 ;
-      RECT 30.86 2.745 31.06 3.035 ;
-      RECT 30.86 2.745 31.06 4.135 ;
-      RECT 32.78 2.745 32.98 3.035 ;
-      RECT 32.78 2.745 32.98 4.975 ;
-      RECT 8.3 2.82 8.5 3.11 ;
-      RECT 8.3 2.82 8.5 3.715 ;
+      RECT 21.26 2.745 21.46 4.135 ;
+      RECT 43.34 2.745 43.54 3.035 ;
+      RECT 43.34 2.745 43.54 4.555 ;
+      RECT 45.26 2.745 45.46 3.035 ;
+      RECT 45.26 2.745 45.46 4.135 ;
+      RECT 30.38 2.81 30.58 3.535 ;
+      RECT 4.46 2.82 4.66 3.11 ;
+      RECT 4.46 2.82 4.66 4.555 ;
       RECT 19.82 2.82 20.02 3.11 ;
-      RECT 19.82 2.82 20.02 4.975 ;
-      RECT 31.34 2.82 31.54 3.11 ;
-      RECT 31.34 2.82 31.54 4.555 ;
-      RECT 13.1 2.86 13.3 3.15 ;
-      RECT 13.1 2.86 13.3 3.715 ;
-      RECT 16.94 2.86 17.14 3.15 ;
-      RECT 16.94 2.86 17.14 4.975 ;
-      RECT 24.62 2.86 24.82 3.15 ;
-      RECT 24.62 2.86 24.82 4.555 ;
-      RECT 2.94 2.885 3.14 3.175 ;
-      RECT 4.94 2.885 5.14 3.175 ;
-      RECT 13.98 2.885 14.18 3.175 ;
-      RECT 17.82 2.885 18.02 3.175 ;
-      RECT 25.5 2.885 25.7 3.175 ;
-      RECT 29.34 2.885 29.54 3.175 ;
-      RECT 21.26 3.005 21.46 3.295 ;
-      RECT 27.5 3.005 27.7 3.295 ;
-      RECT 5.9 3.325 6.1 3.615 ;
-      RECT 8.78 3.325 8.98 3.615 ;
+      RECT 19.82 2.82 20.02 4.555 ;
+      RECT 43.82 2.82 44.02 3.11 ;
+      RECT 43.82 2.82 44.02 4.975 ;
+      RECT 9.26 2.86 9.46 3.15 ;
+      RECT 9.26 2.86 9.46 4.555 ;
+      RECT 1.1 2.885 1.3 3.175 ;
+      RECT 10.14 2.885 10.34 3.175 ;
+      RECT 8.78 3.005 8.98 3.295 ;
+      RECT 20.78 3.005 20.98 3.295 ;
+      RECT 24.14 3.005 24.34 3.295 ;
+      RECT 28.94 3.005 29.14 3.295 ;
+      RECT 30.38 3.005 30.58 3.295 ;
+      RECT 30.38 3.05 30.58 3.34 ;
+      RECT 14.06 3.21 14.26 3.93 ;
+      RECT 38.06 3.21 38.26 3.93 ;
+      RECT 2.06 3.325 2.26 3.615 ;
+      RECT 4.94 3.325 5.14 3.615 ;
       RECT 20.3 3.325 20.5 3.615 ;
-      RECT 31.82 3.325 32.02 3.615 ;
-      RECT 8.3 3.425 8.5 3.715 ;
-      RECT 13.1 3.425 13.3 3.715 ;
-      RECT 16.46 3.425 16.66 3.715 ;
-      RECT 22.7 3.425 22.9 3.715 ;
-      RECT 32.3 3.425 32.5 3.715 ;
-      RECT 0.67 3.585 0.87 3.875 ;
-      RECT 11.71 3.585 11.91 3.875 ;
-      RECT 15.55 3.585 15.75 3.875 ;
-      RECT 23.23 3.585 23.43 3.875 ;
-      RECT 27.07 3.585 27.27 3.875 ;
-      RECT 4.46 3.845 4.66 4.135 ;
-      RECT 9.26 3.845 9.46 4.135 ;
-      RECT 11.18 3.845 11.38 4.135 ;
-      RECT 15.98 3.845 16.18 4.135 ;
-      RECT 26.54 3.845 26.74 4.135 ;
-      RECT 27.98 3.845 28.18 4.135 ;
-      RECT 30.86 3.845 31.06 4.135 ;
+      RECT 44.3 3.325 44.5 3.615 ;
+      RECT 12.62 3.425 12.82 3.715 ;
+      RECT 14.06 3.425 14.26 3.715 ;
+      RECT 27.5 3.425 27.7 3.715 ;
+      RECT 30.86 3.425 31.06 3.715 ;
+      RECT 36.62 3.425 36.82 3.715 ;
+      RECT 38.06 3.425 38.26 3.715 ;
+      RECT 7.87 3.585 8.07 3.875 ;
+      RECT 22.7 3.785 22.9 4.075 ;
+      RECT 22.7 3.785 22.9 4.975 ;
+      RECT 27.02 3.785 27.22 4.075 ;
+      RECT 27.02 3.785 27.22 4.555 ;
+      RECT 42.38 3.785 42.58 4.075 ;
+      RECT 42.38 3.785 42.58 4.975 ;
+      RECT 15.02 3.8 15.22 4.09 ;
+      RECT 15.5 3.8 15.7 4.09 ;
+      RECT 23.66 3.8 23.86 4.09 ;
+      RECT 24.14 3.8 24.34 4.09 ;
+      RECT 31.34 3.8 31.54 4.09 ;
+      RECT 31.82 3.8 32.02 4.09 ;
+      RECT 39.02 3.8 39.22 4.09 ;
+      RECT 39.5 3.8 39.7 4.09 ;
+      RECT 5.9 3.845 6.1 4.135 ;
+      RECT 12.14 3.845 12.34 4.135 ;
+      RECT 21.26 3.845 21.46 4.135 ;
+      RECT 29.9 3.845 30.1 4.135 ;
+      RECT 36.14 3.845 36.34 4.135 ;
+      RECT 45.26 3.845 45.46 4.135 ;
       RECT 21.74 4.255 21.94 4.975 ;
-      RECT 1.58 4.265 1.78 4.555 ;
-      RECT 9.74 4.265 9.94 4.555 ;
-      RECT 12.62 4.265 12.82 4.555 ;
-      RECT 15.02 4.265 15.22 4.555 ;
-      RECT 20.78 4.265 20.98 4.555 ;
-      RECT 24.62 4.265 24.82 4.555 ;
-      RECT 31.34 4.265 31.54 4.555 ;
+      RECT 4.46 4.265 4.66 4.555 ;
+      RECT 9.26 4.265 9.46 4.555 ;
+      RECT 11.18 4.265 11.38 4.555 ;
+      RECT 14.54 4.265 14.74 4.555 ;
+      RECT 19.82 4.265 20.02 4.555 ;
+      RECT 27.02 4.265 27.22 4.555 ;
+      RECT 28.46 4.265 28.66 4.555 ;
+      RECT 43.34 4.265 43.54 4.555 ;
       RECT 21.74 4.475 21.94 4.765 ;
-      RECT 0.14 4.685 0.34 4.975 ;
-      RECT 12.14 4.685 12.34 4.975 ;
-      RECT 16.94 4.685 17.14 4.975 ;
-      RECT 19.82 4.685 20.02 4.975 ;
+      RECT 0.62 4.685 0.82 4.975 ;
+      RECT 5.42 4.685 5.62 4.975 ;
+      RECT 7.34 4.685 7.54 4.975 ;
+      RECT 8.3 4.685 8.5 4.975 ;
+      RECT 15.5 4.685 15.7 4.975 ;
       RECT 21.74 4.685 21.94 4.975 ;
-      RECT 32.78 4.685 32.98 4.975 ;
+      RECT 22.7 4.685 22.9 4.975 ;
+      RECT 31.82 4.685 32.02 4.975 ;
+      RECT 35.18 4.685 35.38 4.975 ;
+      RECT 38.54 4.685 38.74 4.975 ;
+      RECT 42.38 4.685 42.58 4.975 ;
+      RECT 43.82 4.685 44.02 4.975 ;
     LAYER Metal3 ;
-      RECT 11.4 0.11 12.12 0.31 ;
-      RECT 11.615 0.11 11.905 0.31 ;
+      RECT 7.56 0.11 8.28 0.31 ;
+      RECT 7.775 0.11 8.065 0.31 ;
       RECT 0 0.95 19.585 1.15 ;
-      RECT 1.055 0.95 1.345 1.15 ;
+      RECT 13.535 0.95 13.825 1.15 ;
       RECT 19.295 0.95 19.585 1.15 ;
-      RECT 33.355 0.95 34.08 1.15 ;
-      RECT 0 1.37 8.065 1.57 ;
-      RECT 4.895 1.37 5.185 1.57 ;
-      RECT 7.775 1.37 8.065 1.57 ;
+      RECT 45.835 0.95 46.56 1.15 ;
+      RECT 0 1.37 4.225 1.57 ;
+      RECT 1.055 1.37 1.345 1.57 ;
+      RECT 3.935 1.37 4.225 1.57 ;
       RECT 22.175 1.37 22.465 1.57 ;
-      RECT 22.175 1.37 34.08 1.57 ;
-      RECT 21.215 3.05 21.505 3.25 ;
-      RECT 21.215 3.05 27.745 3.25 ;
-      RECT 27.455 3.05 27.745 3.25 ;
-      RECT 8.255 3.47 8.545 3.67 ;
-      RECT 8.255 3.47 13.345 3.67 ;
-      RECT 13.055 3.47 13.345 3.67 ;
-      RECT 16.415 3.47 16.705 3.67 ;
-      RECT 16.415 3.47 32.545 3.67 ;
-      RECT 22.655 3.47 22.945 3.67 ;
-      RECT 32.255 3.47 32.545 3.67 ;
-      RECT 4.415 3.89 4.705 4.09 ;
-      RECT 4.415 3.89 11.425 4.09 ;
-      RECT 9.215 3.89 9.505 4.09 ;
-      RECT 11.135 3.89 11.425 4.09 ;
-      RECT 15.935 3.89 16.225 4.09 ;
-      RECT 15.935 3.89 26.785 4.09 ;
-      RECT 26.495 3.89 26.785 4.09 ;
-      RECT 27.935 3.89 28.225 4.09 ;
-      RECT 27.935 3.89 31.105 4.09 ;
-      RECT 30.815 3.89 31.105 4.09 ;
-      RECT 1.535 4.31 1.825 4.51 ;
-      RECT 1.535 4.31 9.985 4.51 ;
-      RECT 9.695 4.31 9.985 4.51 ;
-      RECT 12.575 4.31 12.865 4.51 ;
-      RECT 12.575 4.31 21.025 4.51 ;
-      RECT 14.975 4.31 15.265 4.51 ;
-      RECT 20.735 4.31 21.025 4.51 ;
-      RECT 24.575 4.31 24.865 4.51 ;
-      RECT 24.575 4.31 31.585 4.51 ;
-      RECT 31.295 4.31 31.585 4.51 ;
-      RECT 0.095 4.73 0.385 4.93 ;
-      RECT 0.095 4.73 12.385 4.93 ;
-      RECT 12.095 4.73 12.385 4.93 ;
-      RECT 16.895 4.73 17.185 4.93 ;
-      RECT 16.895 4.73 20.065 4.93 ;
-      RECT 19.775 4.73 20.065 4.93 ;
+      RECT 22.175 1.37 46.56 1.57 ;
+      RECT 23.135 2.63 23.425 2.83 ;
+      RECT 23.135 2.63 45.025 2.83 ;
+      RECT 39.455 2.63 39.745 2.83 ;
+      RECT 44.735 2.63 45.025 2.83 ;
+      RECT 8.735 3.05 9.025 3.25 ;
+      RECT 8.735 3.05 24.385 3.25 ;
+      RECT 20.735 3.05 21.025 3.25 ;
+      RECT 24.095 3.05 24.385 3.25 ;
+      RECT 28.895 3.05 29.185 3.25 ;
+      RECT 28.895 3.05 30.625 3.25 ;
+      RECT 30.335 3.05 30.625 3.25 ;
+      RECT 12.575 3.47 12.865 3.67 ;
+      RECT 12.575 3.47 14.305 3.67 ;
+      RECT 14.015 3.47 14.305 3.67 ;
+      RECT 27.455 3.47 27.745 3.67 ;
+      RECT 27.455 3.47 31.105 3.67 ;
+      RECT 30.815 3.47 31.105 3.67 ;
+      RECT 36.575 3.47 36.865 3.67 ;
+      RECT 36.575 3.47 38.305 3.67 ;
+      RECT 38.015 3.47 38.305 3.67 ;
+      RECT 5.855 3.89 6.145 4.09 ;
+      RECT 5.855 3.89 12.385 4.09 ;
+      RECT 12.095 3.89 12.385 4.09 ;
+      RECT 21.215 3.89 21.505 4.09 ;
+      RECT 21.215 3.89 30.145 4.09 ;
+      RECT 29.855 3.89 30.145 4.09 ;
+      RECT 36.095 3.89 36.385 4.09 ;
+      RECT 36.095 3.89 45.505 4.09 ;
+      RECT 45.215 3.89 45.505 4.09 ;
+      RECT 4.415 4.31 4.705 4.51 ;
+      RECT 4.415 4.31 9.505 4.51 ;
+      RECT 9.215 4.31 9.505 4.51 ;
+      RECT 11.135 4.31 11.425 4.51 ;
+      RECT 11.135 4.31 14.785 4.51 ;
+      RECT 14.495 4.31 14.785 4.51 ;
+      RECT 19.775 4.31 20.065 4.51 ;
+      RECT 19.775 4.31 27.265 4.51 ;
+      RECT 26.975 4.31 27.265 4.51 ;
+      RECT 28.415 4.31 28.705 4.51 ;
+      RECT 28.415 4.31 43.585 4.51 ;
+      RECT 43.295 4.31 43.585 4.51 ;
+      RECT 0.575 4.73 0.865 4.93 ;
+      RECT 0.575 4.73 7.585 4.93 ;
+      RECT 5.375 4.73 5.665 4.93 ;
+      RECT 7.295 4.73 7.585 4.93 ;
+      RECT 8.255 4.73 8.545 4.93 ;
+      RECT 8.255 4.73 15.745 4.93 ;
+      RECT 15.455 4.73 15.745 4.93 ;
       RECT 21.48 4.73 22.2 4.93 ;
       RECT 21.695 4.73 21.985 4.93 ;
-      RECT 24.095 4.73 24.385 4.93 ;
-      RECT 24.095 4.73 33.025 4.93 ;
-      RECT 32.735 4.73 33.025 4.93 ;
+      RECT 22.655 4.73 22.945 4.93 ;
+      RECT 22.655 4.73 32.065 4.93 ;
+      RECT 31.775 4.73 32.065 4.93 ;
+      RECT 35.135 4.73 35.425 4.93 ;
+      RECT 35.135 4.73 38.785 4.93 ;
+      RECT 38.495 4.73 38.785 4.93 ;
+      RECT 42.335 4.73 42.625 4.93 ;
+      RECT 42.335 4.73 44.065 4.93 ;
+      RECT 43.775 4.73 44.065 4.93 ;
   END
 END jimco_c52_slice
 

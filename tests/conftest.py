@@ -7,7 +7,7 @@ from jimco.benches import cascade
 from jimco.characterise import spice
 
 ROOT = Path(__file__).parents[1]
-CASCADE_CELLS = ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")
+CASCADE_CELLS = ("jimco_xorxnor2_1", "jimco_xorxnor2_2", "jimco_inv_0", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")
 SAMPLES = 30
 
 # The skewed sections at the slow corner's supply and temperature, where the weaker trial size failed first, and
@@ -30,7 +30,8 @@ def cascade_runs(tmp_path_factory):
 
     def one(job):
         process, seed = job
-        return cascade.run(CASCADE_CORNERS[process], netlists, folder / f"{process}_{seed}", seed, vectors)
+        return cascade.run(CASCADE_CORNERS[process], netlists, folder / f"{process}_{seed}", seed, vectors,
+                           cells=cascade.DRAWN_CELLS, stages=cascade.DRAWN_STAGES)
 
     with ThreadPoolExecutor(spice.cores()) as pool:
         return dict(zip(CASCADE_JOBS, pool.map(one, CASCADE_JOBS)))

@@ -22,7 +22,8 @@ def extracted(name):
 
 
 def cells():
-    return [extracted(name) for name in ("jimco_xorxnor2_1", "jimco_mux2_1", "jimco_xor2_1", "sg13g2_buf_1")]
+    return [extracted(name) for name in ("jimco_xorxnor2_1", "jimco_xorxnor2_2", "jimco_inv_0", "jimco_mux2_1",
+                                         "jimco_xor2_1", "sg13g2_buf_1")]
 
 
 def meas(output, name):
@@ -39,7 +40,8 @@ def test_the_slowest_stage_delay_against_ngspice_at_a_1ps_step(cascade_runs, tmp
     full = cascade_runs["tt", None]
     index, output = full["slowest_at"]
     vectors = walk[index - 1:index + 1]
-    ours = cascade.run(CORNER, cells(), tmp_path / "ours", vectors=vectors)
+    drawn = {"cells": cascade.DRAWN_CELLS, "stages": cascade.DRAWN_STAGES}
+    ours = cascade.run(CORNER, cells(), tmp_path / "ours", vectors=vectors, **drawn)
     assert ours["slowest_at"] == (1, output)
 
     before, after = (golden.slice_nets(*vector) for vector in vectors)
@@ -49,7 +51,7 @@ def test_the_slowest_stage_delay_against_ngspice_at_a_1ps_step(cascade_runs, tmp
     cause = "rise" if after[moved[0]] else "fall"
     edge = "rise" if after[output] else "fall"
     half = CORNER.vdd / 2
-    title, body = cascade.deck(vectors, step=1e-12).split("\n", 1)
+    title, body = cascade.deck(vectors, step=1e-12, **drawn).split("\n", 1)
     body = re.sub(r"^write .*$", f"meas tran stage trig v({moved[0].lower()}) val={half} {cause}=last "
                                  f"targ v({output.lower()}) val={half} {edge}=last", body, flags=re.M)
     lines = spice.header(CORNER, cells(), title.lstrip("* ")) + body.splitlines()

@@ -19,11 +19,14 @@ KIT_BLOCK = ROOT / "build" / "block_kit" / RESULTS
 KIT_VERILOG = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 TESTBENCH = ROOT / "tests" / "cases" / "block_testbench.v"
 
-# Per bit five XOR-XNOR cells, one output XOR, three muxes and an inverter on each of x1 to x4, two of each
-# size; ten operand flops and four result flops
-ROW_CELLS = {"jimco_xorxnor2_1": 10, "jimco_mux2_1": 6, "jimco_xor2_1": 2,
-             "jimco_inv_0": 2, "jimco_inv_1": 2, "jimco_inv_2": 2, "jimco_inv_4": 2}
+# Per bit four restored XOR-XNOR cells and a plain one, one output XOR, three muxes and six input stages, then
+# two inverter pairs on the top couts; ten operand flops and four result flops
+ROW_CELLS = {"jimco_xorxnor2_2": 8, "jimco_xorxnor2_1": 2, "jimco_mux2_1": 6, "jimco_xor2_1": 2,
+             "jimco_inv_0": 12, "jimco_inv_1": 1, "jimco_inv_2": 2, "jimco_inv_4": 1}
 FLOPS = {"sg13g2_dfrbp_1": 14}
+
+# Bit 0's cin1 stage is driven by a tie cell, so no register reaches it
+ROW_CELLS_BETWEEN = {**ROW_CELLS, "jimco_inv_0": ROW_CELLS["jimco_inv_0"] - 1}
 
 
 def final(folder, suffix):
@@ -125,11 +128,12 @@ def test_row_cell_area_is_the_drawn_sizes():
     final(BLOCK, "odb")
     ours = block_report.measure(block_report.blocks()[0])
     assert sorted(cell.master for cell in ours["row_cells"]) == sorted(
-        master for master, count in ROW_CELLS.items() for _ in range(count))
+        master for master, count in ROW_CELLS_BETWEEN.items() for _ in range(count))
+    assert "slice[0].stage_cin1" not in {cell.name for cell in ours["row_cells"]}
 
-    # 8 sites of 0.48 um for the XOR-XNOR and the mux, 7 for the output XOR, 3, 3, 4 and 6 for the inverters, on
-    # a 3.78 um row
-    by_hand = ((10 + 6) * 8 + 2 * 7 + 2 * (3 + 3 + 4 + 6)) * 0.48 * 3.78
+    # 10 sites of 0.48 um for the restored XOR-XNOR, 8 for the plain one and the mux, 7 for the output XOR, and 3,
+    # 3, 4 and 6 for the inverters, on a 3.78 um row
+    by_hand = (8 * 10 + (2 + 6) * 8 + 2 * 7 + 11 * 3 + 1 * 3 + 2 * 4 + 1 * 6) * 0.48 * 3.78
     assert ours["row_area"] == pytest.approx(by_hand, rel=1e-4)
 
 

@@ -91,7 +91,8 @@ def test_the_walk_has_weak_zeros_under_a_rising_passed_high():
 
 def test_the_committed_deck_is_the_generated_one():
     path = cascade.walk()
-    assert (ROOT / "benches" / "xorxnor_cascade.sp").read_text() == cascade.deck(path)
+    assert (ROOT / "benches" / "xorxnor_cascade.sp").read_text() == cascade.deck(path, cells=cascade.DRAWN_CELLS,
+                                                                                 stages=cascade.DRAWN_STAGES)
 
 
 def test_measure_fails_on_a_missing_or_garbled_raw_file(tmp_path):

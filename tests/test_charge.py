@@ -11,6 +11,7 @@ ROOT = Path(__file__).parents[1]
 CORNER = spice.corners()["typ_1p20V_25C"]
 EXTRACTED = ROOT / "build" / "extracted" / "jimco_c52_slice.spice"
 RESULTS = ROOT / "build" / "characterise" / "typ_1p20V_25C" / "results.json"
+WALKS = ROOT / "build" / "characterise" / "typ_1p20V_25C" / "charge.json"
 VDD = 1.2
 
 # Trapezoid current pulse: 10 ps edges and a 50 ps top, so it carries its height times 60 ps
@@ -235,16 +236,16 @@ def test_a_pin_that_is_no_input_fails():
 
 # Simulation
 
-def test_x1_walk_agrees_with_the_characterised_charges_at_typ(tmp_path):
-    """x1's charge over swing from one walk of the extracted slice at typ against the characteriser's stored
-    runs at 18.6 ps and 1 fF (every state it holds, both edges). They agree within 0.7%, so a tolerance of 2%
-    still fails a factor of 2 or rise and fall swapped (rise is 11.6 to 73 fF, fall 18 to 20 fF)."""
+def test_x1_walk_agrees_with_the_characterised_charges_at_typ():
+    """x1's charge over swing from the characteriser's walk of the extracted slice at typ against its separate
+    sweep runs at 18.6 ps and 1 fF (every state they hold, both edges), within 2%, which still fails a factor of
+    2 or rise and fall swapped."""
     point = run.Point(18.6e-12, 1e-15)
     stored = {state: result for (cell, moving, state, at), result in library.stored(RESULTS).items()
               if cell == charge.CELL and moving == ("x1",) and at == point}
     assert stored, f"{RESULTS} holds no run of x1 at {point}"
 
-    found = charge.walk(CORNER, EXTRACTED, "x1", tmp_path)
+    found = library.stored_walks(WALKS)[charge.CELL]["x1"]
     assert len(found) == 64
     for state, result in stored.items():
         for edge in ("rise", "fall"):

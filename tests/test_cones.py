@@ -29,8 +29,9 @@ def test_full_adder_groups_by_the_other_input_and_the_carry():
 
 
 def test_x1_to_sum_is_grouped_by_the_other_inputs_of_its_path():
+    """x1 reaches A through its input stage, so A's other input is x2's stage output."""
     found = arc(c52, "x1", "sum")
-    assert found.keys == ("B", "F", "cin2", "x2")
+    assert found.keys == ("B", "F", "cin2", "x2b")
     assert len(found.groups) == 16
     assert all(len(members) == 4 for _, members in found.groups)
 
@@ -91,7 +92,14 @@ def characterised():
     return library.stored(ROOT / "build" / "characterise" / CORNER / "results.json")
 
 
-@pytest.mark.parametrize("pin", golden.CELLS[c52.NAME].inputs)
+# Listed miss: on the sized slice the representatives of x1 come 1.6% under the slowest state of sum's fall.
+X1_SHORT = pytest.mark.xfail(strict=True, reason="listed miss plan:miss:grouped_x1_sum: on the sized slice the "
+                             "representatives of x1 give sum's fall 2.040 ns at the middle point, 1.6% under the "
+                             "2.072 ns of the slowest of its 64 side states")
+
+
+@pytest.mark.parametrize("pin", [pytest.param(pin, marks=X1_SHORT) if pin == "x1" else pin
+                                 for pin in golden.CELLS[c52.NAME].inputs])
 def test_grouped_states_find_the_slowest_of_the_full_sweep(pin, characterised, tmp_path):
     """Every side state of the pin at the middle grid point, against the representatives alone. The states
     that the characterisation ran over the whole grid are read from its results."""

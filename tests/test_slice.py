@@ -1,9 +1,9 @@
 import pytest
 
 from jimco import golden, slice as frame
-from jimco.cells import mux2, xor2, xorxnor2
+from jimco.cells import inv, mux2, xor2, xorxnor2, xorxnor2_2
 from jimco.drawing import Box, DrawingError
-from jimco.slices import fa
+from jimco.slices import c52, fa
 
 CELL_WIDTHS = {module.NAME: module.SITES * 480 for module in (xorxnor2, mux2, xor2)}
 
@@ -41,10 +41,14 @@ def test_fa_pitch_is_the_sum_of_its_cells(drawn):
 
 
 def test_c52_pitch_from_the_drawn_cells():
-    """The (5:2) slice holds an XOR-XNOR for each stage of the tree, the output XOR and a mux for each carry."""
-    cells = [xorxnor2.NAME] * len(golden.XOR_TREE) + [xor2.NAME] + [mux2.NAME] * len(golden.SLICE_MUXES)
-    pitch = sum(CELL_WIDTHS[name] for name in cells)
-    assert pitch == 34080
+    """The (5:2) slice holds an XOR-XNOR for each stage of the tree, the output XOR, a mux for each carry and an
+    input stage on each pass input, and is as wide as they are."""
+    kinds = [module.NAME for _, module, _ in c52.CELLS]
+    assert kinds.count(xorxnor2.NAME) + kinds.count(xorxnor2_2.NAME) == len(golden.XOR_TREE)
+    assert kinds.count(xor2.NAME) == 1 and kinds.count(mux2.NAME) == len(golden.SLICE_MUXES)
+    assert kinds.count(inv.INV_0.NAME) == len(c52.STAGES) == 6
+    pitch = sum(module.SITES * 480 for _, module, _ in c52.CELLS)
+    assert c52.draw().width == pitch == 46560
     assert pitch % frame.WIDTH_GRID == 0
 
 

@@ -8,10 +8,11 @@ from jimco.slices import c52
 
 # Orders
 
-def test_the_drawn_order_keeps_the_drawn_slices_columns():
-    assert c52.ACCESS["A", "A"] == 50 and c52.ACCESS["cout1", "Y"] == 70 and c52.ACCESS["F", "X"] == 0
-    assert c52.EDGES["x1"] == ("top", 50) and c52.EDGES["x5"] == ("top", 3) and c52.EDGES["carry"] == ("bottom", 22)
-    assert c52.STRAPS == {"VSS": 24, "VDD": 45}
+def test_the_first_order_keeps_the_first_slices_columns():
+    first = c52.FIRST
+    assert first.ACCESS["A", "A"] == 50 and first.ACCESS["cout1", "Y"] == 70 and first.ACCESS["F", "X"] == 0
+    assert first.EDGES["x1"] == ("top", 50) and first.EDGES["x5"] == ("top", 3) and first.EDGES["carry"] == ("bottom", 22)
+    assert first.STRAPS == {"VSS": 24, "VDD": 45}
 
 
 def test_an_inverters_pins_take_their_vias_apart():
@@ -30,11 +31,11 @@ def test_a_stage_puts_the_xorxnor_pins_on_the_inverted_input_and_leaves_the_mux_
 
 def test_one_input_of_a_pair_alone_or_a_wrong_order_fails():
     with pytest.raises(ValueError, match="together"):
-        c52.arranged("t", ("stage_x5",) + c52.DRAWN_ORDER, {"x5": inv.INV_0})
+        c52.arranged("t", ("stage_x5",) + c52.FIRST_ORDER, {"x5": inv.INV_0})
     with pytest.raises(ValueError, match="each of"):
-        c52.arranged("t", c52.DRAWN_ORDER[1:])
+        c52.arranged("t", c52.FIRST_ORDER[1:])
     with pytest.raises(ValueError, match="each of"):
-        c52.arranged("t", c52.DRAWN_ORDER + ("F",))
+        c52.arranged("t", c52.FIRST_ORDER + ("F",))
     with pytest.raises(OrderError, match="no order"):
         Layout("drawn", "f", "jimco_inv_3").stages()
     with pytest.raises(OrderError, match="no order"):

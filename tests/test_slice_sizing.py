@@ -26,23 +26,31 @@ def parameters(text):
 
 
 def test_the_drawn_point_takes_every_size_from_the_cells_cdl():
+    """The drawn slice: restored A to F from jimco_xorxnor2_2's schematic, G from jimco_xorxnor2_1's, and its
+    input stages as extracted."""
     text = slice_netlist.write(Point("drawn"))
     sizes = parameters(text)
-    assert sizes["a_pass_n_w"] == "0.64u" and sizes["a_pass_p_w"] == "0.82u"
+    assert sizes["a_pass_n_w"] == "0.3u" and sizes["a_pass_p_w"] == "0.39u"
+    assert (sizes["f_feedback_p_w"], sizes["f_feedback_p_l"]) == ("0.15u", "0.26u")
+    assert (sizes["c_restore_n_w"], sizes["c_restore_p_w"]) == ("0.3u", "0.45u")
     assert (sizes["g_feedback_p_w"], sizes["g_feedback_p_l"]) == ("0.3u", "0.26u")
     assert sizes["carry_out_n_w"] == "0.64u" and sizes["sum_aoi_p_w"] == "0.82u"
-    assert len(devices(text)) == 90
+    found = devices(text)
+    assert found["Xa_mn6"][1:3] == ["a", "xa_XNi"] and found["Xa_mp1"][1:4] == ["xa_Xi", "x1b", "x2b"]
+    assert len(found) == 118 and sum(name.startswith("Xstage_") for name in found) == 12
     assert text.count("\ncw") == len(slice_netlist.layout("jimco_c52_slice").capacitors)
 
 
 def test_a_restoring_pair_drives_the_stage_nets_from_the_inner_outputs():
-    text = slice_netlist.write(Point("a", {("A", "pass_n"): (0.3, 0.13)}, frozenset({"A"})))
+    order = Order("drawn", "all", "jimco_inv_1")
+    slice_orders.build([order])
+    text = slice_netlist.write(Point("a", {("A", "pass_n"): (0.3, 0.13)}, frozenset({"A"}), order))
     found = devices(text)
     assert found["Xa_mn6"][1:4] == ["a", "xa_XNi", "VSS"] and found["Xa_mp7"][1:4] == ["an", "xa_Xi", "VDD"]
     assert found["Xa_mn1"][1] == "xa_XNi" and found["Xa_mp5"][1:3] == ["xa_XNi", "xa_Xi"]
     assert found["Xc_mp1"][2:4] == ["a", "b"]
     assert parameters(text)["a_pass_n_w"] == "0.3u" and parameters(text)["b_pass_n_w"] == "0.64u"
-    assert len(found) == 94
+    assert len(found) == 106
 
 
 def test_a_staged_point_takes_its_stages_and_wiring_from_its_drawn_order():

@@ -425,18 +425,23 @@ def slice_liberty(name, inputs, arcs_of, slower_first, capacitances, area, leave
     return liberty.parse(f"library (ours) {{ cell ({name}) {{ area : {area}; " + " ".join(pins) + " } }")
 
 
-def fa_liberty(slower_first):
+# The slow corner's inputs are 1 fF lighter, so that each column of the port table shows its own corner
+SLOW_LESS = 0.001
+
+
+def fa_liberty(slower_first, slow=False):
+    capacitances = [value - SLOW_LESS * slow for value in (0.0301, 0.0237, 0.0088)]
     return slice_liberty(FA, ("A", "B", "CI"), {"S": ("A", "B", "CI"), "CO": ("A", "B", "CI")}, slower_first,
-                         (0.0301, 0.0237, 0.0088), 55.6416)
+                         capacitances, 55.6416)
 
 
 C52_ARCS = {"sum": golden.CELLS[C52].inputs, "carry": golden.CELLS[C52].inputs, "cout1": ("x1", "x2", "x3"),
             "cout2": ("x1", "x2", "x3", "x4", "cin1")}
 
 
-def c52_liberty(slower_first, leave_out=None):
-    return slice_liberty(C52, golden.CELLS[C52].inputs, C52_ARCS, slower_first,
-                         (0.0301, 0.0291, 0.0281, 0.0271, 0.0261, 0.0251, 0.0091), 171.7632, leave_out)
+def c52_liberty(slower_first, leave_out=None, slow=False):
+    capacitances = [value - SLOW_LESS * slow for value in (0.0301, 0.0291, 0.0281, 0.0271, 0.0261, 0.0251, 0.0091)]
+    return slice_liberty(C52, golden.CELLS[C52].inputs, C52_ARCS, slower_first, capacitances, 234.6624, leave_out)
 
 
 KIT_AREAS = liberty.parse("library (kit) { cell (sg13g2_xor2_1) { area : 14.5152; } "
@@ -445,14 +450,15 @@ KIT_AREAS = liberty.parse("library (kit) { cell (sg13g2_xor2_1) { area : 14.5152
 
 def test_the_full_adder_datasheet_shows_the_slowest_arc_at_its_grid_points_in_either_order():
     for slower_first in (True, False):
-        loaded = {corner: (fa_liberty(slower_first), KIT_AREAS) for corner in datasheet.CORNERS}
+        loaded = {corner: (fa_liberty(slower_first, corner == datasheet.CORNERS[1]), KIT_AREAS)
+                  for corner in datasheet.CORNERS}
         text = datasheet.slice_sheet(fa, loaded, bench_figures())
 
         # (1, 1) adds 11 ps and (2, 2) adds 22 ps to the slower arc
         assert "| typ_1p20V_25C | B to CO | 511/411 | 522/422 | 411/311 | 422/322 |" in text
-        assert "| A | input | top | 30.10 | addend |" in text
-        assert "| CI | input | left | 8.80 | carry in |" in text
-        assert "| SUB | supply | | | NMOS body and the quiet tap line |" in text
+        assert "| A | input | top | 30.10 | 29.10 | addend |" in text
+        assert "| CI | input | left | 8.80 | 7.80 | carry in |" in text
+        assert "| SUB | supply | | | | NMOS body and the quiet tap line |" in text
 
         # 11.04 um by 5.04 um is 55.642 um2, and 2 x 14.5152 + 18.144 = 47.174 um2 over a 3.78 um row is 12.48 um
         assert "| jimco_fa_slice | 11.04 | 5.04 | 55.642 |" in text
@@ -464,7 +470,8 @@ def test_the_full_adder_datasheet_shows_the_slowest_arc_at_its_grid_points_in_ei
 
 def test_the_c52_datasheet_shows_the_slowest_arc_of_each_input_an_output_depends_on():
     for slower_first in (True, False):
-        loaded = {corner: (c52_liberty(slower_first), KIT_AREAS) for corner in datasheet.CORNERS}
+        loaded = {corner: (c52_liberty(slower_first, slow=corner == datasheet.CORNERS[1]), KIT_AREAS)
+                  for corner in datasheet.CORNERS}
         text = datasheet.slice_sheet(c52, loaded, bench_figures(name=C52))
 
         assert "| slow_1p08V_125C | cin2 to carry | 511/411 | 522/422 | 411/311 | 422/322 |" in text
@@ -473,17 +480,17 @@ def test_the_c52_datasheet_shows_the_slowest_arc_of_each_input_an_output_depends
         assert [arc[0] for arc in arcs if arc[1] == "cout2"] == ["x1", "x2", "x3", "x4", "cin1"]
         assert len(arcs) == 7 + 7 + 3 + 5
 
-        assert "| x1 | input | top | 30.10 | operand bit |" in text
-        assert "| cin2 | input | left | 9.10 | carry in, from cout2 of the next lower bit |" in text
-        assert "| carry | output | bottom |  | carry to the next higher bit |" in text
-        assert "| cout1 | output | right |  | carry out to cin1 of the next higher bit |" in text
-        assert "| SUB | supply | | | NMOS body and the quiet tap line |" in text
+        assert "| x1 | input | top | 30.10 | 29.10 | operand bit |" in text
+        assert "| cin2 | input | left | 9.10 | 8.10 | carry in, from cout2 of the next lower bit |" in text
+        assert "| carry | output | bottom |  |  | carry to the next higher bit |" in text
+        assert "| cout1 | output | right |  |  | carry out to cin1 of the next higher bit |" in text
+        assert "| SUB | supply | | | | NMOS body and the quiet tap line |" in text
 
-        # 34.08 um by 5.04 um is 171.763 um2; 6 x 14.5152 + 3 x 18.144 = 141.523 um2, 37.44 um over 3.78 um
-        assert "| jimco_c52_slice | 34.08 | 5.04 | 171.763 |" in text
+        # 46.56 um by 5.04 um is 234.662 um2; 6 x 14.5152 + 3 x 18.144 = 141.523 um2, 37.44 um over 3.78 um
+        assert "| jimco_c52_slice | 46.56 | 5.04 | 234.662 |" in text
         assert "| 6 x sg13g2_xor2_1 + 3 x sg13g2_mux2_1 | 37.44 | 3.78 | 141.523 |" in text
 
-        assert "no sized variant and no restoring stage" in text
+        assert "A, B, C and F are jimco_xorxnor2_2" in text and "enters through a jimco_inv_0" in text
         assert "walk of 415 transitions" in text and "first 128 go to random vectors (seed 52)" in text
         assert "The 35 transitions that change no output" in text
         assert "Transitions are written as x1 x2 x3 x4 x5 cin1 cin2 before and after." in text

@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 
 BLOCK_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 JIMCO := $(abspath $(BLOCK_DIR)/../..)
-ROW_CELLS = jimco_xorxnor2_1 jimco_mux2_1 jimco_xor2_1 jimco_inv_0 jimco_inv_1 jimco_inv_2 jimco_inv_4
+ROW_CELLS = jimco_xorxnor2_1 jimco_xorxnor2_2 jimco_mux2_1 jimco_xor2_1 jimco_inv_0 jimco_inv_1 jimco_inv_2 jimco_inv_4
 
 export VERILOG_FILES = $(BLOCK_DIR)/block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc

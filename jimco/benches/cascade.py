@@ -10,6 +10,7 @@ from jimco import golden
 from jimco.benches import levels
 from jimco.characterise import spice
 from jimco.characterise.measure import MeasureError
+from jimco.slices import c52
 
 COMMAND = "python -m jimco.benches.cascade deck"
 DECK = Path(__file__).parents[2] / "benches" / "xorxnor_cascade.sp"
@@ -26,6 +27,10 @@ EDGE = 50e-12
 # corner and the one at the slow corner, with ngspice's own tolerances, the slowest stage came within 0.6 ps of
 # a run with the characteriser's tolerances at a 10 ps step, and no level was wrong or late in either.
 MAX_STEP = 50e-12
+
+# The drawn slice's cell at each stage of the tree, and the inverter of each staged input
+DRAWN_CELLS = {name: module.NAME for name, module, _ in c52.CELLS if name in golden.XOR_TREE}
+DRAWN_STAGES = {pin: module.NAME for pin, module in c52.STAGES.items()}
 
 # Routing allowance on every net between cells, no less than the routed wiring that the extracted slices
 # put on any net of the tree (A of the (5:2) slice has the most)
@@ -211,7 +216,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     vectors = walk()
     if args.action == "deck":
-        Path(args.path or DECK).write_text(deck(vectors))
+        Path(args.path or DECK).write_text(deck(vectors, cells=DRAWN_CELLS, stages=DRAWN_STAGES))
         return 0
     folder = args.path or os.environ.get("SIGNOFF_DIR")
     if not folder:

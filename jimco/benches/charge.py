@@ -172,3 +172,14 @@ def spread(corner, netlist, folder):
     with ThreadPoolExecutor(spice.cores()) as pool:
         walks = pool.map(lambda pin: walk(corner, netlist, pin, Path(folder) / pin), INPUTS)
         return {pin: extremes(found) for pin, found in zip(INPUTS, walks)}
+
+
+def outside(found, written, factor):
+    """The (state, edge, charge) of every edge whose charge over swing lies further than factor from the
+    written capacitance, either way."""
+    if written <= 0 or factor < 1:
+        raise MeasureError(f"a written capacitance of {written:g} F or a factor of {factor:g} cannot bound a charge")
+    if not found:
+        raise MeasureError("there is no walk to hold to the written capacitance")
+    return [(state, edge, value) for state, edges in found.items() for edge, value in edges.items()
+            if not written / factor <= value <= written * factor]

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jimco.benches.slice_orders import Layout as Order
-from jimco.cells import inv, mux2, xor2, xorxnor2
+from jimco.cells import inv, mux2, xor2, xorxnor2, xorxnor2_2
 from jimco.slices import c52
 
 ROOT = Path(__file__).parents[2]
@@ -26,6 +26,7 @@ GROUPS = {
 RESTORE = (("MN6", "X", "XNi", "VSS", "nmos"), ("MP6", "X", "XNi", "VDD", "pmos"),
            ("MN7", "XN", "Xi", "VSS", "nmos"), ("MP7", "XN", "Xi", "VDD", "pmos"))
 RESTORE_GROUPS = {"MN6": "restore_n", "MP6": "restore_p", "MN7": "restore_n", "MP7": "restore_p"}
+GROUPS[xorxnor2_2.NAME] = GROUPS[xorxnor2.NAME] | RESTORE_GROUPS
 RESTORE_SIZE = {"restore_n": (0.64, 0.13), "restore_p": (0.82, 0.13)}
 
 # Wiring on a restored cell's own pass outputs, which are not drawn yet; the routing stays on its outputs.
@@ -57,7 +58,7 @@ class Point:
     order: Order = None
 
     def size(self, stage, group, drawn):
-        return self.sizes.get((stage, group), RESTORE_SIZE.get(group, drawn))
+        return self.sizes.get((stage, group), drawn)
 
     @property
     def layout(self):
@@ -76,12 +77,17 @@ class Layout:
     lines: list = field(default_factory=list)
 
 
+# Scale of each suffix against the unit: lengths in um (u, n) and areas in um2 (p, f)
+SUFFIXES = {"": 1.0, "u": 1.0, "p": 1.0, "n": 1e-3, "f": 1e-3}
+
+
 def number(text):
-    """A SPICE value written in microns or square picometres, as a float in that unit."""
-    match = re.fullmatch(r"([-+\d.e]+)[up]?", text)
+    """A SPICE length or area as extraction writes it, in um or um2 (a width of 0.64u, an area of 0.2176p
+    or 57f)."""
+    match = re.fullmatch(r"([-+\d.e]+)([upnf]?)", text)
     if not match:
         raise NetlistError(f"cannot read the value {text!r}")
-    return float(match[1])
+    return float(match[1]) * SUFFIXES[match[2]]
 
 
 def cell_devices(name):
@@ -191,9 +197,12 @@ def junctions(placements, drawn):
     """Drain and source area and perimeter per um of width of each drawn device, from the extracted device
     with the same nets and width."""
     found = {}
-    for place, device, _, drain, gate, source in transistors(Point("drawn"), placements):
-        body = place.body if device.kind == "nmos" else "VDD"
-        matches = [(nets, values) for nets, model, values in drawn.devices
+    for place, device, _, *terminals in transistors(Point("drawn"), placements):
+        # SPICE names are not case-sensitive, and extraction writes a cell's inner nets in lower case
+        drain, gate, source = (net.lower() for net in terminals)
+        body = (place.body if device.kind == "nmos" else "VDD").lower()
+        devices = [([net.lower() for net in nets], model, values) for nets, model, values in drawn.devices]
+        matches = [(nets, values) for nets, model, values in devices
                    if model.endswith(device.kind) and nets[1] == gate and {nets[0], nets[2]} == {drain, source}
                    and nets[3] == body and abs(values["w"] - device.width) < 1e-6]
         if len(matches) != 1:
@@ -206,10 +215,8 @@ def junctions(placements, drawn):
 
 def stage_devices(point, drawn):
     """The input stages' transistors as extracted: gate on a staged input, drain or source on its inverted net."""
-    if not point.order:
-        return []
     found = []
-    for pin in point.order.stages():
+    for pin in [nets["A"] for _, module, nets in point.module().CELLS if isinstance(module, inv.Inverter)]:
         inverted = c52.inverted(pin).lower()
         lines = [line for (nets, _, _), line in zip(drawn.devices, drawn.lines)
                  if nets[1] == pin and inverted in (nets[0], nets[2])]
@@ -278,7 +285,7 @@ def cell_name(point, stage):
 def write_cells(point):
     """Each cell of the slice alone at the point's sizes, under cell_name, with its own drawn wiring."""
     lines = [f"* Cells of jimco_c52_slice at design point {point.name}, written by jimco.benches.slice_netlist"]
-    for stage, module, _ in c52.CELLS:
+    for stage, module, _ in c52.FIRST.CELLS:
         lines += subcircuit(cell_name(point, stage), module.PORTS, point, [cell_placement(stage, module)],
                             layout(module.NAME), INNER_WIRE)
     return "\n".join(lines) + "\n"

@@ -14,7 +14,7 @@ FOLDER = ROOT / "build" / "orders"
 # The drawn order, and two that put the XOR-XNOR tree's cells next to the cells their outputs drive. Each stage
 # sits just left of the XOR-XNOR that it drives.
 ORDERS = {
-    "drawn": c52.DRAWN_ORDER,
+    "drawn": c52.FIRST_ORDER,
     "tree": ("F", "carry", "G", "sum", "cout2", "C", "B", "A", "cout1"),
     "ends": ("sum", "carry", "G", "F", "cout2", "C", "B", "A", "cout1"),
 }

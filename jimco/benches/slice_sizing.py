@@ -115,13 +115,13 @@ def points():
 
 def driven(net):
     """The (stage, pin) of every cell input on a slice net."""
-    return [(stage, pin) for stage, module, nets in c52.CELLS for pin in golden.CELLS[module.NAME].inputs
+    return [(stage, pin) for stage, module, nets in c52.FIRST.CELLS for pin in golden.CELLS[module.NAME].inputs
             if nets.get(pin) == net]
 
 
 def tree_outputs():
     """Each connected output net of the XOR-XNOR stages, with its driving stage."""
-    return [(net, stage) for stage, module, nets in c52.CELLS if module is xorxnor2
+    return [(net, stage) for stage, module, nets in c52.FIRST.CELLS if module is xorxnor2
             for net in (nets["X"], nets["XN"]) if net]
 
 
@@ -139,7 +139,7 @@ def routing(point):
            for module in (xorxnor2, mux2, xor2)}
     found = {}
     for net, _ in tree_outputs():
-        pins = [(module, pin) for _, module, nets in c52.CELLS for pin, joined in nets.items() if joined == net]
+        pins = [(module, pin) for _, module, nets in c52.FIRST.CELLS for pin, joined in nets.items() if joined == net]
         found[net] = total[net.lower()] - sum(own[module.NAME].get(pin, 0.0) for module, pin in pins)
     return found
 
@@ -161,7 +161,7 @@ def pin_jobs(point, cells, folder):
     its max_capacitance. A mux's selects move together."""
     wanted = {key for net, _ in tree_outputs() for key in driven(net)}
     jobs = []
-    for stage, module, _ in c52.CELLS:
+    for stage, module, _ in c52.FIRST.CELLS:
         inputs, function, legal = golden.CELLS[module.NAME]
         passed = module is xorxnor2
         cell = run.Cell(cell_name(point, stage), module.PORTS, cells, inputs, function, legal, passed,
@@ -319,7 +319,7 @@ def mismatch(point, work, workers):
     stages = {pin: inverter.NAME for pin, inverter in point.order.stages().items()} if point.order else {}
     netlists = [folder / "cells.spice", extracted / "sg13g2_buf_1.spice"]
     netlists += [extracted / f"{name}.spice" for name in sorted(set(stages.values()))]
-    cells = {stage: cell_name(point, stage) for stage, _, _ in c52.CELLS}
+    cells = {stage: cell_name(point, stage) for stage, _, _ in c52.FIRST.CELLS}
     jobs = [(process, seed) for process in SKEWED for seed in range(1, SAMPLES + 1)]
     vectors = cascade.walk()
 

@@ -35,6 +35,7 @@ def main(argv=None):
         library.write(work, f"{args.out}/jimco_{name}.lib")
         library.dump(work, f"{args.out}/jimco_{name}.json")
         library.save(work, work.folder / "results.json")
+        library.save_walks(work, work.folder / "charge.json")
         for cell, count in work.counts.items():
             print(f"{name} {cell}: {count} transients")
         print(f"{name}: {sum(work.counts.values())} transients in {time.monotonic() - start:.0f} s, "

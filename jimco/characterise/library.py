@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jimco.benches import charge
 from jimco.characterise import arcs, cones, liberty, run, spice
 from jimco.characterise.measure import MeasureError, slowest
 
@@ -51,10 +52,11 @@ class Characterisation:
         self.folder = Path(folder) / corner.name
         self.workers = workers or spice.cores()
         self.results = {}
+        self.walks = {}
         self.timing_groups = {}
         self.counts = {name: 0 for name in self.modules}
 
-    def simulate(self, jobs):
+    def simulate(self, jobs, pool=None):
         """Runs each state's points that no earlier run holds, so that a point swept at the grid's ends is not
         simulated again with the rest of the grid."""
         wanted = {}
@@ -69,11 +71,23 @@ class Characterisation:
             return job, run.transients(cell, self.corner, job.moving, job.state, list(job.points),
                                        self.folder / job.cell / job.label)
 
-        with ThreadPoolExecutor(self.workers) as pool:
-            for job, found in pool.map(one, jobs):
+        def keep(finished):
+            for job, found in finished:
                 for point, result in zip(job.points, found):
                     self.results[job.cell, job.moving, job.state, point] = result
                 self.counts[job.cell] += len(job.points)
+
+        if pool is not None:
+            keep(pool.map(one, jobs))
+            return
+        with ThreadPoolExecutor(self.workers) as own:
+            keep(own.map(one, jobs))
+
+    def walk(self, name, pin):
+        """Charge over swing of a grouped slice's input in every side state, from one run at the lightest point."""
+        found = charge.walk(self.corner, self.cells[name].netlist, pin, self.folder / name / f"charge_{pin}")
+        self.counts[name] += 1
+        return found
 
     def runs(self, cell, moving, state, points):
         moving, state = canonical(moving, state)
@@ -89,11 +103,20 @@ class Characterisation:
         return self.timing_groups[name]
 
     def plan(self):
-        """Side states swept at two points, then the slowest over the grid, then the quiet toggles."""
+        """Side states swept at two points, then the slowest over the grid, then the quiet toggles. A grouped
+        slice sweeps only its grouped states, so each of its inputs also walks through every side state for its
+        capacitance."""
         sweeps = [Job(name, *canonical(group.moving, state), self.ends(name))
                   for name in self.cells for group in self.groups(name)
                   if len(group.states) > 1 or self.grouped(name) for state in group.states]
-        self.simulate(sweeps)
+        walks = [(name, pin) for name in self.cells if self.grouped(name) for pin in self.cells[name].inputs]
+
+        # The walks are the longest runs, so they start first
+        with ThreadPoolExecutor(self.workers) as pool:
+            walked = [pool.submit(self.walk, name, pin) for name, pin in walks]
+            self.simulate(sweeps, pool)
+            for (name, pin), future in zip(walks, walked):
+                self.walks.setdefault(name, {})[pin] = future.result()
         self.chosen = {}
         jobs = []
         for name in self.cells:
@@ -214,8 +237,14 @@ class Characterisation:
         return np.mean(tables, axis=0).reshape(len(cell.slews), len(cell.loads))
 
     def capacitances(self, name, pin, load):
-        """Charge over swing of the pin's own source at the fastest slew and the given load, by edge."""
+        """Charge over swing of the pin's own source at the fastest slew and the given load, by edge. A walked
+        pin takes its walk at the lightest load."""
         found = {"rise": [], "fall": []}
+        if pin in self.walks.get(name, {}) and load == self.cells[name].loads[0]:
+            for edges in self.walks[name][pin].values():
+                found["rise"].append(edges["rise"])
+                found["fall"].append(edges["fall"])
+            return found
         point = run.Point(self.cells[name].slews[0], load)
         for (cell, moving, _, at), result in self.results.items():
             if cell == name and pin in moving and at == point:
@@ -446,4 +475,33 @@ def stored(path):
         raise MeasureError(f"{path} holds a garbled record") from None
     if not found:
         raise MeasureError(f"{path} holds no point")
+    return found
+
+
+def save_walks(work, path):
+    """Every walked pin's charge over swing by side state, for the input load test."""
+    records = [{"cell": name, "pin": pin, "state": [list(item) for item in state], "rise": edges["rise"],
+                "fall": edges["fall"]}
+               for name, pins in work.walks.items() for pin, found in pins.items() for state, edges in found.items()]
+    Path(path).write_text(json.dumps(records) + "\n")
+
+
+def stored_walks(path):
+    """The walks that save_walks wrote: {cell: {pin: {state: {"rise": F, "fall": F}}}}."""
+    try:
+        records = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}; run make first") from None
+    except json.JSONDecodeError:
+        raise MeasureError(f"{path} is garbled") from None
+    found = {}
+    try:
+        for record in records:
+            state = tuple((pin, int(level)) for pin, level in record["state"])
+            edges = {edge: float(record[edge]) for edge in ("rise", "fall")}
+            found.setdefault(record["cell"], {}).setdefault(record["pin"], {})[state] = edges
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise MeasureError(f"{path} holds a garbled record") from None
+    if not found:
+        raise MeasureError(f"{path} holds no walk")
     return found

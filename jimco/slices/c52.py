@@ -4,7 +4,7 @@ import sys
 from types import SimpleNamespace
 
 from jimco import slice as frame
-from jimco.cells import mux2, xor2, xorxnor2
+from jimco.cells import inv, mux2, xor2, xorxnor2, xorxnor2_2
 
 NAME = "jimco_c52_slice"
 PORTS = "x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB"
@@ -25,8 +25,7 @@ LIBERTY = {
 # nets that feed each arc's paths and writes one arc from each input to each output.
 GROUPED_ARCS = True
 
-# The tree's cells are named by their X net; BN and FN are left open. cin1 and cin2 come in on the
-# left, so the cells that take them sit at the left end, and the cout muxes at the right.
+# The tree's cells are named by their X net; BN and FN are left open.
 CONNECTIONS = {
     "F": (xorxnor2, {"A": "x5", "B": "cin1", "X": "F", "XN": None}),
     "sum": (xor2, {"A": "G", "B": "cin2", "Y": "sum"}),
@@ -38,7 +37,17 @@ CONNECTIONS = {
     "B": (xorxnor2, {"A": "x3", "B": "x4", "X": "B", "XN": None}),
     "cout1": (mux2, {"D0": "x1", "D1": "x3", "S": "A", "SN": "AN", "Y": "cout1"}),
 }
-DRAWN_ORDER = ("F", "sum", "carry", "G", "C", "cout2", "A", "B", "cout1")
+
+# The first drawing's order, which the sizing study keeps as its order "drawn". cin1 and cin2 come in on the
+# left, so the cells that take them sit at the left end, and the cout muxes at the right.
+FIRST_ORDER = ("F", "sum", "carry", "G", "C", "cout2", "A", "B", "cout1")
+
+# The drawn slice is the point that the second sizing study chose: the smallest inverter in front of every pass
+# input, the tree's cells next to the cells they drive, and A, B, C and F restored
+ORDER = ("sum", "carry", "G", "stage_x5", "stage_cin1", "F", "cout2", "C", "stage_x3", "stage_x4", "B",
+         "stage_x1", "stage_x2", "A", "cout1")
+STAGES = {pin: inv.INV_0 for pin in ("x1", "x2", "x3", "x4", "x5", "cin1")}
+RESTORED = ("A", "B", "C", "F")
 
 # Routing column of each cell pin's Via1, from the cell's left edge
 PIN_COLUMNS = {xorxnor2.NAME: {"X": 0, "B": 2, "A": 3, "XN": 4}, xor2.NAME: {"A": 1, "B": 2, "Y": 4},
@@ -69,10 +78,13 @@ def pin_columns(module):
     return getattr(module, "COLUMNS", None) or PIN_COLUMNS[module.NAME]
 
 
-def arranged(name, order, stages=None):
+def arranged(name, order, stages=None, restored=()):
     """A slice module of the (5:2) cells in the given order. stages maps a slice input to the inverter that
-    drives its XOR-XNOR pins; the muxes keep their data pins on the slice input."""
+    drives its XOR-XNOR pins; the muxes keep their data pins on the slice input. The XOR-XNOR cells named in
+    restored are the restored cell."""
     stages = dict(stages or {})
+    if set(restored) - {cell for cell, (module, _) in CONNECTIONS.items() if module is xorxnor2}:
+        raise ValueError(f"{name}: only XOR-XNOR cells can be restored, not {', '.join(sorted(restored))}")
     for pair in STAGE_PAIRS:
         if len(set(pair) & set(stages)) == 1:
             raise ValueError(f"{name}: the inputs {' and '.join(pair)} take input stages together or not at all")
@@ -88,6 +100,7 @@ def arranged(name, order, stages=None):
             module, nets = CONNECTIONS[cell]
             if module is xorxnor2:
                 nets = {pin: inverted(net) if net in stages else net for pin, net in nets.items()}
+                module = xorxnor2_2 if cell in restored else module
             cells.append((cell, module, nets))
         else:
             pin = cell.removeprefix("stage_")
@@ -114,7 +127,8 @@ def arranged(name, order, stages=None):
     return module
 
 
-DRAWN = arranged(NAME, DRAWN_ORDER)
+FIRST = arranged(NAME, FIRST_ORDER)
+DRAWN = arranged(NAME, ORDER, STAGES, RESTORED)
 CELLS, ACCESS, EDGES, STRAPS = DRAWN.CELLS, DRAWN.ACCESS, DRAWN.EDGES, DRAWN.STRAPS
 
 

@@ -54,7 +54,7 @@ tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their o
 | Slice | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
 | jimco_fa_slice | S = A ^ B ^ CI, CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS SUB | 11.04 by 5.04 | 30 |
-| jimco_c52_slice | (5:2) compressor: sum, carry, cout1, cout2 of x1 to x5, cin1 and cin2 | x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB | 34.08 by 5.04 | 90 |
+| jimco_c52_slice | (5:2) compressor: sum, carry, cout1, cout2 of x1 to x5, cin1 and cin2 | x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB | 46.56 by 5.04 | 118 |
 
 A slice is a row of the central cells in a frame 5.04 um tall that adds a quiet substrate tap line
 (SUB), a VDD and a VSS strap on Metal4, and the wiring over the cells. The full-adder slice is one
@@ -70,8 +70,16 @@ C = A ^ B, F = x5 ^ cin1, G = C ^ F), one output XOR (sum = G ^ cin2) and three 
 (cout1 = A ? x3 : x1, cout2 = C ? cin1 : x4, carry = G ? cin2 : x5). x1 to x5 are at the top edge,
 sum and carry at the bottom edge, cin1 and cin2 on the left edge and cout1 and cout2 on the right
 edge on Metal3 tracks 2 and 3, so that cout1 and cout2 of bit k abut cin1 and cin2 of bit k+1.
-Every stage is a lone central cell, because the cascade bench and the column study found none that
-needs more drive.
+
+The slice is drawn at the point that the second sizing study chose. Each input that reaches a pass
+device (x1 to x5 and cin1) enters through a jimco_inv_0 inside the slice, and the XOR tree takes the
+inverted inputs, whose XORs are those of the inputs. The muxes take their data from the pins
+themselves, so a pin sees one small gate and mux data gates, whose charge hardly depends on the other
+inputs. cin2 reaches only gates and has no stage. A, B, C and F are jimco_xorxnor2_2, so each link from
+one XOR-XNOR into the next is driven by a restoring pair, and G is jimco_xorxnor2_1. From left to
+right the cells are sum, carry, G, the stages of x5 and cin1, F, cout2, C, the stages of x3 and x4, B,
+the stages of x1 and x2, A and cout1. The first drawing, a row of nine lone central cells 34.08 um
+wide, stays in the generator as the sizing study's order "drawn".
 
 Support slices stand between and beside the (5:2) slices of a column. All but the tie slice hold
 no logic, so they have no Liberty and no arcs. The spacers, tap and decap slices carry the carry
@@ -136,7 +144,11 @@ the path drives, and run one state of each group. Its Liberty has one arc from e
 output without a when, which holds the slowest state at each grid point. An input's charge depends
 on its side state, so its capacitance is the geometric mean of the least and the most charge over
 its runs at the lightest point, the one value within the same factor of both, and its capacitance
-range gives the two ends.
+range gives the two ends. Because the arcs run only one state of each group, every input of the (5:2)
+slice also walks through all 64 of its side states in one transient at the lightest point, and its
+capacitance comes from that walk, which build/characterise/CORNER/charge.json keeps.
+tests/test_input_charge.py holds every state of every input at both corners within 1.3 of the written
+capacitance.
 
 ngspice's truncation error sets the time step, with trtol=1 in place of its default of 7, so that
 the step stays short through the edges and may grow where the circuit is quiet. Each grid point has
@@ -165,7 +177,7 @@ signoff runs them on the extracted netlists at both corners.
 |---|---|---|
 | benches/select_overlap.sp | the multiplexer's Y while an XOR-XNOR swaps its selects | written by hand |
 | benches/xorxnor_input_load.sp | the load that an input drives through the pass devices | written by hand |
-| benches/xorxnor_cascade.sp | the slice's XOR tree with cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
+| benches/xorxnor_cascade.sp | the slice's XOR tree with the drawn slice's cells and input stages, cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
 | c52_vs_kit | a 4-bit column of the extracted jimco_c52_slice with carries joined by name, and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of each, and the vectors in which ours is not quieter than the kit's | `python -m jimco.benches.column`, run by signoff |
 | slice walk | each slice and the same function of kit cells on a fixed walk of input transitions, for the slice datasheets | `python -m jimco.benches.slice_walk`, run by `python -m jimco datasheet` |
 
@@ -227,7 +239,9 @@ pair and a weak feedback pair. It is right at both corners and in every mismatch
 spread by at most 1.24 and its heaviest load is 0.46 of its limit, but its worst delay is 2.24 times the
 kit column's and its energy 1.26 times, and it still misses the noise rows in 30 transitions over both
 corners. Stages of jimco_inv_1 and larger miss in nearly every transition. A stage on x5 and cin1 alone
-leaves x2 spreading by 1.77 or more. The drawn slice stays as it is until the chosen point is drawn.
+leaves x2 spreading by 1.77 or more. The drawn slice is that point (see Slices). Its restored cells are
+drawn as jimco_xorxnor2_2, which is wider than the study's stand-in, so its order is 46.56 um wide and
+its wires differ from the study's extraction of the order ends.
 
 ## Use
 

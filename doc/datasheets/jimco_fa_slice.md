@@ -7,16 +7,18 @@ The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco
 
 ## Ports
 
-| Pin | Direction | Edge | Capacitance, typical (fF) | Description |
-|---|---|---|---|---|
-| A | input | top | 20.86 | addend |
-| B | input | top | 15.45 | addend |
-| CI | input | left | 7.93 | carry in |
-| S | output | bottom |  | sum |
-| CO | output | right |  | carry out |
-| VDD | supply | | | power |
-| VSS | supply | | | ground |
-| SUB | supply | | | NMOS body and the quiet tap line |
+| Pin | Direction | Edge | Capacitance, typical (fF) | Capacitance, slow (fF) | Description |
+|---|---|---|---|---|---|
+| A | input | top | 20.86 | 20.50 | addend |
+| B | input | top | 15.45 | 14.98 | addend |
+| CI | input | left | 7.93 | 7.68 | carry in |
+| S | output | bottom |  |  | sum |
+| CO | output | right |  |  | carry out |
+| VDD | supply | | | | power |
+| VSS | supply | | | | ground |
+| SUB | supply | | | | NMOS body and the quiet tap line |
+
+An input's capacitance is the geometric mean of its least and most charge over swing over all of its side states, at 18.6 ps and 1 fF on every output.
 
 SUB carries the NMOS body on a tap line of its own, apart from VSS, so that the body stays quiet while the cells switch. It must be tied to 0 V.
 
