@@ -260,10 +260,11 @@ The sign-off compares the committed views with the ones just built.
 flow/block is an OpenROAD-flow-scripts design on ihp-sg13g2 that proves the row cells route beside
 kit cells. Five 2-bit operands are registered in sg13g2_dfrbp_1, reduced by a two-bit (5:2)
 compressor of our row cells instantiated by name as in golden.slice_table, and added into a
-registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. x1 to x4 of each bit
-reach the first two XOR-XNOR cells through inverters, jimco_inv_0 and _1 in bit 0 and jimco_inv_2
-and _4 in bit 1, as the slice's input stage will: an XOR of two inverted inputs is the XOR of the
-inputs. The adder is synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
+registered 4-bit result, in which cout1 and cout2 of bit 1 carry weight 4. Each bit is built as the
+drawn slice is: a jimco_inv_0 stage on each of x1 to x5 and cin1, jimco_xorxnor2_2 for A, B, C and F
+and jimco_xorxnor2_1 for G, with the muxes on the operands themselves. cout1 and cout2 of bit 1 reach
+the adder through pairs of jimco_inv_1, _2 and _4, so that every row cell is placed. The adder is
+synthesised from kit cells. flow/block_kit is the same block written behaviourally and built from
 kit cells alone, without our Liberty or LEF.
 
 | File | What it sets up |
@@ -278,7 +279,10 @@ kit cells alone, without our Liberty or LEF.
 signoff's routed check takes build/block's 6_final.odb and 6_final.gds. tests/test_block.py
 simulates both final netlists with our Verilog and the kit's over all 1024 operand sets against
 the integer sum, and counts their masters. `make block-report` writes doc/results/block.md with
-the area, worst path stage by stage and power of both blocks. The flow's own `make lvs` fails as
+the area, worst path stage by stage and power of both blocks, and the load of every link from one
+XOR-XNOR into another. tests/test_link_loads.py holds each such load, the upper ends of the driven
+pins' capacitance ranges in our Liberty plus the net's wire in the routed SPEF, within the driver's
+max_capacitance, and against OpenSTA's own figure for the same net. The flow's own `make lvs` fails as
 installed and is not used. In this block SUB does not exist apart from VSS, because the kit cells
 and our row cells tap the substrate to VSS.
 
