@@ -1,4 +1,4 @@
-<!-- Written by python -m jimco.block_report (make block-report) at commit 69d47c8 with uncommitted changes; do not edit. -->
+<!-- Written by python -m jimco.block_report (make block-report) at commit cf7340d; do not edit. -->
 # Routed compressor block
 
 The block registers five 2-bit operands, reduces them with a two-bit (5:2) compressor and registers the 4-bit sum. In flow/block the compressor is made of our row cells, instantiated by name in its Verilog, and the adder behind it is synthesised from kit cells. flow/block_kit is the same block written behaviourally and synthesised from kit cells alone, without our Liberty or LEF. Both go through OpenROAD-flow-scripts on ihp-sg13g2 with the same die (76.8 by 76.44 um), tracks, power grid and 4 ns clock. Every flop is sg13g2_dfrbp_1.
