@@ -628,9 +628,10 @@ review of the plan changed then added P4.
      - The study walks every input through its 64 side states at both
        corners for every point (jimco/benches/charge.py;
        tests/test_charge.py compares x1's walk with the characteriser's
-       charges at typ). The drawn slice spreads 6.56 and no point reaches
-       1.6. The test on the extracted slice and the block's list wait for
-       the drawn, sized slice (``plan:miss:block_max_capacitance``).
+       charges at typ). The first slice spread 6.56. The sized slice is
+       held to 1.3 of its written values by tests/test_input_charge.py, and
+       no output of the routed block is loaded past its max_capacitance
+       (doc/results/block.md).
    * - P1
      - An unrestored XOR-XNOR that feeds another carries at least that
        cell's max_capacitance plus its own charge, which a physical-charge
@@ -643,9 +644,11 @@ review of the plan changed then added P4.
        the Liberty range within 3% and a load to the sum of its pins' upper
        ends and its wire on a small case. In the study the drawn slice loads
        A with 46.7 fF against 23.4 fF, and every point that restores A, B, C
-       and F stays within 0.54 of its limits. The test that reads the
-       written Liberty for each link of the block waits for the sized cells
-       (``plan:test:link_loads``).
+       and F stays within 0.54 of its limits. tests/test_link_loads.py
+       reads the written Liberty and the routed SPEF for each XOR-XNOR link
+       of the block, holds every load within its driver's max_capacitance
+       and compares it with OpenSTA's for the same net. With the sized
+       cells the heaviest link, C, carries 41.7 fF against 300 fF.
    * - P2
      - One value lies within 1.35 of both ends of a spread only near their
        geometric mean, and the median can sit at one end.
@@ -653,11 +656,11 @@ review of the plan changed then added P4.
      - Slice inputs carry the geometric mean of their least and most charge;
        the spread is held to 1.6.
      - tests/test_characterise.py checks the choice on a skewed set in both
-       orders. With the drawn slice's spread of 6.4, x1's typical
-       capacitance of 29.15 fF is above the 11.97 to 20.86 fF of signoff's
-       states, so the arcs item is on the pending list until the slice is
-       sized. The test of every state against the written value waits for
-       the sized slice (``plan:test:input_charge``).
+       orders. tests/test_input_charge.py holds every side state of every
+       input of the sized slice within 1.3 of the written capacitance at
+       typ and slow, and signoff's capacitance items of the slice pass
+       (x1 is written 7.31 fF at typ, where signoff's states draw 7.50 to
+       7.63 fF).
    * - N6
      - cin1 of bit 0 enters F's pass devices, so a column whose bit 0 takes
        its carries from outside needs a strong driver there, or F latches as

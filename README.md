@@ -308,24 +308,25 @@ lines are the plan's.
 
 | Step | Line (CPU-minutes) | 8 cores, wall | 8 cores, CPU-minutes |
 |---|---|---|---|
-| install, draw, views and extract | 3 | 19 s | 0.4 |
-| characterise, 2 corners (1860 and 1859 transients) | 75 | 667 s | 80.7 |
-| datasheets (slice walks, drive sweeps and decap runs) | 30 | 317 s | 35.8 |
-| block flows | 5 | 146 s | 3.4 |
-| pytest | 60 | 1333 s | 90.7 |
-| signoff (logic 284 s, arcs 578 s, spec 617 s and faults 154 s of its wall time) | 65 | 771 s | 49.1 |
-| whole run | 238 | 2484 s | 260.1 |
+| install, draw, views and extract | 3 | 25 s | 0.7 |
+| characterise, 2 corners (2213 and 2350 transients) | 75 | 1245 s | 149.8 |
+| datasheets (slice walks, drive sweeps and decap runs) | 30 | 388 s | 39.0 |
+| block flows | 5 | 120 s | 2.7 |
+| pytest | 60 | 1590 s | 113.0 |
+| signoff (logic 471 s, arcs 715 s, spec 754 s and faults 401 s of its wall time) | 65 | 1156 s | 63.7 |
+| whole run | 238 | 3368 s | 368.8 |
 
-These come from .ci/run on a clean clone of commit 5ef30e8 on 8 cores with nothing else running,
-which was green in 41 minutes. pytest and the sign-off run side by side, so their wall times
-overlap. The largest item is pytest's fixture of 62 cascade runs (886 s of its wall time), the
+These come from .ci/run on a clean clone of commit 6fe0a9f on 8 cores with nothing else running,
+which was green in 56 minutes. pytest and the sign-off run side by side, so their wall times
+overlap. The largest item is pytest's fixture of 62 cascade runs (1163 s of its wall time), the
 skewed sections' 30 mismatch samples each at ss and sf and the nominal bench at fs and typ, which
-keep the characteriser's tolerances: with ngspice's own, 12 and 14 of the 30 ss samples came out
-late instead of 11, at a 50 ps and a 200 ps largest step. The next are the characterisation of jimco_c52_slice (879 and 925 transients) and
-the slice walks of the datasheets. The same work varies by about 20% in CPU time with the machine's
-load: the characterisation took 68.1 CPU-minutes in a working copy before the CI run. The 8-core run
-is within its 45 minutes, while the characterisation, datasheet, pytest and total lines are missed
-and listed in signoff/pending.
+keep the characteriser's tolerances. The next is the characterisation of jimco_c52_slice (840 and
+1024 transients, and at each corner a charge walk of each of its seven inputs through its 64 side
+states, which take about 3 CPU-minutes each). The sized slice and its walks doubled the
+characterisation, which took 73.8 CPU-minutes with the first slice in .ci/run at d426a24. The same work varies by
+about 20% in CPU time with the machine's load. The 8-core run is within CI's 60 minutes but past
+the plan's 45, and the characterisation, datasheet, pytest and total lines are missed. All are
+listed in signoff/pending.
 
 On two cores (`taskset -c 0,1`), .ci/run on a clean clone of commit bce655e, which adds the inverter
 cells, was green in 147 minutes, past the 110, and is listed too. The sizing study ran on the other
