@@ -2,16 +2,21 @@
 * Schematic written by hand. The slice's cells have no ptap1 of their own, so every NMOS body is on SUB.
 .SUBCKT jimco_fa_slice A B CI S CO VDD VSS SUB
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B SUB:B
-* propagate: jimco_xorxnor2_1, P = A ^ B, PN = !(A ^ B)
-MP1 P A B VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
-MP2 P B A VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
-MN3 P A ps SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN4 ps B VSS SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+* input stages: jimco_inv_1 on B and A
+MN16 Bb B VSS SUB sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP16 Bb B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN17 Ab A VSS SUB sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP17 Ab A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* propagate: jimco_xorxnor2_1 on the inverted pins, P = Ab ^ Bb = A ^ B, PN = !(A ^ B)
+MP1 P Ab Bb VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
+MP2 P Bb Ab VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
+MN3 P Ab ps SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MN4 ps Bb VSS SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MN5 P PN VSS SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN1 PN A B SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN2 PN B A SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP3 PN A pns VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
-MP4 pns B VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
+MN1 PN Ab Bb SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MN2 PN Bb Ab SUB sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MP3 PN Ab pns VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
+MP4 pns Bb VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1
 MP5 PN P VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1
 * sum: jimco_xor2_1, S = P ^ CI
 MP6 st CI VDD VDD sg13_lv_pmos w=0.82u l=0.13u ng=1 m=1

@@ -766,8 +766,8 @@ the order of the work items and S5 on the input stage's own charge.
        characterisation of the whole library at a 5 ps step, run once
        outside CI, agreed with the rules' Liberty within 1 ps at every
        delay and transition entry but two: the full adder's CO rise from A
-       at 1263 ps and 1 fF at the slow corner (2.3 ps,
-       ``plan:miss:step_carry_ramp``, a listed case in tests/test_step.py)
+       at 1263 ps and 1 fF at the slow corner (2.3 ps, on the full adder
+       without input stages; tests/test_step.py holds that arc)
        and one entry of cout1 from x3 whose slowest side state differed
        between the two runs. The truncation error already held the step
        below the old maximum through the edges, so the rules save time
@@ -837,3 +837,9 @@ the order of the work items and S5 on the input stage's own charge.
        tries the stage on x5 and cin1 alone as well as on all six inputs.
      - The figures table of the study's report; c52_vs_kit on the redrawn
        slice.
+   * - T1
+     - A and B of jimco_fa_slice charged P through the pass devices, so
+       OpenSTA was up to 10% early where kit buffers held the other pin.
+     - low
+     - A jimco_inv_1 on each pin.
+     - tests/test_held_path.py

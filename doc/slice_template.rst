@@ -110,8 +110,9 @@ The first values of the plan hold except where the drawn cells or the kit's rule
    * - The bit pitch of the (5:2) slice is 34.08 um.
      - Five XOR-XNOR cells of 3.84 um, one output XOR of 3.36 um and three multiplexers of
        3.84 um, with no frame width. The plan's estimate was about 34.6 um.
-   * - The bit pitch of the full-adder slice is 11.04 um.
-     - One XOR-XNOR, one output XOR and one multiplexer. This equals the plan's first estimate.
+   * - The bit pitch of the full-adder slice is 13.92 um.
+     - Two jimco_inv_1 input stages of 1.44 um, one XOR-XNOR, one output XOR and one
+       multiplexer. The plan's first estimate, 11.04 um, had no input stages.
 
 At 34.08 by 5.04 um the (5:2) slice takes 171.8 um2, against 141.5 um2 for the kit's cells alone
 of the same function, so the stretch row area_vs_kit cannot be met by this template.

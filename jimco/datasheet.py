@@ -52,10 +52,11 @@ SLICE_PINS = {
 }
 SUPPLY_PINS = {"VDD": "power", "VSS": "ground", "SUB": "NMOS body and the quiet tap line"}
 SLICE_TEXT = {
-    "jimco_fa_slice": "The slice contains a jimco_xorxnor2_1 (P = A ^ B and its complement PN), a jimco_xor2_1 "
-                      "(S = P ^ CI) and a jimco_mux2_1 (CO = P ? CI : A), routed over the cells as one block. "
-                      "A and B reach P and PN through the XOR-XNOR's pass devices and charge the routing and gates "
-                      "on them, so their capacitance is several times CI's.",
+    "jimco_fa_slice": "The slice contains a jimco_inv_1 on A and on B, a jimco_xorxnor2_1 on their outputs "
+                      "(P = A ^ B and its complement PN), a jimco_xor2_1 (S = P ^ CI) and a jimco_mux2_1 "
+                      "(CO = P ? CI : A), routed over the cells as one block. The inverters drive the XOR-XNOR's "
+                      "pass devices, so every pin sees only gates, and the multiplexer takes its data from A "
+                      "itself.",
     "jimco_c52_slice": "The slice contains five XOR-XNOR cells for the XOR tree (A = x1 ^ x2, B = x3 ^ x4, "
                        "C = A ^ B, F = x5 ^ cin1 and G = C ^ F), a jimco_xor2_1 (sum = G ^ cin2) and three "
                        "jimco_mux2_1 (cout1 = A ? x3 : x1, cout2 = C ? cin1 : x4 and carry = G ? cin2 : x5), routed "

@@ -21,9 +21,9 @@ def arc(module, pin, output):
     return next(found for found in cones.arcs(module) if (found.pin, found.output) == (pin, output))
 
 
-def test_full_adder_groups_by_the_other_input_and_the_carry():
+def test_full_adder_groups_by_the_other_inputs_stage_and_the_carry():
     found = arc(fa, "A", "S")
-    assert found.keys == ("B", "CI")
+    assert found.keys == ("Bb", "CI")
     assert sorted(key for key, _ in found.groups) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     assert arc(fa, "CI", "S").keys == ("P",)
 

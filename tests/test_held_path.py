@@ -6,13 +6,9 @@ from jimco.benches import held_path
 from jimco.benches.held_path import CASES, PathError
 from jimco.characterise import spice
 
-
 ROOT = Path(__file__).parents[1]
 CORNERS = tuple(spice.corners())
 PATHS = [(case.pin, case.edge, output) for case in CASES for output in held_path.output_edges(case)]
-
-# OpenSTA is early where B or A sags while it charges P through the pass devices (plan:miss:held_pass_inputs)
-EARLY = {(corner, ("A", "fall", "S")) for corner in CORNERS} | {(corner, ("B", "fall", "S")) for corner in CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +18,8 @@ def compared(tmp_path_factory):
             for corner in CORNERS}
 
 
-@pytest.mark.parametrize("corner, path", [
-    pytest.param(corner, path, marks=pytest.mark.xfail(strict=True, reason="plan:miss:held_pass_inputs"))
-    if (corner, path) in EARLY else (corner, path) for corner in CORNERS for path in PATHS],
-    ids=lambda value: value if isinstance(value, str) else "_".join(value))
+@pytest.mark.parametrize("corner, path", [(corner, path) for corner in CORNERS for path in PATHS],
+                         ids=lambda value: value if isinstance(value, str) else "_".join(value))
 def test_timing_analysis_is_not_early_on_a_path_whose_side_inputs_buffers_hold(compared, corner, path):
     analysis, simulated, shares = compared[corner]
     assert shares[path] <= held_path.EARLY_LIMIT, \
@@ -87,3 +81,9 @@ def test_a_missing_section_fails():
 def test_a_garbled_report_fails():
     with pytest.raises(PathError):
         held_path.arrivals("sta: segmentation fault\n")
+
+
+def test_a_kit_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(PathError, match="PDK_ROOT"):
+        held_path.sta_script(CORNERS[0], ROOT / "lib" / f"jimco_{CORNERS[0]}.lib")

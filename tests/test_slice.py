@@ -5,7 +5,7 @@ from jimco.cells import inv, mux2, xor2, xorxnor2, xorxnor2_2
 from jimco.drawing import Box, DrawingError
 from jimco.slices import c52, fa
 
-CELL_WIDTHS = {module.NAME: module.SITES * 480 for module in (xorxnor2, mux2, xor2)}
+CELL_WIDTHS = {module.NAME: module.SITES * 480 for module in (xorxnor2, mux2, xor2, inv.INV_1)}
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +37,7 @@ def test_nwell_runs_from_2p64_to_5p01(drawn):
 
 
 def test_fa_pitch_is_the_sum_of_its_cells(drawn):
-    assert drawn.width == sum(CELL_WIDTHS[module.NAME] for _, module, _ in fa.CELLS) == 11040
+    assert drawn.width == sum(CELL_WIDTHS[module.NAME] for _, module, _ in fa.CELLS) == 13920
 
 
 def test_c52_pitch_from_the_drawn_cells():
@@ -87,18 +87,18 @@ def test_routed_metal_keeps_its_space(drawn):
 
 
 def test_access_off_the_pin_fails():
-    with pytest.raises(DrawingError, match="propagate.A has no Metal1 on column 12"):
-        frame.access(placed(), "propagate", "A", 12)
+    with pytest.raises(DrawingError, match="propagate.A has no Metal1 on column 20"):
+        frame.access(placed(), "propagate", "A", 20)
 
 
 def test_access_next_to_another_net_fails():
     # Column 1 of the XOR-XNOR puts a Via1 on X right beside the cell's own Via1 of the X jumper
-    with pytest.raises(DrawingError, match="propagate.X has no Metal1 on column 1"):
-        frame.access(placed(), "propagate", "X", 1)
+    with pytest.raises(DrawingError, match="propagate.X has no Metal1 on column 7"):
+        frame.access(placed(), "propagate", "X", 7)
 
 
 def test_access_picks_the_stretch_of_a_stub():
-    pin = frame.access(placed(), "carry", "Y", 22)
+    pin = frame.access(placed(), "carry", "Y", 28)
     assert pin.endcap == "y" and pin.y0 < pin.y1
 
 

@@ -432,7 +432,7 @@ SLOW_LESS = 0.001
 def fa_liberty(slower_first, slow=False):
     capacitances = [value - SLOW_LESS * slow for value in (0.0301, 0.0237, 0.0088)]
     return slice_liberty(FA, ("A", "B", "CI"), {"S": ("A", "B", "CI"), "CO": ("A", "B", "CI")}, slower_first,
-                         capacitances, 55.6416)
+                         capacitances, 70.1568)
 
 
 C52_ARCS = {"sum": golden.CELLS[C52].inputs, "carry": golden.CELLS[C52].inputs, "cout1": ("x1", "x2", "x3"),
@@ -460,8 +460,8 @@ def test_the_full_adder_datasheet_shows_the_slowest_arc_at_its_grid_points_in_ei
         assert "| CI | input | left | 8.80 | 7.80 | carry in |" in text
         assert "| SUB | supply | | | | NMOS body and the quiet tap line |" in text
 
-        # 11.04 um by 5.04 um is 55.642 um2, and 2 x 14.5152 + 18.144 = 47.174 um2 over a 3.78 um row is 12.48 um
-        assert "| jimco_fa_slice | 11.04 | 5.04 | 55.642 |" in text
+        # 13.92 um by 5.04 um is 70.157 um2, and 2 x 14.5152 + 18.144 = 47.174 um2 over a 3.78 um row is 12.48 um
+        assert "| jimco_fa_slice | 13.92 | 5.04 | 70.157 |" in text
         assert "| 2 x sg13g2_xor2_1 + sg13g2_mux2_1 | 12.48 | 3.78 | 47.174 |" in text
         assert "| slow_1p08V_125C | kit cells | 273 | 111->100 | 248 | 132 | 55.7 | 448 | 111->000 |" in text
         assert "S = A ^ B ^ CI and CO = (A & B) | (A & CI) | (B & CI)." in text

@@ -112,15 +112,8 @@ def test_the_rule_holds_at_the_ends_of_the_grid(corner, arc, tmp_path):
                                         f"energy {energy:.2%}")
 
 
-# Listed miss: with B low and CI high, A drives both the carry multiplexer's data (D0) and, through P, its select,
-# and at the slow corner and a 1263 ps slew CO's rise converges slowly with the step. At 1 fF the rule's 20 ps puts
-# it 2.3 ps early against a 5 ps step (2.7 ps against 1 ps); 10 ps is still 1.5 ps off.
-CARRY_RAMP = pytest.mark.xfail(strict=True, reason="listed miss plan:miss:step_carry_ramp: the rule's step puts the "
-                               "full adder's CO rise from A, with B low and CI high, 2.3 ps early at 1263 ps and 1 fF "
-                               "at the slow corner against a 5 ps step")
-
-
-@CARRY_RAMP
+# With B low and CI high, a slow ramp on A moves both the carry multiplexer's data (D0) and, through A's stage and P,
+# its select.
 def test_the_rule_holds_where_a_slow_ramp_moves_the_carry_select_and_data(tmp_path):
     netlist = ROOT / "build" / "extracted" / f"{fa.NAME}.spice"
     if not netlist.exists():

@@ -15,10 +15,10 @@ from jimco.slices import fa
 
 ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 BUFFER = "sg13g2_buf_1"
 
-# The path of the arcs: a 100 ps ramp into the buffer that drives the moving pin, 5 fF after S's buffer
+# The path of the arcs: a 100 ps ramp into the buffer that drives the moving pin, 5 fF after S's buffer. OpenSTA
+# takes the ramp as its 20% to 80% transition, 60 ps.
 RAMP = 100e-12
 S_LOAD = 5e-15
 
@@ -75,8 +75,14 @@ def netlist():
     return "\n".join(lines + ["endmodule"]) + "\n"
 
 
+def kit_liberty(corner):
+    if "PDK_ROOT" not in os.environ:
+        raise PathError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner}.lib"
+
+
 def sta_script(corner, liberty):
-    script = [f"read_liberty {KIT_LIBERTY / f'sg13g2_stdcell_{corner}.lib'}", f"read_liberty {liberty}",
+    script = [f"read_liberty {kit_liberty(corner)}", f"read_liberty {Path(liberty).resolve()}",
               "read_verilog held_path.v", "link_design held_path",
               "create_clock -name virtual -period 20",
               "set_input_delay 0 -clock virtual [all_inputs]",

@@ -53,16 +53,20 @@ tracks. The multiplexer's inputs have Metal1 stubs on routing columns of their o
 
 | Slice | Function | Ports | Size (um) | Transistors |
 |---|---|---|---|---|
-| jimco_fa_slice | S = A ^ B ^ CI, CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS SUB | 11.04 by 5.04 | 30 |
+| jimco_fa_slice | S = A ^ B ^ CI, CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS SUB | 13.92 by 5.04 | 34 |
 | jimco_c52_slice | (5:2) compressor: sum, carry, cout1, cout2 of x1 to x5, cin1 and cin2 | x1 x2 x3 x4 x5 cin1 cin2 sum carry cout1 cout2 VDD VSS SUB | 46.56 by 5.04 | 118 |
 
 A slice is a row of the central cells in a frame 5.04 um tall that adds a quiet substrate tap line
 (SUB), a VDD and a VSS strap on Metal4, and the wiring over the cells. The full-adder slice is one
-XOR-XNOR (P, PN = A ^ B), one output XOR (S = P ^ CI) and one multiplexer (CO = P ? CI : A). CI
-enters on the left edge and CO leaves on the right edge, both on Metal3 track 2, so full-adder
-slices abut into a ripple-carry adder. A and B are at the top edge and S at the bottom edge, on
-Metal2. Inside a slice the cells have no ptap1 strip of their own and every NMOS body is on SUB, a
-port apart from VSS. doc/slice_template.rst gives every number of the frame.
+XOR-XNOR (P, PN = A ^ B), one output XOR (S = P ^ CI) and one multiplexer (CO = P ? CI : A). A and B
+enter through a jimco_inv_1 each, and the XOR-XNOR takes the inverted pins, whose XOR is that of the
+pins. The charge of P and PN therefore comes from inside the slice, not from the cell that holds the
+other pin, so the Liberty, taken with ideal sources on the side inputs, also holds where cells drive
+them. The multiplexer takes A itself. CI enters on the left edge and CO leaves on the right edge,
+both on Metal3 track 2, so full-adder slices abut into a ripple-carry adder. A and B are at the top
+edge and S at the bottom edge, on Metal2. Inside a slice the cells have no ptap1 strip of their own
+and every NMOS body is on SUB, a port apart from VSS. doc/slice_template.rst gives every number of
+the frame.
 
 The (5:2) slice follows the second architecture of the Gu and Chang paper, whose critical path is
 four XOR delays and one multiplexer delay. It holds five XOR-XNOR cells (A = x1 ^ x2, B = x3 ^ x4,
@@ -180,6 +184,7 @@ signoff runs them on the extracted netlists at both corners.
 | benches/xorxnor_cascade.sp | the slice's XOR tree with the drawn slice's cells and input stages, cin1 from a multiplexer and every load of the slice, on a walk that flips each stage both ways; it prints wrong and late levels and the slowest stage | `python -m jimco.benches.cascade deck` |
 | c52_vs_kit | a 4-bit column of the extracted jimco_c52_slice with carries joined by name, and the same column of sg13g2_xor2_1 and sg13g2_mux2_1, on the same random vectors from one measured supply; it prints wrong and late vectors, delay by the paper's method, peak and RMS supply current and energy of each, and the vectors in which ours is not quieter than the kit's | `python -m jimco.benches.column`, run by signoff |
 | slice walk | each slice and the same function of kit cells on a fixed walk of input transitions, for the slice datasheets | `python -m jimco.benches.slice_walk`, run by `python -m jimco datasheet` |
+| held path | jimco_fa_slice with a sg13g2_buf_1 on every input and output, one input ramped and the others held, in OpenSTA on our Liberty against ngspice on the extracted netlists, at both corners; OpenSTA may be at most 5% earlier | `python -m jimco.benches.held_path`, run by tests/test_held_path.py |
 
 The slice column is the product, so its figures are the unprefixed ones that the locked
 specification rows read. `make study N=4 VECTORS=1024` runs it on 1024 vectors at both corners beside
