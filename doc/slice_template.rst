@@ -9,9 +9,10 @@ slice is a short table of cells, connections, access columns, edge pins and stra
 (jimco/slices/fa.py and jimco/slices/c52.py).
 
 Inside a slice the cells are drawn without their ptap1 strip under VSS. The substrate is tied only
-by the tap line, which carries no switching current, and the slice schematic puts every NMOS body
-on SUB. SUB is a port of its own in every slice, so cell LVS proves that no NMOS source and no VSS
-rail touches it. In a block, SUB joins the VSS net.
+by the tap line, which carries no supply current, only the displacement current of the NMOS
+junctions while they switch, and the slice schematic puts every NMOS body on SUB. SUB is a port of
+its own in every slice, so cell LVS proves that no NMOS source and no VSS rail touches it. In a
+block, SUB joins the VSS net.
 
 Frame
 -----

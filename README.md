@@ -19,12 +19,13 @@ compressor column for a 16-bit multiply-accumulate datapath.
 | jimco_inv_4 | Y = !A, four fingers of jimco_inv_1's devices | A Y VDD VSS | 2.88 by 3.78 | 8 |
 
 The composite XOR-XNOR gives both outputs from pass devices with a restoring feedback pair, so its
-inputs drive its outputs directly and its input capacitance depends on the output load. Its
-feedback PMOS is narrow and long (0.30 by 0.26 um), so that a passed level that has sagged through
-other XOR-XNOR cells still overturns the pair. Its datasheet states the drive that A and B need. The
-multiplexer is two tri-state inverters on a shared node and an output inverter, so Y holds while
-both selects are low. The output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice
-outputs. Inside a slice every cell is drawn without its ptap1 strip under VSS.
+inputs drive its outputs directly and its input capacitance depends on the output load. Its feedback
+PMOS is narrow and long (0.30 by 0.26 um), so that a passed level that has sagged through other
+XOR-XNOR cells still overturns the pair. Its datasheet states the drive that A and B need. The
+multiplexer is two tri-state inverters on a shared node and an output inverter. With both selects
+low, both PMOS halves are on, so Y is pulled low unless D0 and D1 are both high, when it holds. The
+output XOR is a NOR2 into an AOI21 in static CMOS and drives the slice outputs. Inside a slice every
+cell is drawn without its ptap1 strip under VSS.
 
 jimco_xorxnor2_2 is the same core at smaller sizes with its pass outputs on inner nets Xi and XNi,
 followed by a restoring inverter pair (X = !XNi, XN = !Xi), so the two outputs still move together
