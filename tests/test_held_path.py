@@ -87,3 +87,9 @@ def test_a_kit_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(PathError, match="PDK_ROOT"):
         held_path.sta_script(CORNERS[0], ROOT / "lib" / f"jimco_{CORNERS[0]}.lib")
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(held_path, "EXTRACTED", tmp_path)
+    with pytest.raises(PathError, match="is missing"):
+        held_path.simulation(spice.corners()[CORNERS[0]], tmp_path / "runs")

@@ -16,6 +16,8 @@ from jimco.slices import fa
 ROOT = Path(__file__).parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 BUFFER = "sg13g2_buf_1"
+INPUTS = ("A", "B", "CI")
+OUTPUTS = ("S", "CO")
 
 # The path of the arcs: a 100 ps ramp into the buffer that drives the moving pin, 5 fF after S's buffer. OpenSTA
 # takes the ramp as its 20% to 80% transition, 60 ps.
@@ -62,16 +64,13 @@ def output_edges(case):
 
 def netlist():
     """Verilog of the path: a buffer on every slice input and on each output."""
-    inputs = fa.PORTS.split()[:3]
-    outputs = ("S", "CO")
-    lines = ["module held_path (" + ", ".join([f"{pin.lower()}_in" for pin in inputs] +
-                                           [f"{pin.lower()}_out" for pin in outputs]) + ");",
-             "  input " + ", ".join(f"{pin.lower()}_in" for pin in inputs) + ";",
-             "  output " + ", ".join(f"{pin.lower()}_out" for pin in outputs) + ";",
-             "  wire " + ", ".join(pin.lower() for pin in inputs + list(outputs)) + ";"]
-    lines += [f"  {BUFFER} drive_{pin.lower()} (.A({pin.lower()}_in), .X({pin.lower()}));" for pin in inputs]
-    lines.append(f"  {fa.NAME} adder (" + ", ".join(f".{pin}({pin.lower()})" for pin in inputs + list(outputs)) + ");")
-    lines += [f"  {BUFFER} load_{pin.lower()} (.A({pin.lower()}), .X({pin.lower()}_out));" for pin in outputs]
+    inputs = [f"{pin.lower()}_in" for pin in INPUTS]
+    outputs = [f"{pin.lower()}_out" for pin in OUTPUTS]
+    lines = [f"module held_path ({', '.join(inputs + outputs)});", f"  input {', '.join(inputs)};",
+             f"  output {', '.join(outputs)};", f"  wire {', '.join(pin.lower() for pin in INPUTS + OUTPUTS)};"]
+    lines += [f"  {BUFFER} drive_{pin.lower()} (.A({pin.lower()}_in), .X({pin.lower()}));" for pin in INPUTS]
+    lines.append(f"  {fa.NAME} adder ({', '.join(f'.{pin}({pin.lower()})' for pin in INPUTS + OUTPUTS)});")
+    lines += [f"  {BUFFER} load_{pin.lower()} (.A({pin.lower()}), .X({pin.lower()}_out));" for pin in OUTPUTS]
     return "\n".join(lines + ["endmodule"]) + "\n"
 
 
@@ -139,9 +138,9 @@ def deck(corner, case, netlists):
     lines.append(f"v{case.pin.lower()} {case.pin.lower()}_in 0 pwl(0 {start} {START:.6e} {start} "
                  f"{START + RAMP:.6e} {end})")
     lines += [f"v{pin.lower()} {pin.lower()}_in 0 {level * vdd}" for pin, level in case.held.items()]
-    lines += [f"xdrive_{pin.lower()} {pin.lower()} {pin.lower()}_in vdd vss {BUFFER}" for pin in ("A", "B", "CI")]
+    lines += [f"xdrive_{pin.lower()} {pin.lower()} {pin.lower()}_in vdd vss {BUFFER}" for pin in INPUTS]
     lines.append(f"xadder {' '.join(port.lower() for port in fa.PORTS.split())} {fa.NAME}")
-    lines += [f"xload_{pin} {pin}_out {pin} vdd vss {BUFFER}" for pin in ("s", "co")]
+    lines += [f"xload_{pin.lower()} {pin.lower()}_out {pin.lower()} vdd vss {BUFFER}" for pin in OUTPUTS]
     lines += [f"cs s_out 0 {S_LOAD:.4e}",
               ".control", "set filetype=binary", f"tran 1p {STOP:.6e} 0 10p",
               f"write path.raw v({case.pin.lower()}_in) v(s_out) v(co_out)", "quit", ".endc", ".end"]
