@@ -7,5 +7,5 @@ MN1 VSS VDD VSS SUB sg13_lv_nmos w=0.8u l=1u ng=1 m=1
 MN2 VSS VDD VSS SUB sg13_lv_nmos w=0.8u l=1u ng=1 m=1
 MP1 VDD VSS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 MP2 VDD VSS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
-XC1 VDD VSS cap_cmim w=2.04u l=1.57u
+XC1 VDD VSS cap_cmim w=2.04u l=1.54u
 .ENDS

@@ -91,8 +91,8 @@ MACRO jimco_decap_slice_mim
       RECT 2.76 4.73 3.48 4.93 ;
       RECT 2.975 4.73 3.265 4.93 ;
     LAYER Metal5 ;
-      RECT 0.105 0.105 3.735 3.07 ;
-      RECT 0.575 0.305 0.865 0.505 ;
+      RECT 0.12 0.12 3.72 3.04 ;
+      RECT 0.575 0.32 0.865 0.52 ;
       RECT 1.6 3.28 3.52 3.9 ;
       RECT 2.975 3.285 3.265 3.895 ;
     LAYER TopMetal1 ;

@@ -129,7 +129,7 @@ def test_the_mim_adds_its_area_and_edge_capacitance_from_the_kits_model(tmp_path
     """cap_cmim is cap_carea (1.5 fF/um2 at cap_typ) over its area plus 40 aF/um over its edge, by the kit's
     capacitors_mod.lib; the two slices differ by that and by their extracted wiring on VDD."""
     plain, mim = (extracted(name) for name in ("jimco_decap_slice", "jimco_decap_slice_mim"))
-    width, length = 2.04, 1.57
+    width, length = 2.04, 1.54
     expected = 1.5e-15 * width * length + 40e-18 * 2 * (width + length) + vdd_wiring(mim) - vdd_wiring(plain)
     found = [decap.measure(path, path.stem, 3.84, TYPICAL, tmp_path / path.stem)["capacitance"] for path in (plain, mim)]
     assert (found[1] - found[0]) * 1e15 == pytest.approx(expected * 1e15, rel=0.01)

@@ -209,7 +209,6 @@ def draw_mim(drawing, width, straps):
     Returns the MIM's width and length in nm."""
     via, via_space = RULES.nm("TV1.a"), RULES.nm("TV1.b")
     top_enclosure, metal5_enclosure = RULES.nm("TV1.d"), RULES.nm("TV1.c")
-    metal5_space = RULES.nm("Mn.b")
     top = Box(MIM_INSET, MIM_INSET, width - MIM_INSET, frame.HEIGHT - MIM_INSET)
 
     # VDD island on Metal5: the top plate's TopVia1, and Via4 down onto the VDD strap
@@ -222,8 +221,11 @@ def draw_mim(drawing, width, straps):
     drawing.add("Metal5.drawing", island, "VDD")
     stack(drawing, "Metal4", "Metal5", strap, island.centre[1], "VDD", endcap="x", rows=2)
 
-    # VSS plate, Via4 onto the VSS strap below the MIM
-    plate = Box(metal5_space // 2, metal5_space // 2, width - metal5_space // 2, island.y0 - metal5_space)
+    # VSS plate, Via4 onto the VSS strap below the MIM. The plate and the island are both wider than Mn.e's
+    # width and run side by side for longer than its run, so they keep Mn.e apart; the plate keeps half of
+    # Mn.e from every edge for the plate of an abutted slice.
+    wide_space = RULES.nm("Mn.e")
+    plate = Box(wide_space // 2, wide_space // 2, width - wide_space // 2, island.y0 - wide_space)
     drawing.add("Metal5.drawing", plate, "VSS")
     vss = frame.column_x(straps["VSS"])
     stack(drawing, "Metal4", "Metal5", vss, plate.y0 + RULES.nm("Mim.c") // 2, "VSS", endcap="x")

@@ -106,7 +106,7 @@ grows upwards for its area rule. The decap slice holds two NMOS with their gates
 with their gates on VSS, 1 um long as in the kit's decap cells. Its datasheet, written by `python -m
 jimco datasheet` with jimco/benches/decap.py on the extracted netlists, gives 11.99 fF/um at
 typ_1p20V_25C, against 9.39 fF/um for sg13g2_decap_4 and 10.63 fF/um for sg13g2_decap_8, and the
-cap_cmim variant 13.70 fF/um. That variant takes Metal5 and TopMetal1 over its whole area, so the
+cap_cmim variant 13.66 fF/um. That variant takes Metal5 and TopMetal1 over its whole area, so the
 block's power grid must leave both layers off it. The end slice carries the column's SUB strap on
 Metal4, where the block joins SUB to its VSS grid. It holds no device, so unlike the plan's table it
 has no Liberty. The tie slice carries the same strap and ties cin1 and cin2 low through our own
@@ -303,6 +303,11 @@ release is cut.
 
 The specification's limits are locked in signoff/jimco.limits.toml, an equal copy of the shared
 lock, which `signoff run` compares.
+
+The kit's KLayout deck checks the wide-line spaces M1.e, M1.f, Mn.e and Mn.f as a shielded separation
+between a metal and its own wide part, and where both lines are wide it reports nothing. For that
+case `python -m jimco.wide_space CELL.gds` measures the space between the wide parts of two lines,
+and tests/test_wide_space.py runs it on every drawn cell.
 
 ## Budget
 

@@ -33,8 +33,8 @@ Capacitance is taken between VDD and VSS at the corner's supply from a small-sig
 
 | Cell | Corner | Capacitance (fF) | Capacitance per um (fF/um) | Leakage per um (pA/um) |
 |---|---|---|---|---|
-| jimco_decap_slice_mim | typ_1p20V_25C | 52.62 | 13.70 | 258.9 |
-| jimco_decap_slice_mim | slow_1p08V_125C | 50.46 | 13.14 | 70.0 |
+| jimco_decap_slice_mim | typ_1p20V_25C | 52.47 | 13.66 | 258.9 |
+| jimco_decap_slice_mim | slow_1p08V_125C | 50.31 | 13.10 | 70.0 |
 | jimco_decap_slice | typ_1p20V_25C | 46.03 | 11.99 | 258.9 |
 | jimco_decap_slice | slow_1p08V_125C | 43.87 | 11.42 | 70.0 |
 | sg13g2_decap_4 | typ_1p20V_25C | 18.02 | 9.39 | 170.5 |
