@@ -2,8 +2,8 @@
 
 The kit's KLayout deck checks these rules as a shielded separation between a metal layer and its own wide
 part. Where both lines are wide, each line's wide copy lies on its own edge and shields the pair, so the deck
-reports nothing. This check measures that case only: the wide part of one line against the wide parts of the
-other lines of its layer. Notches inside one line are not measured.
+reports nothing. This check measures that case only: each wide part of a layer against the layer's other wide
+parts, where a line whose wide parts a narrow neck joins counts as two.
 """
 
 import sys
@@ -59,25 +59,21 @@ def read(path):
 def check(path):
     """Every pair of wide lines closer than their rule's space, as Violations in the cell's um."""
     layout, top = read(path)
-    scale = layout.dbu * 1000
     found = []
     for rule, metal in CHECKED:
         index = layout.find_layer(*layer(f"{metal}.drawing"))
         if index is None:
             continue
-        lines = db.Region(top.begin_shapes_rec(index)).merged()
-        space = round(RULES.nm(rule) / scale)
-        half = round(RULES.nm(f"{rule}.w") / scale) // 2
-        run = round(RULES.nm(f"{rule}.cr") / scale) + 1
-        wide = [db.Region(polygon).sized(-half).sized(half) for polygon in lines.each()]
-        every = db.Region()
-        for part in wide:
-            every += part
+        space = round(RULES[rule] / layout.dbu)
+        half = round(RULES[f"{rule}.w"] / layout.dbu) // 2
+        run = round(RULES[f"{rule}.cr"] / layout.dbu) + 1
 
-        # The wide parts of two lines never overlap, so the others are all but this one.
-        for own in wide:
+        # Each wide part against the others
+        every = db.Region(top.begin_shapes_rec(index)).merged().sized(-half).sized(half)
+        for polygon in every.each():
+            own = db.Region(polygon)
             others = every - own
-            if own.is_empty() or others.is_empty():
+            if others.is_empty():
                 continue
             pairs = own.separation_check(others, space, False, db.Metrics.Euclidian, None, run, None, False)
             for pair in pairs.each():

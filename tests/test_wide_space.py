@@ -62,6 +62,12 @@ def test_a_narrow_line_beside_a_wide_one_is_left_to_the_kits_deck(tmp_path):
     assert wide_space.check(two_lines(tmp_path / "case.gds", other_width=0.3)) == []
 
 
+def test_two_wide_parts_that_a_narrow_neck_joins_count_as_two_lines(tmp_path):
+    boxes = [("Metal5", 0, 0, 3.0, 0.62), ("Metal5", 1.4, 0.62, 1.6, 0.83), ("Metal5", 0, 0.83, 3.0, 1.45)]
+    violations = wide_space.check(write(tmp_path / "case.gds", boxes))
+    assert [(violation.x, violation.space) for violation in violations] == [(1.5, 0.21)]
+
+
 @pytest.mark.parametrize("order", [(0.215, 0.23), (0.23, 0.215)])
 def test_every_pair_is_reported_in_either_order(tmp_path, order):
     boxes = []
